@@ -1,0 +1,48 @@
+CELLS := ztc_opamp ztc_res ztc_core ztc_bias ztc_sink
+BENCHES := outputs drift line supply match loop startup step range_step
+CONFIG := signoff/ztcbias.toml
+PYTHON ?= python3
+BUILD := build
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+
+.PHONY: all netlists generated typical test pytest clean
+
+all: netlists typical
+
+# NETLISTS
+netlists: generated $(NETLISTS)
+
+$(BUILD)/xschem/xschemrc:
+	mkdir -p $(BUILD)/xschem "$(HOME)/.xschem"
+	cp $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc $@
+
+# xschem exits 0 or 10 for a schematic whose pins miss their wires, so the
+# netlist is also searched for the auto-named nets that such pins leave
+$(BUILD)/xschem/%.spice: xschem/%.sch $(BUILD)/xschem/xschemrc
+	xschem -n -s -q -x --rcfile $(BUILD)/xschem/xschemrc \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(BUILD)/xschem $<
+	@if grep -qE '\bnet[0-9]+\b' $@; then echo "error: $< has unconnected pins"; rm -f $@; exit 1; fi
+	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no subcircuit $*"; rm -f $@; exit 1; }
+
+# the committed resistor schematic must equal what its script writes
+generated:
+	mkdir -p $(BUILD)
+	$(PYTHON) scripts/gen_ztc_res.py $(BUILD)/ztc_res.sch
+	cmp $(BUILD)/ztc_res.sch xschem/ztc_res.sch
+
+# TYPICAL CORNER
+typical: netlists
+	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+# CI
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: netlists
+	signoff run $(CONFIG); status=$$?; \
+	  echo "--- signoff/pending"; cat signoff/pending; \
+	  $(PYTHON) -m pytest -q tests || status=1; \
+	  exit $$status
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,12 @@
+* ztcbias with every output held at 0.9 V through its own ammeter
+.include $ROOT/spice/ztc_ref.spice
+.include $ROOT/spice/ztcbias.spice
+.csparam supply={vdd}
+* DC analyses see the full supply, transients start with a 10 us ramp from 0 V
+Vdd VDD 0 dc {vdd} pwl(0 0 10u {vdd})
+xdut VDD 0 OUT0 OUT1 OUT2 OUT3 RANGE0 RANGE1 RANGE2 RANGE3 ztcbias
+Vhold HOLD 0 0.9
+Vam0 HOLD OUT0 0
+Vam1 HOLD OUT1 0
+Vam2 HOLD OUT2 0
+Vam3 HOLD OUT3 0

@@ -1,0 +1,102 @@
+import argparse
+import math
+import sys
+
+import numpy as np
+
+from .wrdata import MeasurementError, read  # noqa: F401
+
+
+# COMMAND LINE
+
+def run(parser, measure, argv=None):
+    """Parse the arguments, measure, and print every figure only once all are known."""
+    arguments = parser.parse_args(argv)
+    try:
+        figures = measure(arguments)
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} came out as {value}")
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def positive_float(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"{text!r} must be a positive number")
+    return value
+
+
+# SWEEP CHECKS
+
+def point_index(record, target, tolerance, unit):
+    """Index of the one scale point at target."""
+    hits = np.flatnonzero(np.abs(record.scale - target) <= tolerance)
+    if len(hits) == 0:
+        raise MeasurementError(f"{record.path}: no point at {target:g} {unit} in the sweep")
+    if len(hits) > 1:
+        raise MeasurementError(
+            f"{record.path}: {len(hits)} points at {target:g} {unit} in the sweep, expected one")
+    return int(hits[0])
+
+
+def span_check(record, low, high, tolerance, unit):
+    """The sweep must reach both ends of its range and stay inside it."""
+    scale = record.scale
+    if scale.min() < low - tolerance or scale.max() > high + tolerance:
+        raise MeasurementError(
+            f"{record.path}: sweep runs from {scale.min():g} to {scale.max():g} {unit}, "
+            f"outside {low:g} to {high:g} {unit}")
+    if scale.min() > low + tolerance or scale.max() < high - tolerance:
+        raise MeasurementError(
+            f"{record.path}: sweep runs from {scale.min():g} to {scale.max():g} {unit} "
+            f"and does not reach both {low:g} and {high:g} {unit}")
+
+
+def require_positive(record, name, values):
+    values = np.atleast_1d(values)
+    if np.any(values <= 0):
+        worst = values[np.argmin(values)]
+        raise MeasurementError(
+            f"{record.path}: output {name!r} reads {worst:g} A where a positive current is "
+            "expected (check the ammeter's orientation in the testbench)")
+
+
+# TIME RECORDS
+
+def value_at(record, values, time):
+    scale = record.scale
+    if np.any(np.diff(scale) < 0):
+        raise MeasurementError(f"{record.path}: time runs backwards")
+    if time < scale[0] or time > scale[-1]:
+        raise MeasurementError(
+            f"{record.path}: time {time:g} s is outside the record "
+            f"({scale[0]:g} s to {scale[-1]:g} s)")
+    return float(np.interp(time, scale, values))
+
+
+def entry_time(time, values, reference, tolerance):
+    """Time from which values stay within reference +- tolerance, None if the last is outside.
+
+    The crossing into the band is interpolated linearly between the last sample outside and the
+    first one inside.
+    """
+    outside = np.abs(values - reference) > tolerance
+    if outside[-1]:
+        return None
+    if not outside.any():
+        return float(time[0])
+
+    last = int(np.flatnonzero(outside)[-1])
+    before, after = values[last], values[last + 1]
+    edge = reference + tolerance if before > reference else reference - tolerance
+    fraction = (edge - before) / (after - before)
+    return float(time[last] + fraction * (time[last + 1] - time[last]))

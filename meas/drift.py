@@ -1,0 +1,46 @@
+import argparse
+import re
+import sys
+
+from . import point_index, read, require_positive, run, span_check
+
+COLD, HOT, ROOM = -40.0, 125.0, 27.0
+TOLERANCE = 1e-3  # C
+
+
+def box_drift(record):
+    """Box drift of every output in ppm/C, in column order."""
+    span_check(record, COLD, HOT, TOLERANCE, "C")
+    room = point_index(record, ROOM, TOLERANCE, "C")
+
+    drifts = []
+    for name, current in record.real_columns().items():
+        require_positive(record, name, current[room])
+        drift = (current.max() - current.min()) / (current[room] * (HOT - COLD)) * 1e6
+        drifts.append(drift)
+    return drifts
+
+
+def measure(arguments):
+    record = read(arguments.file)
+    return [(arguments.figure, drift) for drift in box_drift(record)]
+
+
+def figure_name(text):
+    if not re.fullmatch(r"[A-Za-z_]\w*", text):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a figure name")
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m meas.drift",
+        description="Box drift over -40 C to 125 C from a temperature sweep that contains 27 C.")
+    parser.add_argument("file", help="wrdata file, temperature as scale, one column per output")
+    parser.add_argument("--figure", required=True, type=figure_name,
+                        help="name of the printed figure, e.g. drift10_ppm")
+    return run(parser, measure, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,71 @@
+import argparse
+import sys
+
+import numpy as np
+
+from . import MeasurementError, entry_time, positive_float, read, require_positive, run
+
+
+def settle_time(transient, operating_point, band, nominal, floor):
+    """Time from t = 0 after which every output stays within +-band % of its DC value."""
+    outputs = transient.real_columns()
+    if set(operating_point.real_columns()) != set(outputs):
+        raise MeasurementError(
+            f"{operating_point.path} has columns {', '.join(operating_point.names)} but "
+            f"{transient.path} has {', '.join(transient.names)}")
+    if len(operating_point) != 1:
+        raise MeasurementError(
+            f"{operating_point.path}: {len(operating_point)} rows, expected the one row of an op")
+    time = transient.scale
+    if time[0] != 0:
+        raise MeasurementError(f"{transient.path}: record starts at {time[0]:g} s, not at 0")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{transient.path}: time runs backwards")
+
+    settled = []
+    for name, current in outputs.items():
+        dc_value = float(operating_point.column(name)[0])
+        require_positive(operating_point, name, dc_value)
+        if dc_value < floor * nominal:
+            raise MeasurementError(
+                f"{operating_point.path}: DC value of {name!r} is {dc_value:g} A, below "
+                f"{floor:g} x {nominal:g} A, so the op is not the live state")
+
+        tolerance = band / 100 * dc_value
+        if np.all(np.abs(current - dc_value) > tolerance):
+            raise MeasurementError(
+                f"{transient.path}: {name!r} never comes within {band:g} % of its DC value "
+                f"{dc_value:g} A (it ends at {current[-1]:g} A)")
+        entry = entry_time(time, current, dc_value, tolerance)
+        if entry is None:
+            raise MeasurementError(
+                f"{transient.path}: last sample of {name!r} is {current[-1]:g} A, more than "
+                f"{band:g} % from its DC value {dc_value:g} A, so the loop did not reach the live "
+                "state")
+        settled.append(entry)
+    return max(settled)
+
+
+def measure(arguments):
+    seconds = settle_time(read(arguments.tranfile), read(arguments.opfile),
+                          arguments.band, arguments.nominal, arguments.floor)
+    return [("settle_us", seconds * 1e6)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m meas.settle",
+        description="Start-up settling time of every output against the live DC solution.")
+    parser.add_argument("tranfile", help="transient from the start of the supply ramp at t = 0")
+    parser.add_argument("opfile", help="op of the same circuit, corner and supply")
+    parser.add_argument("--band", type=positive_float, required=True,
+                        help="settling band in %%")
+    parser.add_argument("--nominal", type=positive_float, required=True,
+                        help="nominal output current in A")
+    parser.add_argument("--floor", type=positive_float, required=True,
+                        help="lowest DC value accepted, as a fraction of the nominal current")
+    return run(parser, measure, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

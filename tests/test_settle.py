@@ -1,0 +1,95 @@
+import numpy as np
+import pytest
+
+from meas import MeasurementError, read, settle
+from meas.wrdata import write
+
+TIME = np.linspace(0, 40e-6, 4001)  # 10 ns steps, every corner below lies on the grid
+OPTIONS = ["--band", "5", "--nominal", "1e-5", "--floor", "0.5"]
+
+
+def corners(*points):
+    """Piecewise-linear current through (time in us, current in uA) corners."""
+    times, currents = zip(*points)
+    return np.interp(TIME, np.array(times) * 1e-6, np.array(currents) * 1e-6)
+
+
+OVERSHOOT = corners((0, 0), (2, 0), (10, 11), (14, 10), (40, 10))  # in the band for good at 12 us
+SLOW_FINAL = corners((0, 0), (2, 0), (12, 10.2), (40, 10.2))  # 9.5 uA at 2 + 10 x 9.5/10.2 us
+PROMPT = corners((0, 0), (1, 0), (8, 10), (40, 10))  # in the band at 7.65 us
+
+
+def records(tmp_path, transient, dc, time=TIME):
+    tranfile, opfile = tmp_path / "tran.txt", tmp_path / "op.txt"
+    write(tranfile, "time", time, {f"i(vam{k})": current for k, current in enumerate(transient)})
+    write(opfile, "v(vdd)", [1.8], {f"i(vam{k})": [current] for k, current in enumerate(dc)})
+    return [str(tranfile), str(opfile)]
+
+
+def run(tmp_path, capsys, transient, dc, time=TIME):
+    status = settle.main(records(tmp_path, transient, dc, time) + OPTIONS)
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+# KNOWN ANSWERS
+
+@pytest.mark.parametrize("transient", [(OVERSHOOT, PROMPT), (PROMPT, OVERSHOOT)])
+def test_slowest_output_sets_time(tmp_path, capsys, transient):
+    status, out, _ = run(tmp_path, capsys, transient, (10e-6, 10e-6))
+    assert status == 0
+    assert out == "settle_us = 12\n"
+
+
+def test_band_is_taken_from_dc_value(tmp_path, capsys):
+    status, out, _ = run(tmp_path, capsys, (SLOW_FINAL, PROMPT), (10e-6, 10e-6))
+    assert status == 0
+    assert float(out.split(" = ")[1]) == pytest.approx(2 + 10 * 9.5 / 10.2, rel=1e-5)
+
+
+# START-UP FAILURES
+
+def test_settling_to_leakage_fails(tmp_path, capsys):
+    collapse = corners((0, 0), (2, 0), (5, 10), (8, 10), (20, 0.001), (40, 0.001))
+    status, out, err = run(tmp_path, capsys, (PROMPT, collapse), (10e-6, 10e-6))
+    assert status == 2 and out == ""
+    assert "last sample of 'i(vam1)'" in err and "did not reach the live state" in err
+
+
+def test_stuck_at_sixty_percent_fails(tmp_path, capsys):
+    stuck = corners((0, 0), (2, 0), (6, 6), (40, 6))
+    status, out, err = run(tmp_path, capsys, (stuck, PROMPT), (10e-6, 10e-6))
+    assert status == 2 and out == ""
+    assert "'i(vam0)' never comes within 5 %" in err
+
+
+def test_operating_point_at_leakage_fails(tmp_path, capsys):
+    leakage = np.full(len(TIME), 2e-9)
+    status, out, err = run(tmp_path, capsys, (PROMPT, leakage), (10e-6, 2e-9))
+    assert status == 2 and out == ""
+    assert "below 0.5 x 1e-05 A" in err and "not the live state" in err
+
+
+# REJECTED RECORDS
+
+def test_reversed_ammeter_fails(tmp_path, capsys):
+    status, out, err = run(tmp_path, capsys, (-PROMPT,), (-10e-6,))
+    assert status == 2 and out == "" and "ammeter's orientation" in err
+
+
+def test_columns_must_match(tmp_path):
+    tranfile, opfile = records(tmp_path, (PROMPT, PROMPT), (10e-6,))
+    with pytest.raises(MeasurementError, match=r"has columns i\(vam0\) but"):
+        settle.settle_time(read(tranfile), read(opfile), 5, 1e-5, 0.5)
+
+
+def test_record_must_start_at_zero(tmp_path, capsys):
+    status, _, err = run(tmp_path, capsys, (PROMPT[100:],), (10e-6,), time=TIME[100:])
+    assert status == 2 and "not at 0" in err
+
+
+def test_operating_point_has_one_row(tmp_path):
+    tranfile, opfile = records(tmp_path, (PROMPT,), (10e-6,))
+    write(opfile, "v(vdd)", [1.8, 1.8], {"i(vam0)": [10e-6, 10e-6]})
+    with pytest.raises(MeasurementError, match="2 rows"):
+        settle.settle_time(read(tranfile), read(opfile), 5, 1e-5, 0.5)
