@@ -1,5 +1,5 @@
 CELLS := ztc_opamp ztc_res ztc_core ztc_bias ztc_sink
-BENCHES := outputs drift line supply match loop startup step range_step
+BENCHES := outputs drift line supply match loop startup step margins range_step
 CONFIG := signoff/ztcbias.toml
 PYTHON ?= python3
 BUILD := build
@@ -24,11 +24,13 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(BUILD)/xschem/xschemrc
 	@if grep -qE '\bnet[0-9]+\b' $@; then echo "error: $< has unconnected pins"; rm -f $@; exit 1; fi
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no subcircuit $*"; rm -f $@; exit 1; }
 
-# the committed resistor schematic must equal what its script writes
+# committed schematics that a script writes must equal its output
 generated:
-	mkdir -p $(BUILD)
-	$(PYTHON) scripts/gen_ztc_res.py $(BUILD)/ztc_res.sch
-	cmp $(BUILD)/ztc_res.sch xschem/ztc_res.sch
+	mkdir -p $(BUILD)/generated
+	$(PYTHON) scripts/gen_ztc_res.py $(BUILD)/generated/ztc_res.sch
+	$(PYTHON) scripts/gen_bank.py $(BUILD)/generated
+	for file in ztc_res.sch ztc_bias.sch ztc_bias.sym ztc_sink.sch ztc_sink.sym; do \
+	  cmp $(BUILD)/generated/$$file xschem/$$file || exit 1; done
 
 # TYPICAL CORNER
 typical: netlists

@@ -52,7 +52,7 @@ C {lab_pin.sym} 320 -230 0 1 {name=l13 lab=stage1}
 C {lab_pin.sym} 280 -200 0 0 {name=l14 lab=INP}
 C {lab_pin.sym} 320 -170 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 320 -200 0 1 {name=l16 lab=VSS}
-T {Input pair, weak inversion at 0.1 uA.
+T {Input pair, weak inversion at 0.16 uA.
 32 um2 for 1.4 mV pair offset sigma.
 W/L 0.5 keeps the tail low for headroom.} 240 -145 0 0 0.2 0.2 {}
 
@@ -64,7 +64,7 @@ C {lab_pin.sym} 170 -30 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} 130 0 0 0 {name=l18 lab=nbias}
 C {lab_pin.sym} 170 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 170 0 0 1 {name=l20 lab=VSS}
-T {Tail, 0.2 uA from M8.
+T {Tail, 0.3 uA from M8.
 Sets gm1 near 3.4 uS.} 90 55 0 0 0.2 0.2 {}
 
 T {SECOND STAGE} 640 -520 0 0 0.3 0.3 {}
@@ -128,31 +128,12 @@ C {lab_pin.sym} -640 -220 0 1 {name=l42 lab=filter2}
 C {lab_pin.sym} -660 -250 0 0 {name=l43 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} -560 -250 0 0 {name=R4 W=0.35 L=130 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -560 -280 0 1 {name=l44 lab=filter2}
-C {lab_pin.sym} -560 -220 0 1 {name=l45 lab=filter3}
+C {lab_pin.sym} -560 -220 0 1 {name=l45 lab=nbias}
 C {lab_pin.sym} -580 -250 0 0 {name=l46 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -480 -250 0 0 {name=R5 W=0.35 L=130 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -480 -280 0 1 {name=l47 lab=filter3}
-C {lab_pin.sym} -480 -220 0 1 {name=l48 lab=filter4}
-C {lab_pin.sym} -500 -250 0 0 {name=l49 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 -250 0 0 {name=R6 W=0.35 L=130 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -400 -280 0 1 {name=l50 lab=filter4}
-C {lab_pin.sym} -400 -220 0 1 {name=l51 lab=filter5}
-C {lab_pin.sym} -420 -250 0 0 {name=l52 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -320 -250 0 0 {name=R7 W=0.35 L=130 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -320 -280 0 1 {name=l53 lab=filter5}
-C {lab_pin.sym} -320 -220 0 1 {name=l54 lab=filter6}
-C {lab_pin.sym} -340 -250 0 0 {name=l55 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -240 -250 0 0 {name=R8 W=0.35 L=130 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -240 -280 0 1 {name=l56 lab=filter6}
-C {lab_pin.sym} -240 -220 0 1 {name=l57 lab=filter7}
-C {lab_pin.sym} -260 -250 0 0 {name=l58 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -160 -250 0 0 {name=R9 W=0.35 L=130 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -160 -280 0 1 {name=l59 lab=filter7}
-C {lab_pin.sym} -160 -220 0 1 {name=l60 lab=nbias}
-C {lab_pin.sym} -180 -250 0 0 {name=l61 lab=VSS}
-T {R2 to R9: bias filter, 8 x 130 kOhm. With C2 the corner is 30 kHz,
-a thirtieth of the crossover, because IBIAS follows PG and closes
-a positive-feedback path through M6.} -760 -190 0 0 0.2 0.2 {}
+T {R2 to R4: bias filter, 3 x 130 kOhm. With C2 the corner
+is 75 kHz, below a tenth of the crossover, because IBIAS
+follows PG and closes a positive-feedback path through M6.
+A lower corner gains no phase and delays start-up.} -760 -190 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} -160 0 0 0 {name=C2 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} -160 -30 0 1 {name=l62 lab=nbias}
