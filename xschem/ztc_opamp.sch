@@ -96,15 +96,16 @@ C {sky130_fd_pr/res_high_po.sym} 500 -250 0 0 {name=R1 W=0.69 L=60 model=res_hig
 C {lab_pin.sym} 500 -280 0 1 {name=l29 lab=stage1}
 C {lab_pin.sym} 500 -220 0 1 {name=l30 lab=zero}
 C {lab_pin.sym} 480 -250 0 0 {name=l31 lab=VSS}
-T {Nulling resistor, 29 kOhm. 1.4 (1 + C_PG/Cc)/gm2,
-so the zero stays in the left half plane
-when gm2 falls at 125 C.} 530 -270 0 0 0.2 0.2 {}
+T {Nulling resistor, 29 kOhm, about twice
+(1 + C_PG/Cc)/gm2, so the zero stays in the left
+half plane when gm2 falls at 125 C.} 530 -270 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -100 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -100 0 0 {name=C1 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 -130 0 1 {name=l32 lab=zero}
 C {lab_pin.sym} 500 -70 0 1 {name=l33 lab=OUT}
-T {Miller capacitor, 2.1 pF.
-Bottom plate on OUT.} 530 -110 0 0 0.2 0.2 {}
+T {Miller capacitor, 2.9 pF, against about 2.7 pF
+of mirror gates on PG: crossover near 2 MHz
+with 70 degrees or more. Bottom plate on OUT.} 530 -110 0 0 0.2 0.2 {}
 
 T {BIAS AND FILTER} -760 -330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 0 0 0 {name=M8 L=4 W=10 nf=1 mult=1

@@ -1,0 +1,80 @@
+# adabias: ZTC bias current reference for SKY130
+
+adabias is the bias current reference of an image-sensor chip. A diode-connected nfet_01v8 runs at a bias where its gate-source voltage follows temperature, a two-stage Miller op-amp forces that voltage across a series pair of res_high_po and res_generic_po, and a PMOS mirror feeds the resulting 10 uA core current to the device, the resistor and an output leg. Four matched, low-voltage cascoded NMOS sinks copy the output leg, and each sink has its own range pin for 10 uA or 1 uA. The supply is 1.62 V to 1.98 V and the junction range is -40 C to 125 C. Everything is transistors on the PDK under `$PDK_ROOT`.
+
+```
+ VDD --+------------+------------+------------+------------+-------------
+   ztc_core: PMOS mirror on PG (Z, R, output, cascode bias, op-amp bias) + start-up
+       | Z          | R          | IOUT       | IAMP       | ICAS
+   ZTC diode    ztc_res        ztc_bias     ztc_opamp    ztc_bias
+   nfet_01v8    high_po +      NMOS diode   bias diode   cascode bias
+                generic_po     (10 units)                   |
+       +-- INN - ztc_opamp - INP --+                        | NB, NC
+                    | OUT = PG                    4 x ztc_sink (OUTk, RANGEk)
+```
+
+## Principle
+
+The loop solves I R(T) = V_GS(I, T). In the notation of Filanovsky and Najafizadeh ("Zeroing in On a Zero-Temperature Coefficient Point", Section II, equation 7), V_GS = V_GSF + alpha_T T (1 - sqrt(I/I_DF)).
+
+The textbook form holds the device at its ZTC current and cancels the resistor pair's coefficients against each other. That is not possible in this PDK: the ngspice models give res_high_po about +8.7% and res_generic_po about +15% from -40 C to 125 C, both positive, and res_high_po's heads carry no coefficient at all. We therefore bias the ZTC device (W/L = 1.05/3.9) at about 2.5 times its ZTC current, where V_GS rises with temperature at the rate of the resistor pair. Twelve res_high_po segments set the value and two res_generic_po segments trim the first-order coefficient. Every segment is its own instance at its drawn length, because the heads set part of the coefficient.
+
+## Blocks and pins
+
+| Cell | Form | Contents |
+|---|---|---|
+| ztc_opamp | xschem | two-stage Miller op-amp, nfet_01v8_lvt pair, pfet_01v8_lvt loads, MIM Miller capacitor with nulling resistor, filtered bias |
+| ztc_res | xschem (written by scripts/gen_ztc_res.py) | resistor pair drawn segment by segment, end dummies |
+| ztc_core | xschem | ZTC device, pfet_01v8_lvt mirror, start-up, output-leg drop resistor, op-amp bias floor |
+| ztc_bias | xschem (written by scripts/gen_bank.py) | ten-unit reference diode with cascode, NC replica, NB and NC decoupling |
+| ztc_sink | xschem (written by scripts/gen_bank.py) | ten units with cascodes, nine steered between OUT and a dump, range decoder |
+| ztc_ref | spice/ztc_ref.spice | ztc_core, ztc_res, ztc_opamp |
+| ztcbias | spice/ztcbias.spice | ztc_ref, ztc_bias, four ztc_sink (top level) |
+
+| Pin | Function |
+|---|---|
+| VDD, VSS | 1.62 V to 1.98 V supply and ground |
+| OUT0 to OUT3 | sink outputs, hold their current from 0.5 V to VDD |
+| RANGE0 to RANGE3 | CMOS level, 1 selects 10 uA, 0 selects 1 uA |
+
+## Results
+
+Every figure below comes from `signoff run signoff/ztcbias.toml` on the schematic netlists with junction areas and estimated wire loads, at the three corners of the specification: tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C) and ff_hot (ff, 125 C, 1.98 V, low R and C). No figure is from an extracted layout yet, although the specification names the extracted core for the drift and phase margin rows. That, the model and its row are open items in signoff/pending.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Output current over nominal at 0.9 V, both ranges | 0.95 to 1.05 at tt | 0.981 | | |
+| Output current, 10 uA range (reported) | none | 9.81 uA | 8.72 uA | 11.51 uA |
+| Sink error, 0.5 V to VDD | 2% | 0.08% | 0.08% | 0.10% |
+| Drift, 10 uA range (box method) | 400 ppm/C | 64 | 86 | 124 |
+| Drift, 1 uA range (box method) | 500 ppm/C | 64 | 84 | 125 |
+| Drift stretch row, 10 uA range | 150 ppm/C at tt | 64 | | |
+| Line regulation, 1.62 V to 1.98 V | 3 %/V | 1.23 | 1.39 | 0.51 |
+| Supply current, 10 uA range | 120 uA at tt | 51.4 uA | | |
+| Mismatch, sigma of deviation from the mean (40 samples) | 1.5% | 0.56% to 0.69% | | |
+| Phase margin (Tian's method at PG) | 55 deg | 75.7 | 80.2 | 71.5 |
+| Start-up after a 10 us ramp | 20 us | 14.5 us | 18.1 us | 11.8 us |
+| Start-up branch current once running (project row) | 50 nA | 0.04 nA | 0.001 nA | 4.2 nA |
+| Op-amp V_DS - V_DSAT, worst device (project row) | 100 mV | 452 mV | 232 mV | 193 mV |
+| Model against extracted circuit | 2% at tt | not built | | |
+
+The loop crosses over at 1.8 MHz to 2.0 MHz. At tt a 2% current step into R overshoots by 1.3%, which a second-order loop would show at 70 degrees, and a range change of one sink moves the other outputs by at most 0.67%, back within 1% at once (`make`, testbenches step and range_step).
+
+## Using it
+
+Two commands do all the set-up and work:
+
+- `make` netlists the schematics with xschem and runs every testbench at the typical corner, printing its figures.
+- `make test` is what CI runs: it netlists everything, runs `signoff run signoff/ztcbias.toml` whole, prints signoff/pending and runs the tests of the measurements (`pytest`).
+
+The project needs these tools on the machine: ngspice, xschem, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pytest (`.ci/run` installs the last two), and `signoff`, the sign-off command. `signoff` runs our testbenches at every corner with fixed mismatch seeds and holds each figure to the locked limits in signoff/ztcbias.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf schematics and symbols |
+| spice/ | the levels above the leaves |
+| benches/ | ngspice testbenches, one per figure group |
+| meas/ | measurements that the testbenches call (box drift, line regulation, Tian's method, settling, matching, sink error, step and disturbance) |
+| tests/ | tests of the measurements, with their inputs in tests/cases/ |
+| signoff/ | sign-off configuration, locked limits and open items |
+| doc/ | design review table and notes on design failures |
