@@ -66,8 +66,8 @@ reading of the plan added S1 and S2.
        capacitors while the poles move less than 20%.
      - serious
      - Poles budgeted at the fastest case. With the mirror's 2.7 pF on PG
-       and a 2.9 pF Miller capacitor the loop crosses at 1.8 MHz to 2 MHz,
-       with the op-amp's output pole far above.
+       and a 2.9 pF Miller capacitor the loop crosses at 1.8 MHz to 2 MHz
+       at the three corners. The fastest case has not been run since.
      - loop bench at ss_cold; crossings run (not built yet)
    * - L6
      - V_DSAT grows about 1.8 times from -40 C to 125 C, so a sink sized

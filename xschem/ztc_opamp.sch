@@ -116,8 +116,9 @@ C {lab_pin.sym} -380 -30 0 1 {name=l34 lab=IBIAS}
 C {lab_pin.sym} -420 0 0 0 {name=l35 lab=IBIAS}
 C {lab_pin.sym} -380 30 0 1 {name=l36 lab=VSS}
 C {lab_pin.sym} -380 0 0 1 {name=l37 lab=VSS}
-T {Bias diode for the 2.5 uA
-IBIAS leg, moderate inversion.} -460 55 0 0 0.2 0.2 {}
+T {Bias diode for IBIAS: one 2.5 uA mirror
+unit plus the 1 uA floor of ztc_core,
+moderate inversion.} -460 55 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} -720 -250 0 0 {name=R2 W=0.35 L=130 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -720 -280 0 1 {name=l38 lab=IBIAS}
