@@ -165,7 +165,7 @@ C {lab_pin.sym} 180 -30 0 1 {name=l69 lab=Z}
 C {lab_pin.sym} 140 0 0 0 {name=l70 lab=Z}
 C {lab_pin.sym} 180 30 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 180 0 0 1 {name=l72 lab=VSS}
-T {W/L = 1.05/3.9 puts 10 uA near 2.5 times its ZTC current, so V_GS rises with T at the resistor pair's coefficient} 0 60 0 0 0.2 0.2 {}
+T {W/L = 1.05/3.9 puts 10 uA at roughly 2.5 times its ZTC current, so V_GS rises with T at the resistor pair's coefficient} 0 60 0 0 0.2 0.2 {}
 T {START-UP} 800 -120 0 0 0.3 0.3 {}
 T {Z low (no current) lifts SU and MST pulls PG down; a live Z near 1.1 V holds SU at ground} 800 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MSU1 L=8 W=0.42 nf=1 mult=1
@@ -176,7 +176,7 @@ C {lab_pin.sym} 820 -30 0 1 {name=l73 lab=VDD}
 C {lab_pin.sym} 780 0 0 0 {name=l74 lab=Z}
 C {lab_pin.sym} 820 30 0 1 {name=l75 lab=SUM}
 C {lab_pin.sym} 820 0 0 1 {name=l76 lab=VDD}
-T {regular VT, two L=8 in series: tens of nA at ff, 125 C, 1.98 V once Z is live} 860 -40 0 0 0.2 0.2 {}
+T {regular VT, two L=8 in series: about 4 nA at ff, 125 C, 1.98 V once Z is live, and several hundred nA to lift SU while Z is low} 860 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=MSU2 L=8 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -193,7 +193,7 @@ C {lab_pin.sym} 820 190 0 1 {name=l81 lab=SU}
 C {lab_pin.sym} 780 220 0 0 {name=l82 lab=Z}
 C {lab_pin.sym} 820 250 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 820 220 0 1 {name=l84 lab=VSS}
-T {sense, L=15 so SU holds high until Z passes about 0.75 V, above the level that mirror leakage gives a dead core} 860 260 0 0 0.2 0.2 {}
+T {sense, L=15 so SU holds high until Z passes about 0.67 V at tt, above the level that mirror leakage gives a dead core} 860 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MST L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

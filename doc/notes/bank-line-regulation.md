@@ -7,3 +7,5 @@ Our block testbench feeds ztc_bias from a stand-in for the core: pfet_01v8_lvt l
 The real core behaves differently, because its resistor leg also follows the supply. We tried a rough stand-in in which the reference leg drains into a fixed 1.1 V node and an ideal loop sets PG for 10 uA there. That gave 2.7 %/V at tt, 1.8 %/V at ss_cold and 4.8 %/V at ff_hot. The remaining error comes from the different V_SD of the two legs (about 0.5 V to 0.9 V in the resistor leg and 0.9 V to 1.3 V in the IOUT leg), so the legs do not move by the same fraction.
 
 The fix belongs in the core's mirror, with longer legs or a cascode on the IOUT and ICAS legs. The bank cannot raise IOUT much closer to 1.1 V, because IOUT must stay below VDD - 0.4 V. The line row must be judged with the real core.
+
+The core now brings its output leg's drain near V_Z, which is described in the note on line regulation at ff, 125 C.

@@ -9,7 +9,7 @@ There were two causes:
 
 We fixed it in two steps:
 
-- The sense device is now W/L = 0.42/15, so SU stays high until Z passes about 0.75 V.
+- The sense device is now W/L = 0.42/15, so SU stays high until Z passes about 0.67 V at tt (DC sweep of the start-up alone).
 - A pfet_01v8 of W/L = 0.42/4 with its gate at VSS (MBF in ztc_core) feeds about 1 uA into IAMP whatever PG does. The op-amp keeps a working bias while the core is near zero current, and the positive-feedback path through its bias (design review L2) is weaker by the same share.
 
 The startup bench then settles in 14.4 us at tt, 18.6 us at ss_cold and 11.5 us at ff_hot (signoff sim, schematic).
