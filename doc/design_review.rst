@@ -39,8 +39,9 @@ reading of the plan added S1 and S2.
        with a return ratio of 0.4 to 0.9 that can cost the loop its margin.
      - serious
      - The op-amp's bias gate line is low-passed by res_high_po and MIM,
-       well below the crossover, and a fixed floor of about 1 uA (MBF in
-       ztc_core) feeds the bias node whatever PG does.
+       well below the crossover, and a fixed floor (MBF in ztc_core, 2.8 uA
+       at tt, 1.6 uA to 4.3 uA over the corners) feeds the bias node
+       whatever PG does.
      - loop bench with the injection driving every PG load, the bias leg
        included; step bench; startup bench with the filter in place
    * - L3
@@ -57,16 +58,16 @@ reading of the plan added S1 and S2.
        -40 C, and PG with a regular-VT mirror sits near 0.26 V.
      - serious
      - pfet_01v8_lvt first-stage loads and second stage, and a
-       pfet_01v8_lvt mirror, which lifts PG to about 0.7 V at ss, -40 C,
-       1.62 V.
+       pfet_01v8_lvt mirror, which lifts PG to 0.77 V at ss_cold (op of
+       the whole circuit).
      - margins bench at every corner (project row opamp_margin); crossings
        run (not built yet)
    * - L5
      - The crossover rises up to two times at cold with low resistors and
        capacitors while the poles move less than 20%.
      - serious
-     - Poles budgeted at the fastest case. With the mirror's 2.7 pF on PG
-       and a 2.9 pF Miller capacitor the loop crosses at 1.8 MHz to 2 MHz
+     - Poles budgeted at the fastest case. With about 1.3 pF on PG (loop
+       bench at tt) and a 2.9 pF Miller capacitor the loop crosses at 1.8 MHz to 2 MHz
        at the three corners. The fastest case has not been run since.
      - loop bench at ss_cold; crossings run (not built yet)
    * - L6

@@ -14,7 +14,7 @@ C {iopin.sym} -380 -310 0 0 {name=p6 lab=IOUT}
 C {iopin.sym} -380 -280 0 0 {name=p7 lab=IAMP}
 C {iopin.sym} -380 -250 0 0 {name=p8 lab=ICAS}
 T {PMOS MIRROR, UNITS W=6 L=3 LVT} 0 -420 0 0 0.3 0.3 {}
-T {LVT units keep PG near 0.7 V at ss, -40 C, 1.62 V so the op-amp sink still works; W/L = 2 keeps V_SDSAT low and L=3 the output conductance, for line regulation at ff, 125 C, 1.62 V} 0 -390 0 0 0.2 0.2 {}
+T {LVT units keep PG near 0.77 V at ss_cold (1.11 V at tt) so the op-amp sink still works; W/L = 2 keeps V_SDSAT low and L=3 the output conductance, for line regulation at ff, 125 C, 1.62 V} 0 -390 0 0 0.2 0.2 {}
 T {Z and R legs share a drain voltage; the output leg is brought close to it by RS1 to RS6} 0 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MPDUM1 L=3 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -219,7 +219,7 @@ C {lab_pin.sym} 1620 230 0 1 {name=l93 lab=VDD}
 C {lab_pin.sym} 1580 260 0 0 {name=l94 lab=VSS}
 C {lab_pin.sym} 1620 290 0 1 {name=l95 lab=IAMP}
 C {lab_pin.sym} 1620 260 0 1 {name=l96 lab=VDD}
-T {gate at VSS, about 1 uA into IAMP whatever PG does: the op-amp keeps a working bias and slew rate while the core is still near zero current} 1660 300 0 0 0.2 0.2 {}
+T {gate at VSS, 2.8 uA into IAMP at tt (1.6 uA at ss_cold, 4.3 uA at ff_hot) whatever PG does: the op-amp keeps a working bias and slew rate while the core is still near zero current} 1660 300 0 0 0.2 0.2 {}
 T {OUTPUT LEG DROP} 0 380 0 0 0.3 0.3 {}
 T {6 x 19 um res_high_po drop 10 uA by about 0.57 V, so IOUTD sits near V_Z = I R(T) and follows it over temperature and resistor corner; without them the output leg had 0.5 V more V_SD than the core legs and line regulation reached 21 %/V at ff, 125 C} 0 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 500 0 0 {name=RS1 W=0.69 L=19 model=res_high_po spiceprefix=X mult=1}

@@ -52,7 +52,7 @@ C {lab_pin.sym} 320 -230 0 1 {name=l13 lab=stage1}
 C {lab_pin.sym} 280 -200 0 0 {name=l14 lab=INP}
 C {lab_pin.sym} 320 -170 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 320 -200 0 1 {name=l16 lab=VSS}
-T {Input pair, weak inversion at 0.16 uA.
+T {Input pair, weak inversion at 0.32 uA (tt).
 32 um2 for 1.4 mV pair offset sigma.
 W/L 0.5 keeps the tail low for headroom.} 240 -145 0 0 0.2 0.2 {}
 
@@ -64,8 +64,8 @@ C {lab_pin.sym} 170 -30 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} 130 0 0 0 {name=l18 lab=nbias}
 C {lab_pin.sym} 170 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 170 0 0 1 {name=l20 lab=VSS}
-T {Tail, 0.3 uA from M8.
-Sets gm1 near 3.4 uS.} 90 55 0 0 0.2 0.2 {}
+T {Tail, 0.15 x M8: 0.63 uA at tt.
+Sets gm1 near 6 uS (4.8 to 7.0 uS).} 90 55 0 0 0.2 0.2 {}
 
 T {SECOND STAGE} 640 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -400 0 0 {name=M5 L=1 W=8 nf=1 mult=1
@@ -76,7 +76,7 @@ C {lab_pin.sym} 720 -430 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 680 -400 0 0 {name=l22 lab=stage1}
 C {lab_pin.sym} 720 -370 0 1 {name=l23 lab=OUT}
 C {lab_pin.sym} 720 -400 0 1 {name=l24 lab=VDD}
-T {LVT common source, 5.5 uA. Gate voltage
+T {LVT common source, 10.9 uA at tt. Gate voltage
 matches M3 (no systematic offset). A weaker
 M5 lets M6 latch PG low.} 640 -345 0 0 0.2 0.2 {}
 
@@ -88,8 +88,9 @@ C {lab_pin.sym} 720 -30 0 1 {name=l25 lab=OUT}
 C {lab_pin.sym} 680 0 0 0 {name=l26 lab=nbias}
 C {lab_pin.sym} 720 30 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 720 0 0 1 {name=l28 lab=VSS}
-T {Sink, twice M8. Saturated with
-PG down to 0.6 V at ss, -40 C.} 640 55 0 0 0.2 0.2 {}
+T {Sink, twice M8. PG sits at 0.77 V at ss_cold;
+the margins bench gives every op-amp device
+at least 190 mV above V_DSAT at the three corners.} 640 55 0 0 0.2 0.2 {}
 
 T {COMPENSATION} 440 -330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 500 -250 0 0 {name=R1 W=0.69 L=60 model=res_high_po spiceprefix=X mult=1}
@@ -103,8 +104,8 @@ half plane when gm2 falls at 125 C.} 530 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -100 0 0 {name=C1 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 -130 0 1 {name=l32 lab=zero}
 C {lab_pin.sym} 500 -70 0 1 {name=l33 lab=OUT}
-T {Miller capacitor, 2.9 pF, against about 2.7 pF
-of mirror gates on PG: crossover near 2 MHz
+T {Miller capacitor, 2.9 pF, against about 1.3 pF
+on PG (loop bench, tt): crossover near 2 MHz
 with 70 degrees or more. Bottom plate on OUT.} 530 -110 0 0 0.2 0.2 {}
 
 T {BIAS AND FILTER} -760 -330 0 0 0.3 0.3 {}
@@ -117,7 +118,7 @@ C {lab_pin.sym} -420 0 0 0 {name=l35 lab=IBIAS}
 C {lab_pin.sym} -380 30 0 1 {name=l36 lab=VSS}
 C {lab_pin.sym} -380 0 0 1 {name=l37 lab=VSS}
 T {Bias diode for IBIAS: one 2.5 uA mirror
-unit plus the 1 uA floor of ztc_core,
+unit plus the 2.8 uA floor of ztc_core (tt),
 moderate inversion.} -460 55 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} -720 -250 0 0 {name=R2 W=0.35 L=130 model=res_high_po spiceprefix=X mult=1}

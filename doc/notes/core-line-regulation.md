@@ -9,4 +9,4 @@ We fixed it in two steps:
 - Six res_high_po segments (RS1 to RS6 in ztc_core, about 57 kOhm) sit between the output leg and IOUT. They drop about 0.57 V, so the output leg's drain sits near V_Z. Because V_Z equals I R(T) of the same resistor material, the two drains follow each other over temperature and the resistor corner.
 - The mirror units are now W/L = 6/3, which lowers V_SDSAT and the output conductance together.
 
-Line regulation is then 1.23 %/V at tt, 1.39 %/V at ss_cold and 0.51 %/V at ff_hot. The larger units put about 2.7 pF of gates on PG, which raised the crossover to 2.5 MHz and took the phase margin down to 59.5 degrees at ff_hot. The op-amp's Miller capacitor was raised from 2.1 pF to 2.9 pF (MIM 38 um x 38 um), which gives 71.5 to 80 degrees at a crossover of 1.8 MHz to 2 MHz.
+Line regulation is then 1.23 %/V at tt, 1.39 %/V at ss_cold and 0.51 %/V at ff_hot. The larger units raised the load on PG to about 1.3 pF (loop bench at tt, from the current into the split), which raised the crossover to 2.5 MHz and took the phase margin down to 59.5 degrees at ff_hot. The op-amp's Miller capacitor was raised from 2.1 pF to 2.9 pF (MIM 38 um x 38 um), which gives 71.5 to 80 degrees at a crossover of 1.8 MHz to 2 MHz.

@@ -10,6 +10,6 @@ There were two causes:
 We fixed it in two steps:
 
 - The sense device is now W/L = 0.42/15, so SU stays high until Z passes about 0.67 V at tt (DC sweep of the start-up alone).
-- A pfet_01v8 of W/L = 0.42/4 with its gate at VSS (MBF in ztc_core) feeds about 1 uA into IAMP whatever PG does. The op-amp keeps a working bias while the core is near zero current, and the positive-feedback path through its bias (design review L2) is weaker by the same share.
+- A pfet_01v8 of W/L = 0.42/4 with its gate at VSS (MBF in ztc_core) feeds current into IAMP whatever PG does: 2.8 uA at tt, 1.6 uA at ss_cold and 4.3 uA at ff_hot (op of the whole circuit after the startup transient). That is more than the 1 uA first estimated; with it the op-amp and its bias leg draw 16.9 uA at tt, above the plan's 15 uA budget for that branch, while the total supply current stays at 51.4 uA against the specification's 120 uA. The op-amp keeps a working bias while the core is near zero current, and the positive-feedback path through its bias (design review L2) is weaker by the same share.
 
-The startup bench then settles in 14.4 us at tt, 18.6 us at ss_cold and 11.5 us at ff_hot (signoff sim, schematic).
+The startup bench then settled in 14.4 us at tt, 18.6 us at ss_cold and 11.5 us at ff_hot (signoff sim, schematic). With the larger mirror units of the line-regulation fix it settles in 14.5 us at tt, 18.1 us at ss_cold and 11.8 us at ff_hot (signoff run, schematic).
