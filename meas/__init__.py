@@ -61,6 +61,18 @@ def span_check(record, low, high, tolerance, unit):
             f"and does not reach both {low:g} and {high:g} {unit}")
 
 
+def relative_spreads(record, low, high, reference, tolerance, unit):
+    """(max - min) / value at the reference point of every output over a sweep from low to high,
+    in column order."""
+    span_check(record, low, high, tolerance, unit)
+    index = point_index(record, reference, tolerance, unit)
+    spreads = []
+    for name, current in record.real_columns().items():
+        require_positive(record, name, current[index])
+        spreads.append((current.max() - current.min()) / current[index])
+    return spreads
+
+
 def require_positive(record, name, values):
     values = np.atleast_1d(values)
     if np.any(values <= 0):

@@ -2,7 +2,7 @@ import argparse
 import re
 import sys
 
-from . import point_index, read, require_positive, run, span_check
+from . import read, relative_spreads, run
 
 COLD, HOT, ROOM = -40.0, 125.0, 27.0
 TOLERANCE = 1e-3  # C
@@ -10,15 +10,8 @@ TOLERANCE = 1e-3  # C
 
 def box_drift(record):
     """Box drift of every output in ppm/C, in column order."""
-    span_check(record, COLD, HOT, TOLERANCE, "C")
-    room = point_index(record, ROOM, TOLERANCE, "C")
-
-    drifts = []
-    for name, current in record.real_columns().items():
-        require_positive(record, name, current[room])
-        drift = (current.max() - current.min()) / (current[room] * (HOT - COLD)) * 1e6
-        drifts.append(drift)
-    return drifts
+    return [spread / (HOT - COLD) * 1e6
+            for spread in relative_spreads(record, COLD, HOT, ROOM, TOLERANCE, "C")]
 
 
 def measure(arguments):

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import point_index, read, require_positive, run, span_check
+from . import read, relative_spreads, run
 
 LOW, HIGH, NOMINAL = 1.62, 1.98, 1.8
 TOLERANCE = 1e-3  # V
@@ -9,14 +9,8 @@ TOLERANCE = 1e-3  # V
 
 def line_regulation(record):
     """Line regulation of every output in %/V, in column order."""
-    span_check(record, LOW, HIGH, TOLERANCE, "V")
-    nominal = point_index(record, NOMINAL, TOLERANCE, "V")
-
-    regulations = []
-    for name, current in record.real_columns().items():
-        require_positive(record, name, current[nominal])
-        regulations.append((current.max() - current.min()) / current[nominal] / (HIGH - LOW) * 100)
-    return regulations
+    return [spread / (HIGH - LOW) * 100
+            for spread in relative_spreads(record, LOW, HIGH, NOMINAL, TOLERANCE, "V")]
 
 
 def measure(arguments):
