@@ -176,14 +176,14 @@ def sink():
     s.fet('MGONN', 'nfet_01v8_lvt', 800, 100, 0.42, 0.5, 'NCS', 'RANGE', 'GON', 'VSS', 'LVT, passes NC at 1.62 V')
     s.fet('MGONP', 'pfet_01v8_lvt', 1200, 100, 0.84, 0.5, 'GON', 'RANGEB', 'NCS', 'VDD', 'LVT, passes NC at 1.62 V')
     s.fet('MGONI', 'nfet_01v8', 1600, 100, P['wl'], P['ll'], 'GON', 'NB', 'GONL', 'VSS',
-          'about 1 uA, GON falls after GOFF rises')
+          '0.4 uA at tt, GON falls after GOFF rises')
     s.fet('MGONL', 'nfet_01v8', 1600, 350, 0.42, 0.5, 'GONL', 'RANGEB', 'VSS', 'VSS', 'switch, size not critical')
     s.fet('MGOFFN', 'nfet_01v8_lvt', 800, 350, 0.42, 0.5, 'NCS', 'RANGEB', 'GOFF', 'VSS', 'LVT, passes NC at 1.62 V')
     s.fet('MGOFFP', 'pfet_01v8_lvt', 1200, 350, 0.84, 0.5, 'GOFF', 'RANGE', 'NCS', 'VDD', 'LVT, passes NC at 1.62 V')
     s.fet('MGOFFI', 'nfet_01v8', 2000, 100, P['wl'], P['ll'], 'GOFF', 'NB', 'GOFFL', 'VSS',
-          'about 1 uA, GOFF falls after GON rises')
+          '0.4 uA at tt, GOFF falls after GON rises')
     s.fet('MGOFFL', 'nfet_01v8', 2000, 350, 0.42, 0.5, 'GOFFL', 'RANGE', 'VSS', 'VSS', 'switch, size not critical')
-    s.text('A gate line rises through its transmission gate within a few ns and falls at about 1 uA, '
+    s.text('A gate line rises through its transmission gate within a few ns and falls at about 0.4 uA (W/L 0.42/2 on NB), '
            'so the new cascodes conduct before the old ones let go and the unit drains do not collapse.',
            0, 450, 0.2)
 

@@ -64,7 +64,8 @@ C {lab_pin.sym} 170 -30 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} 130 0 0 0 {name=l18 lab=nbias}
 C {lab_pin.sym} 170 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 170 0 0 1 {name=l20 lab=VSS}
-T {Tail, 0.15 x M8: 0.63 uA at tt.
+T {Tail, W 1.5 against M8's 10 at equal L:
+0.63 uA of M8's 5.3 uA at tt (lower V_DS).
 Sets gm1 near 6 uS (4.8 to 7.0 uS).} 90 55 0 0 0.2 0.2 {}
 
 T {SECOND STAGE} 640 -520 0 0 0.3 0.3 {}

@@ -55,7 +55,7 @@ Every figure below comes from `signoff run signoff/ztcbias.toml` on the schemati
 | Phase margin (Tian's method at PG) | 55 deg | 75.7 | 80.2 | 71.5 |
 | Start-up after a 10 us ramp | 20 us | 14.5 us | 18.1 us | 11.8 us |
 | Start-up branch current once running (project row) | 50 nA | 0.04 nA | 0.001 nA | 4.2 nA |
-| Op-amp V_DS - V_DSAT, worst device (project row) | 100 mV | 452 mV | 232 mV | 193 mV |
+| Op-amp V_DS - V_DSAT, worst device (project row) | 140 mV | 452 mV | 232 mV | 193 mV |
 | Model against extracted circuit | 2% at tt | not built | | |
 
 The loop crosses over at 1.8 MHz to 2.0 MHz. At tt a 2% current step into R overshoots by 1.3%, which a second-order loop would show at 70 degrees, and a range change of one sink moves the other outputs by at most 0.67%, back within 1% at once (`make`, testbenches step and range_step).

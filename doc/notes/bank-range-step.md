@@ -11,7 +11,7 @@ We fixed it in three steps:
 
 - A 4 pF MIM on NC and another on NB, placed in ztc_bias.
 - A 50 kOhm res_high_po between NC and the transmission gates, so the charge is drawn over a few ns instead of one.
-- Each gate line now falls through a small nfet_01v8 with its gate on NB (W = 0.42 um, L = 2 um, about 1 uA) in series with the switch. The rising line reaches NC within a few ns and the falling one needs about 80 ns, so the switching is make-before-break and the unit drains stay within 30 mV of their bias. The limiter sits above the switch, because below it the limiter's triode channel shared its charge with the falling line and pulled it down at once.
+- Each gate line now falls through a small nfet_01v8 with its gate on NB (W = 0.42 um, L = 2 um, about 0.4 uA at tt by a DC run of the device alone at the bank's NB of 0.68 V) in series with the switch. The rising line reaches NC within a few ns and the falling one needs about 80 ns, so the switching is make-before-break and the unit drains stay within 30 mV of their bias. The limiter sits above the switch, because below it the limiter's triode channel shared its charge with the falling line and pulled it down at once.
 
 After the fix the worst peak deviation of outputs 1 to 3 is 0.46% to 0.93% at tt, ff_hot and ss at 125 C. No output stays more than 1% off after the edge. The worst case is ss_cold with the other sinks in the 1 uA range, where the peak is 1.17% and the output is back within 1% after 1.1 ns. The stepped sink itself settles to 1% within 20 to 40 ns going to 10 uA and within 85 to 115 ns going to 1 uA.
 
