@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-HIGH = {"count": 12, "w": 0.69, "l": 19}     # res_high_po body segments
+HIGH = {"count": 11, "w": 0.69, "l": 18.3}     # res_high_po body segments
 GENERIC = {"count": 2, "w": 0.33, "l": 10}   # res_generic_po trim segments
 DUMMIES = 2                                   # one res_high_po dummy at each end of the array
 
@@ -18,7 +18,7 @@ T {PORTS} 0 -280 0 0 0.3 0.3 {}
 C {iopin.sym} 20 -240 0 0 {name=p1 lab=TOP}
 C {iopin.sym} 20 -210 0 0 {name=p2 lab=BOT}
 C {iopin.sym} 20 -180 0 0 {name=p3 lab=VSS}
-T {12 x 19 um res_high_po at W=0.69 set about 114 kOhm, so 10 uA drops the ZTC device's V_GS} 0 -130 0 0 0.2 0.2 {}
+T {11 x 18.3 um res_high_po at W=0.69 set about 104 kOhm, so 10 uA drops the ZTC device's V_GS} 0 -130 0 0 0.2 0.2 {}
 T {Heads carry no temperature coefficient, so each segment is its own instance at its drawn length} 0 -110 0 0 0.2 0.2 {}
 T {2 x 10 um res_generic_po (+0.9e-3/K) trim the pair's first-order coefficient up to the device's} 0 -90 0 0 0.2 0.2 {}
 """

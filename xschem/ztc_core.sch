@@ -13,10 +13,10 @@ C {iopin.sym} -380 -340 0 0 {name=p5 lab=R}
 C {iopin.sym} -380 -310 0 0 {name=p6 lab=IOUT}
 C {iopin.sym} -380 -280 0 0 {name=p7 lab=IAMP}
 C {iopin.sym} -380 -250 0 0 {name=p8 lab=ICAS}
-T {PMOS MIRROR, UNITS W=6 L=3 LVT} 0 -420 0 0 0.3 0.3 {}
-T {LVT units keep PG near 0.77 V at ss_cold (1.11 V at tt) so the op-amp sink still works; W/L = 2 keeps V_SDSAT low and L=3 the output conductance, for line regulation at ff, 125 C, 1.62 V} 0 -390 0 0 0.2 0.2 {}
-T {Z and R legs share a drain voltage; the output leg is brought close to it by RS1 to RS6} 0 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MPDUM1 L=3 W=6 nf=1 mult=1
+T {PMOS MIRROR, UNITS W=16 L=2 NF=2 LVT} 0 -420 0 0 0.3 0.3 {}
+T {W/L = 8 runs the units in moderate inversion (gm/ID 11 to 15): V_SDSAT is 0.16 V at ss, low R, 125 C, where V_Z reaches 1.20 V and 1.62 V leaves the legs 0.42 V. L=2 keeps the output conductance low, because the output leg's drain sits up to 65 mV from V_Z. LVT keeps PG at 0.87 V or more (ss_cold).} 0 -390 0 0 0.2 0.2 {}
+T {Z and R legs share a drain voltage; the output leg is brought close to it by RS1 to RS4} 0 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MPDUM1 L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -25,7 +25,7 @@ C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=VDD}
 T {end dummy} -10 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -300 0 0 {name=MPZ1 L=3 W=6 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -300 0 0 {name=MPZ1 L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 180 -330 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 140 -300 0 0 {name=l6 lab=PG}
 C {lab_pin.sym} 180 -270 0 1 {name=l7 lab=Z}
 C {lab_pin.sym} 180 -300 0 1 {name=l8 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -300 0 0 {name=MPR1 L=3 W=6 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -300 0 0 {name=MPR1 L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 340 -330 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 300 -300 0 0 {name=l10 lab=PG}
 C {lab_pin.sym} 340 -270 0 1 {name=l11 lab=R}
 C {lab_pin.sym} 340 -300 0 1 {name=l12 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -300 0 0 {name=MPO1 L=3 W=6 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -300 0 0 {name=MPO1 L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 500 -330 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 460 -300 0 0 {name=l14 lab=PG}
 C {lab_pin.sym} 500 -270 0 1 {name=l15 lab=IOUTD}
 C {lab_pin.sym} 500 -300 0 1 {name=l16 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -300 0 0 {name=MPZ2 L=3 W=6 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -300 0 0 {name=MPZ2 L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 660 -330 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 620 -300 0 0 {name=l18 lab=PG}
 C {lab_pin.sym} 660 -270 0 1 {name=l19 lab=Z}
 C {lab_pin.sym} 660 -300 0 1 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=MPR2 L=3 W=6 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=MPR2 L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 820 -330 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 780 -300 0 0 {name=l22 lab=PG}
 C {lab_pin.sym} 820 -270 0 1 {name=l23 lab=R}
 C {lab_pin.sym} 820 -300 0 1 {name=l24 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -300 0 0 {name=MPO2 L=3 W=6 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -300 0 0 {name=MPO2 L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 980 -330 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 940 -300 0 0 {name=l26 lab=PG}
 C {lab_pin.sym} 980 -270 0 1 {name=l27 lab=IOUTD}
 C {lab_pin.sym} 980 -300 0 1 {name=l28 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -300 0 0 {name=MPC1 L=3 W=6 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -300 0 0 {name=MPC1 L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -81,16 +81,7 @@ C {lab_pin.sym} 1140 -330 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 1100 -300 0 0 {name=l30 lab=PG}
 C {lab_pin.sym} 1140 -270 0 1 {name=l31 lab=ICAS}
 C {lab_pin.sym} 1140 -300 0 1 {name=l32 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -300 0 0 {name=MPA1 L=3 W=6 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1300 -330 0 1 {name=l33 lab=VDD}
-C {lab_pin.sym} 1260 -300 0 0 {name=l34 lab=PG}
-C {lab_pin.sym} 1300 -270 0 1 {name=l35 lab=IAMP}
-C {lab_pin.sym} 1300 -300 0 1 {name=l36 lab=VDD}
-T {one unit, 2.5 uA, biases the op-amp} 1250 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 -300 0 0 {name=MPC2 L=3 W=6 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 -300 0 0 {name=MPC2 L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -99,7 +90,7 @@ C {lab_pin.sym} 1420 -300 0 0 {name=l38 lab=PG}
 C {lab_pin.sym} 1460 -270 0 1 {name=l39 lab=ICAS}
 C {lab_pin.sym} 1460 -300 0 1 {name=l40 lab=VDD}
 T {two units, 5 uA, cascode bias leg} 1090 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -300 0 0 {name=MPO3 L=3 W=6 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -300 0 0 {name=MPO3 L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -107,7 +98,7 @@ C {lab_pin.sym} 1620 -330 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 1580 -300 0 0 {name=l42 lab=PG}
 C {lab_pin.sym} 1620 -270 0 1 {name=l43 lab=IOUTD}
 C {lab_pin.sym} 1620 -300 0 1 {name=l44 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 -300 0 0 {name=MPR3 L=3 W=6 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 -300 0 0 {name=MPR3 L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -115,7 +106,7 @@ C {lab_pin.sym} 1780 -330 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 1740 -300 0 0 {name=l46 lab=PG}
 C {lab_pin.sym} 1780 -270 0 1 {name=l47 lab=R}
 C {lab_pin.sym} 1780 -300 0 1 {name=l48 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 -300 0 0 {name=MPZ3 L=3 W=6 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 -300 0 0 {name=MPZ3 L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -123,7 +114,7 @@ C {lab_pin.sym} 1940 -330 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 1900 -300 0 0 {name=l50 lab=PG}
 C {lab_pin.sym} 1940 -270 0 1 {name=l51 lab=Z}
 C {lab_pin.sym} 1940 -300 0 1 {name=l52 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 -300 0 0 {name=MPO4 L=3 W=6 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 -300 0 0 {name=MPO4 L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -131,7 +122,7 @@ C {lab_pin.sym} 2100 -330 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 2060 -300 0 0 {name=l54 lab=PG}
 C {lab_pin.sym} 2100 -270 0 1 {name=l55 lab=IOUTD}
 C {lab_pin.sym} 2100 -300 0 1 {name=l56 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 -300 0 0 {name=MPR4 L=3 W=6 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 -300 0 0 {name=MPR4 L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -139,7 +130,7 @@ C {lab_pin.sym} 2260 -330 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 2220 -300 0 0 {name=l58 lab=PG}
 C {lab_pin.sym} 2260 -270 0 1 {name=l59 lab=R}
 C {lab_pin.sym} 2260 -300 0 1 {name=l60 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -300 0 0 {name=MPZ4 L=3 W=6 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -300 0 0 {name=MPZ4 L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -147,7 +138,7 @@ C {lab_pin.sym} 2420 -330 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 2380 -300 0 0 {name=l62 lab=PG}
 C {lab_pin.sym} 2420 -270 0 1 {name=l63 lab=Z}
 C {lab_pin.sym} 2420 -300 0 1 {name=l64 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2560 -300 0 0 {name=MPDUM2 L=3 W=6 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2560 -300 0 0 {name=MPDUM2 L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -157,7 +148,7 @@ C {lab_pin.sym} 2580 -270 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 2580 -300 0 1 {name=l68 lab=VDD}
 T {end dummy} 2550 -250 0 0 0.2 0.2 {}
 T {ZTC DEVICE} 0 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 160 0 0 0 {name=MZ L=3.9 W=1.05 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 160 0 0 0 {name=MZ L=12 W=4.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -165,7 +156,7 @@ C {lab_pin.sym} 180 -30 0 1 {name=l69 lab=Z}
 C {lab_pin.sym} 140 0 0 0 {name=l70 lab=Z}
 C {lab_pin.sym} 180 30 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 180 0 0 1 {name=l72 lab=VSS}
-T {W/L = 1.05/3.9 puts 10 uA at roughly 2.5 times its ZTC current, so V_GS rises with T at the resistor pair's coefficient} 0 60 0 0 0.2 0.2 {}
+T {W/L = 4.15/12 runs 10 uA above the ZTC current, so V_GS rises with T at the resistor pair's coefficient. At the same coefficient the long channel sits about 0.1 V lower than L=3.9, which the mirror needs at ss, low R, 125 C and 1.62 V.} 0 60 0 0 0.2 0.2 {}
 T {START-UP} 800 -120 0 0 0.3 0.3 {}
 T {Z low (no current) lifts SU and MST pulls PG down; a live Z near 1.1 V holds SU at ground} 800 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MSU1 L=8 W=0.42 nf=1 mult=1
@@ -203,13 +194,6 @@ C {lab_pin.sym} 1180 100 0 0 {name=l86 lab=SU}
 C {lab_pin.sym} 1220 130 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 1220 100 0 1 {name=l88 lab=VSS}
 T {pull-down on PG, tens of uA when SU is high, off with SU at ground} 1260 60 0 0 0.2 0.2 {}
-T {WIRE ESTIMATES} 1600 -120 0 0 0.3 0.3 {}
-C {capa.sym} 1600 0 0 0 {name=Cw_su m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1600 -30 0 0 {name=l89 lab=SU}
-C {lab_pin.sym} 1600 30 0 0 {name=l90 lab=VSS}
-C {capa.sym} 1700 0 0 0 {name=Cw_sum m=1 value=1f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1700 -30 0 0 {name=l91 lab=SUM}
-C {lab_pin.sym} 1700 30 0 0 {name=l92 lab=VSS}
 T {OP-AMP BIAS FLOOR} 1600 160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 260 0 0 {name=MBF L=4 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -219,33 +203,30 @@ C {lab_pin.sym} 1620 230 0 1 {name=l93 lab=VDD}
 C {lab_pin.sym} 1580 260 0 0 {name=l94 lab=VSS}
 C {lab_pin.sym} 1620 290 0 1 {name=l95 lab=IAMP}
 C {lab_pin.sym} 1620 260 0 1 {name=l96 lab=VDD}
-T {gate at VSS, 2.8 uA into IAMP at tt (1.6 uA at ss_cold, 4.3 uA at ff_hot) whatever PG does: the op-amp keeps a working bias and slew rate while the core is still near zero current} 1660 300 0 0 0.2 0.2 {}
+T {gate at VSS, the op-amp's only bias: 2.9 uA at tt (1.6 uA at ss_cold, 4.3 uA at ff_hot). A bias leg on PG let a DC solution latch with PG low and Z and R at the supply, so none is used.} 1660 300 0 0 0.2 0.2 {}
 T {OUTPUT LEG DROP} 0 380 0 0 0.3 0.3 {}
-T {6 x 19 um res_high_po drop 10 uA by about 0.57 V, so IOUTD sits near V_Z = I R(T) and follows it over temperature and resistor corner; without them the output leg had 0.5 V more V_SD than the core legs and line regulation reached 21 %/V at ff, 125 C} 0 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 500 0 0 {name=RS1 W=0.69 L=19 model=res_high_po spiceprefix=X mult=1}
+T {4 x 18.3 um res_high_po drop 10 uA by about 0.36 V, so IOUTD sits within 65 mV of V_Z at tt from -40 C to 125 C and follows the resistor corner; without a drop the output leg had 0.5 V more V_SD than the core legs and line regulation reached 21 %/V at ff, 125 C. RSDUM1 and RSDUM2 end the array.} 0 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 500 0 0 {name=RS1 W=0.69 L=18.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 470 0 0 {name=lr0a lab=IOUTD}
 C {lab_pin.sym} 0 530 0 0 {name=lr0b lab=IS1}
 C {lab_pin.sym} -20 500 0 0 {name=lr0c lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 100 500 0 0 {name=RS2 W=0.69 L=19 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 500 0 0 {name=RS2 W=0.69 L=18.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 470 0 0 {name=lr1a lab=IS1}
 C {lab_pin.sym} 100 530 0 0 {name=lr1b lab=IS2}
 C {lab_pin.sym} 80 500 0 0 {name=lr1c lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 200 500 0 0 {name=RS3 W=0.69 L=19 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 500 0 0 {name=RS3 W=0.69 L=18.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 470 0 0 {name=lr2a lab=IS2}
 C {lab_pin.sym} 200 530 0 0 {name=lr2b lab=IS3}
 C {lab_pin.sym} 180 500 0 0 {name=lr2c lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 300 500 0 0 {name=RS4 W=0.69 L=19 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 500 0 0 {name=RS4 W=0.69 L=18.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 470 0 0 {name=lr3a lab=IS3}
-C {lab_pin.sym} 300 530 0 0 {name=lr3b lab=IS4}
+C {lab_pin.sym} 300 530 0 0 {name=lr3b lab=IOUT}
 C {lab_pin.sym} 280 500 0 0 {name=lr3c lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 500 0 0 {name=RS5 W=0.69 L=19 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 470 0 0 {name=lr4a lab=IS4}
-C {lab_pin.sym} 400 530 0 0 {name=lr4b lab=IS5}
-C {lab_pin.sym} 380 500 0 0 {name=lr4c lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 500 500 0 0 {name=RS6 W=0.69 L=19 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 500 470 0 0 {name=lr5a lab=IS5}
-C {lab_pin.sym} 500 530 0 0 {name=lr5b lab=IOUT}
-C {lab_pin.sym} 480 500 0 0 {name=lr5c lab=VSS}
-C {capa.sym} 1800 0 0 0 {name=Cw_ioutd m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1800 -30 0 0 {name=l97 lab=IOUTD}
-C {lab_pin.sym} 1800 30 0 0 {name=l98 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -100 500 0 0 {name=RSDUM1 W=0.69 L=18.3 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -100 470 0 0 {name=lrd1a lab=VSS}
+C {lab_pin.sym} -100 530 0 0 {name=lrd1b lab=VSS}
+C {lab_pin.sym} -120 500 0 0 {name=lrd1c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 400 500 0 0 {name=RSDUM2 W=0.69 L=18.3 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 470 0 0 {name=lrd2a lab=VSS}
+C {lab_pin.sym} 400 530 0 0 {name=lrd2b lab=VSS}
+C {lab_pin.sym} 380 500 0 0 {name=lrd2c lab=VSS}

@@ -52,7 +52,7 @@ C {lab_pin.sym} 320 -230 0 1 {name=l13 lab=stage1}
 C {lab_pin.sym} 280 -200 0 0 {name=l14 lab=INP}
 C {lab_pin.sym} 320 -170 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 320 -200 0 1 {name=l16 lab=VSS}
-T {Input pair, weak inversion at 0.32 uA (tt).
+T {Input pair, weak inversion at 0.16 uA each (tt).
 32 um2 for 1.4 mV pair offset sigma.
 W/L 0.5 keeps the tail low for headroom.} 240 -145 0 0 0.2 0.2 {}
 
@@ -61,15 +61,15 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 170 -30 0 1 {name=l17 lab=tail}
-C {lab_pin.sym} 130 0 0 0 {name=l18 lab=nbias}
+C {lab_pin.sym} 130 0 0 0 {name=l18 lab=IBIAS}
 C {lab_pin.sym} 170 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 170 0 0 1 {name=l20 lab=VSS}
 T {Tail, W 1.5 against M8's 10 at equal L:
-0.63 uA of M8's 5.3 uA at tt (lower V_DS).
-Sets gm1 near 6 uS (4.8 to 7.0 uS).} 90 55 0 0 0.2 0.2 {}
+0.32 uA of M8's 2.9 uA at tt (lower V_DS).
+Sets gm1 near 3.5 uS (2.1 to 4.6 uS).} 90 55 0 0 0.2 0.2 {}
 
 T {SECOND STAGE} 640 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -400 0 0 {name=M5 L=1 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -400 0 0 {name=M5 L=1 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -77,39 +77,40 @@ C {lab_pin.sym} 720 -430 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 680 -400 0 0 {name=l22 lab=stage1}
 C {lab_pin.sym} 720 -370 0 1 {name=l23 lab=OUT}
 C {lab_pin.sym} 720 -400 0 1 {name=l24 lab=VDD}
-T {LVT common source, 10.9 uA at tt. Gate voltage
-matches M3 (no systematic offset). A weaker
-M5 lets M6 latch PG low.} 640 -345 0 0 0.2 0.2 {}
+T {LVT common source, 5.9 uA at tt. W=12 is 1.5 times
+the width that matches M3's gate voltage, so PG is
+pulled up when Z and R sit at the supply and the
+pair is starved. A balanced M5 let PG latch low.} 640 -345 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M6 L=4 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l25 lab=OUT}
-C {lab_pin.sym} 680 0 0 0 {name=l26 lab=nbias}
+C {lab_pin.sym} 680 0 0 0 {name=l26 lab=IBIAS}
 C {lab_pin.sym} 720 30 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 720 0 0 1 {name=l28 lab=VSS}
-T {Sink, twice M8. PG sits at 0.77 V at ss_cold;
-the margins bench gives every op-amp device
-at least 190 mV above V_DSAT at the three corners.} 640 55 0 0 0.2 0.2 {}
+T {Sink, twice M8. PG sits at 0.87 V or more (ss_cold),
+where the margins bench gives every op-amp device
+at least 380 mV above V_DSAT.} 640 55 0 0 0.2 0.2 {}
 
 T {COMPENSATION} 440 -330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 500 -250 0 0 {name=R1 W=0.69 L=60 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 -280 0 1 {name=l29 lab=stage1}
 C {lab_pin.sym} 500 -220 0 1 {name=l30 lab=zero}
 C {lab_pin.sym} 480 -250 0 0 {name=l31 lab=VSS}
-T {Nulling resistor, 29 kOhm, about twice
-(1 + C_PG/Cc)/gm2, so the zero stays in the left
-half plane when gm2 falls at 125 C.} 530 -270 0 0 0.2 0.2 {}
+T {Nulling resistor, 29 kOhm, about
+(1 + C_PG/Cc)/gm2 at ss_cold (gm2 53 uS),
+so the zero stays in the left half plane.} 530 -270 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -100 0 0 {name=C1 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 -130 0 1 {name=l32 lab=zero}
 C {lab_pin.sym} 500 -70 0 1 {name=l33 lab=OUT}
-T {Miller capacitor, 2.9 pF, against about 1.3 pF
-on PG (loop bench, tt): crossover near 2 MHz
-with 70 degrees or more. Bottom plate on OUT.} 530 -110 0 0 0.2 0.2 {}
+T {Miller capacitor, 2.9 pF, against about 1.7 pF
+on PG: crossover 1.5 MHz at tt, 63 to 67 degrees
+at the three corners. Bottom plate on OUT.} 530 -110 0 0 0.2 0.2 {}
 
-T {BIAS AND FILTER} -760 -330 0 0 0.3 0.3 {}
+T {BIAS} -760 -330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 0 0 0 {name=M8 L=4 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -118,47 +119,6 @@ C {lab_pin.sym} -380 -30 0 1 {name=l34 lab=IBIAS}
 C {lab_pin.sym} -420 0 0 0 {name=l35 lab=IBIAS}
 C {lab_pin.sym} -380 30 0 1 {name=l36 lab=VSS}
 C {lab_pin.sym} -380 0 0 1 {name=l37 lab=VSS}
-T {Bias diode for IBIAS: one 2.5 uA mirror
-unit plus the 2.8 uA floor of ztc_core (tt),
-moderate inversion.} -460 55 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/res_high_po.sym} -720 -250 0 0 {name=R2 W=0.35 L=130 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -720 -280 0 1 {name=l38 lab=IBIAS}
-C {lab_pin.sym} -720 -220 0 1 {name=l39 lab=filter1}
-C {lab_pin.sym} -740 -250 0 0 {name=l40 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -640 -250 0 0 {name=R3 W=0.35 L=130 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -640 -280 0 1 {name=l41 lab=filter1}
-C {lab_pin.sym} -640 -220 0 1 {name=l42 lab=filter2}
-C {lab_pin.sym} -660 -250 0 0 {name=l43 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -560 -250 0 0 {name=R4 W=0.35 L=130 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -560 -280 0 1 {name=l44 lab=filter2}
-C {lab_pin.sym} -560 -220 0 1 {name=l45 lab=nbias}
-C {lab_pin.sym} -580 -250 0 0 {name=l46 lab=VSS}
-T {R2 to R4: bias filter, 3 x 130 kOhm. With C2 the corner
-is 75 kHz, below a tenth of the crossover, because IBIAS
-follows PG and closes a positive-feedback path through M6.
-A lower corner gains no phase and delays start-up.} -760 -190 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/cap_mim_m3_1.sym} -160 0 0 0 {name=C2 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {lab_pin.sym} -160 -30 0 1 {name=l62 lab=nbias}
-C {lab_pin.sym} -160 30 0 1 {name=l63 lab=VSS}
-T {Filter capacitor, 5 pF} -220 55 0 0 0.2 0.2 {}
-
-T {WIRE ESTIMATES} -60 150 0 0 0.3 0.3 {}
-C {capa.sym} 0 230 0 0 {name=Cw_tail m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 200 0 1 {name=l64 lab=tail}
-C {lab_pin.sym} 0 260 0 1 {name=l65 lab=VSS}
-C {capa.sym} 120 230 0 0 {name=Cw_stage1 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 120 200 0 1 {name=l66 lab=stage1}
-C {lab_pin.sym} 120 260 0 1 {name=l67 lab=VSS}
-C {capa.sym} 240 230 0 0 {name=Cw_mirror m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 240 200 0 1 {name=l68 lab=mirror}
-C {lab_pin.sym} 240 260 0 1 {name=l69 lab=VSS}
-C {capa.sym} 360 230 0 0 {name=Cw_zero m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 360 200 0 1 {name=l70 lab=zero}
-C {lab_pin.sym} 360 260 0 1 {name=l71 lab=VSS}
-C {capa.sym} 480 230 0 0 {name=Cw_nbias m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 480 200 0 1 {name=l72 lab=nbias}
-C {lab_pin.sym} 480 260 0 1 {name=l73 lab=VSS}
-T {About 0.1 fF/um on metal 1 and 2.
-nbias crosses the cell to M6.} -60 290 0 0 0.2 0.2 {}
+T {Bias diode for IBIAS, fed by the floor
+of ztc_core alone (2.9 uA at tt), so the
+bias never follows PG.} -460 55 0 0 0.2 0.2 {}
