@@ -13,10 +13,10 @@ C {iopin.sym} -380 -340 0 0 {name=p5 lab=R}
 C {iopin.sym} -380 -310 0 0 {name=p6 lab=IOUT}
 C {iopin.sym} -380 -280 0 0 {name=p7 lab=IAMP}
 C {iopin.sym} -380 -250 0 0 {name=p8 lab=ICAS}
-T {PMOS MIRROR, UNITS W=16 L=2 NF=2 LVT} 0 -420 0 0 0.3 0.3 {}
-T {W/L = 8 runs the units in moderate inversion (gm/ID 11 to 15): V_SDSAT is 0.16 V at ss, low R, 125 C, where V_Z reaches 1.20 V and 1.62 V leaves the legs 0.42 V. L=2 keeps the output conductance low, because the output leg's drain sits up to 65 mV from V_Z. LVT keeps PG at 0.87 V or more (ss_cold).} 0 -390 0 0 0.2 0.2 {}
+T {PMOS MIRROR, UNITS W=8 L=2 NF=2 LVT} 0 -420 0 0 0.3 0.3 {}
+T {W/L = 4 runs the units in moderate inversion (gm/ID 9 to 13 at tt): V_SDSAT is 0.21 V at ss, low R, 125 C, where V_Z reaches 1.20 V and 1.62 V leaves the legs 0.42 V. Wider units lift PG towards VDD and squeeze M5 of the op-amp at ff, 125 C. L=2 keeps the output conductance low, because the output leg's drain sits up to 65 mV from V_Z. LVT keeps PG at 0.82 V or more (ss_cold).} 0 -390 0 0 0.2 0.2 {}
 T {Z and R legs share a drain voltage; the output leg is brought close to it by RS1 to RS4} 0 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MPDUM1 L=2 W=16 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MPDUM1 L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -25,7 +25,7 @@ C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=VDD}
 T {end dummy} -10 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -300 0 0 {name=MPZ1 L=2 W=16 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -300 0 0 {name=MPZ1 L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 180 -330 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 140 -300 0 0 {name=l6 lab=PG}
 C {lab_pin.sym} 180 -270 0 1 {name=l7 lab=Z}
 C {lab_pin.sym} 180 -300 0 1 {name=l8 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -300 0 0 {name=MPR1 L=2 W=16 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -300 0 0 {name=MPR1 L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 340 -330 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 300 -300 0 0 {name=l10 lab=PG}
 C {lab_pin.sym} 340 -270 0 1 {name=l11 lab=R}
 C {lab_pin.sym} 340 -300 0 1 {name=l12 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -300 0 0 {name=MPO1 L=2 W=16 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -300 0 0 {name=MPO1 L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 500 -330 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 460 -300 0 0 {name=l14 lab=PG}
 C {lab_pin.sym} 500 -270 0 1 {name=l15 lab=IOUTD}
 C {lab_pin.sym} 500 -300 0 1 {name=l16 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -300 0 0 {name=MPZ2 L=2 W=16 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -300 0 0 {name=MPZ2 L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 660 -330 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 620 -300 0 0 {name=l18 lab=PG}
 C {lab_pin.sym} 660 -270 0 1 {name=l19 lab=Z}
 C {lab_pin.sym} 660 -300 0 1 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=MPR2 L=2 W=16 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=MPR2 L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 820 -330 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 780 -300 0 0 {name=l22 lab=PG}
 C {lab_pin.sym} 820 -270 0 1 {name=l23 lab=R}
 C {lab_pin.sym} 820 -300 0 1 {name=l24 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -300 0 0 {name=MPO2 L=2 W=16 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -300 0 0 {name=MPO2 L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 980 -330 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 940 -300 0 0 {name=l26 lab=PG}
 C {lab_pin.sym} 980 -270 0 1 {name=l27 lab=IOUTD}
 C {lab_pin.sym} 980 -300 0 1 {name=l28 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -300 0 0 {name=MPC1 L=2 W=16 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -300 0 0 {name=MPC1 L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 1140 -330 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 1100 -300 0 0 {name=l30 lab=PG}
 C {lab_pin.sym} 1140 -270 0 1 {name=l31 lab=ICAS}
 C {lab_pin.sym} 1140 -300 0 1 {name=l32 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 -300 0 0 {name=MPC2 L=2 W=16 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 -300 0 0 {name=MPC2 L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 1420 -300 0 0 {name=l38 lab=PG}
 C {lab_pin.sym} 1460 -270 0 1 {name=l39 lab=ICAS}
 C {lab_pin.sym} 1460 -300 0 1 {name=l40 lab=VDD}
 T {two units, 5 uA, cascode bias leg} 1090 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -300 0 0 {name=MPO3 L=2 W=16 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -300 0 0 {name=MPO3 L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 1620 -330 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 1580 -300 0 0 {name=l42 lab=PG}
 C {lab_pin.sym} 1620 -270 0 1 {name=l43 lab=IOUTD}
 C {lab_pin.sym} 1620 -300 0 1 {name=l44 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 -300 0 0 {name=MPR3 L=2 W=16 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 -300 0 0 {name=MPR3 L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 1780 -330 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 1740 -300 0 0 {name=l46 lab=PG}
 C {lab_pin.sym} 1780 -270 0 1 {name=l47 lab=R}
 C {lab_pin.sym} 1780 -300 0 1 {name=l48 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 -300 0 0 {name=MPZ3 L=2 W=16 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 -300 0 0 {name=MPZ3 L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 1940 -330 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 1900 -300 0 0 {name=l50 lab=PG}
 C {lab_pin.sym} 1940 -270 0 1 {name=l51 lab=Z}
 C {lab_pin.sym} 1940 -300 0 1 {name=l52 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 -300 0 0 {name=MPO4 L=2 W=16 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 -300 0 0 {name=MPO4 L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 2100 -330 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 2060 -300 0 0 {name=l54 lab=PG}
 C {lab_pin.sym} 2100 -270 0 1 {name=l55 lab=IOUTD}
 C {lab_pin.sym} 2100 -300 0 1 {name=l56 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 -300 0 0 {name=MPR4 L=2 W=16 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 -300 0 0 {name=MPR4 L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 2260 -330 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 2220 -300 0 0 {name=l58 lab=PG}
 C {lab_pin.sym} 2260 -270 0 1 {name=l59 lab=R}
 C {lab_pin.sym} 2260 -300 0 1 {name=l60 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -300 0 0 {name=MPZ4 L=2 W=16 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -300 0 0 {name=MPZ4 L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 2420 -330 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 2380 -300 0 0 {name=l62 lab=PG}
 C {lab_pin.sym} 2420 -270 0 1 {name=l63 lab=Z}
 C {lab_pin.sym} 2420 -300 0 1 {name=l64 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2560 -300 0 0 {name=MPDUM2 L=2 W=16 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2560 -300 0 0 {name=MPDUM2 L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

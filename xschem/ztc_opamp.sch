@@ -69,7 +69,7 @@ T {Tail, W 1.5 against M8's 10 at equal L:
 Sets gm1 near 3.5 uS (2.1 to 4.6 uS).} 90 55 0 0 0.2 0.2 {}
 
 T {SECOND STAGE} 640 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -400 0 0 {name=M5 L=1 W=12 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -400 0 0 {name=M5 L=1 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -77,10 +77,11 @@ C {lab_pin.sym} 720 -430 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 680 -400 0 0 {name=l22 lab=stage1}
 C {lab_pin.sym} 720 -370 0 1 {name=l23 lab=OUT}
 C {lab_pin.sym} 720 -400 0 1 {name=l24 lab=VDD}
-T {LVT common source, 5.9 uA at tt. W=12 is 1.5 times
+T {LVT common source, 5.9 uA at tt. W=10 is 1.25 times
 the width that matches M3's gate voltage, so PG is
 pulled up when Z and R sit at the supply and the
-pair is starved. A balanced M5 let PG latch low.} 640 -345 0 0 0.2 0.2 {}
+pair is starved. A balanced M5 let PG latch low.
+A wider one leaves M4 less than 140 mV at ff, 125 C.} 640 -345 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M6 L=4 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -90,9 +91,9 @@ C {lab_pin.sym} 720 -30 0 1 {name=l25 lab=OUT}
 C {lab_pin.sym} 680 0 0 0 {name=l26 lab=IBIAS}
 C {lab_pin.sym} 720 30 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 720 0 0 1 {name=l28 lab=VSS}
-T {Sink, twice M8. PG sits at 0.87 V or more (ss_cold),
+T {Sink, twice M8. PG sits at 0.82 V or more (ss_cold),
 where the margins bench gives every op-amp device
-at least 380 mV above V_DSAT.} 640 55 0 0 0.2 0.2 {}
+at least 370 mV above V_DSAT.} 640 55 0 0 0.2 0.2 {}
 
 T {COMPENSATION} 440 -330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 500 -250 0 0 {name=R1 W=0.69 L=60 model=res_high_po spiceprefix=X mult=1}
@@ -100,14 +101,14 @@ C {lab_pin.sym} 500 -280 0 1 {name=l29 lab=stage1}
 C {lab_pin.sym} 500 -220 0 1 {name=l30 lab=zero}
 C {lab_pin.sym} 480 -250 0 0 {name=l31 lab=VSS}
 T {Nulling resistor, 29 kOhm, about
-(1 + C_PG/Cc)/gm2 at ss_cold (gm2 53 uS),
+(1 + C_PG/Cc)/gm2 at ss_cold (gm2 51 uS),
 so the zero stays in the left half plane.} 530 -270 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -100 0 0 {name=C1 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 -130 0 1 {name=l32 lab=zero}
 C {lab_pin.sym} 500 -70 0 1 {name=l33 lab=OUT}
-T {Miller capacitor, 2.9 pF, against about 1.7 pF
-on PG: crossover 1.5 MHz at tt, 63 to 67 degrees
+T {Miller capacitor, 2.9 pF, against about 1.1 pF
+on PG: crossover 1.2 MHz at tt, 71 to 73 degrees
 at the three corners. Bottom plate on OUT.} 530 -110 0 0 0.2 0.2 {}
 
 T {BIAS} -760 -330 0 0 0.3 0.3 {}
