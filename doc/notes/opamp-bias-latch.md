@@ -7,6 +7,6 @@ At that solution the op-amp's inputs sit at the supply and the input pair has no
 We fixed it in two steps:
 
 - The op-amp takes its bias from the floor device MBF in ztc_core alone. The bias leg on PG and its filter (3 x 130 kOhm and 5 pF) are gone, which also removes the positive-feedback path through the bias that the filter was there to slow.
-- M5 is W=12, 1.5 times the width at which its gate voltage matches M3's. With a starved input pair it outsources M6 and PG rises out of the latch. The loop's gain hides the systematic offset that this leaves.
+- M5 is W=10, 1.25 times the width at which its gate voltage matches M3's. With a starved input pair it outsources M6 and PG rises out of the latch. The loop's gain hides the systematic offset that this leaves. A wider M5 (W=12) also escaped, but its lower gate drive left M4 less than 140 mV above saturation at ff, 125 C.
 
-DC sweeps at tt, ss_cold, ff_hot and ss with low R and C then found only the operating point, and the loop bench at tt reads 66.6 degrees at 1.5 MHz (signoff sim, schematic). The op-amp bias now varies with the supply (1.6 uA at ss_cold, 4.3 uA at ff_hot), which moves the crossover but not the margin, because gm1 and gm2 scale together.
+The startup bench compares each output after the ramp with the DC solution at the same corner, and the two agree at tt, ss_cold, ff_hot and every crossing in doc/crossings.md (signoff sim, schematic). The op-amp bias now varies with the supply (1.6 uA at ss_cold, 4.3 uA at ff_hot), which moves the crossover but not the margin, because gm1 and gm2 scale together.
