@@ -1,21 +1,6 @@
 * loop: return ratio of the reference loop at PG by Tian's method
 .include $ROOT/benches/core_split.spice
+.include $ROOT/benches/bank_load.spice
 
-.control
-set wr_singlescale
-set wr_vecnames
-save v(pga) v(pgb) i(vinj)
-
-* VOLTAGE INJECTION
-alter @vinj[acmag]=1
-alter @iinj[acmag]=0
-ac dec 20 10 1g
-wrdata loop_v.txt v(pga) v(pgb) i(vinj)
-
-* CURRENT INJECTION
-alter @vinj[acmag]=0
-alter @iinj[acmag]=1
-ac dec 20 10 1g
-wrdata loop_i.txt v(pga) v(pgb) i(vinj)
-.endc
+.include $ROOT/benches/tian.spice
 .end

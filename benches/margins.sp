@@ -18,7 +18,7 @@ XR1 c_stage1 c_inp c_tail 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=8
 XR2 c_mirror c_inn c_tail 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=8
 XR3 c_mirror c_mirror c_vdd c_vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=8
 XR4 c_stage1 c_mirror c_vdd c_vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=8
-XR5 c_out c_stage1 c_vdd c_vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1
+XR5 c_out c_stage1 c_vdd c_vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=1
 XR6 c_out c_bias 0 0 sky130_fd_pr__nfet_01v8 W=20 L=4
 XR7 c_tail c_bias 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=4
 XR8 c_bias c_bias 0 0 sky130_fd_pr__nfet_01v8 W=10 L=4

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit existed, by reading and arithmetic. Each
 finding below names the case that broke the plan, how serious it was, what the
 design does about it, and the testbench or test that now covers it. A later
-reading of the plan added S1 and S2.
+reading of the plan added S1 and S2. R1 to R4 come from running the first cut's
+benches at crossings of the specification's ranges, and B1 from repairing them.
 
 .. list-table::
    :header-rows: 1
@@ -38,10 +39,10 @@ reading of the plan added S1 and S2.
      - The op-amp's bias is a mirror leg on PG, a positive-feedback path
        with a return ratio of 0.4 to 0.9 that can cost the loop its margin.
      - serious
-     - The op-amp's bias gate line is low-passed by res_high_po and MIM,
-       well below the crossover, and a fixed floor (MBF in ztc_core, 2.8 uA
-       at tt, 1.6 uA to 4.3 uA over the corners) feeds the bias node
-       whatever PG does.
+     - The op-amp takes its bias from a floor that does not follow PG (MBF
+       in ztc_core, 2.9 uA at tt, 1.6 uA to 4.3 uA over the corners), so
+       the path is gone. A first cut low-passed a bias leg on PG instead
+       (see B1).
      - loop bench with the injection driving every PG load, the bias leg
        included; step bench; startup bench with the filter in place
    * - L3
@@ -58,25 +59,27 @@ reading of the plan added S1 and S2.
        -40 C, and PG with a regular-VT mirror sits near 0.26 V.
      - serious
      - pfet_01v8_lvt first-stage loads and second stage, and a
-       pfet_01v8_lvt mirror, which lifts PG to 0.77 V at ss_cold (op of
+       pfet_01v8_lvt mirror, which lifts PG to 0.82 V at ss_cold (op of
        the whole circuit).
      - margins bench at every corner (project row opamp_margin); crossings
-       run (not built yet)
+       run (doc/crossings.md)
    * - L5
      - The crossover rises up to two times at cold with low resistors and
        capacitors while the poles move less than 20%.
      - serious
-     - Poles budgeted at the fastest case. With about 1.3 pF on PG (loop
-       bench at tt) and a 2.9 pF Miller capacitor the loop crosses at 1.8 MHz to 2 MHz
-       at the three corners. The fastest case has not been run since.
-     - loop bench at ss_cold; crossings run (not built yet)
+     - Poles budgeted at the fastest case. With about 1.1 pF on PG and a
+       2.9 pF Miller capacitor the loop crosses at 0.9 MHz to 1.3 MHz at the
+       three corners and at 3.0 MHz at the fastest crossing (ff, -40 C,
+       1.98 V, low R and C).
+     - loop bench at every corner (phase_margin); crossings run
+       (doc/crossings.md)
    * - L6
      - V_DSAT grows about 1.8 times from -40 C to 125 C, so a sink sized
        at cold runs into triode at 0.5 V when hot.
      - serious
      - Units near gm/ID of 15 with V_DS(mirror) + V_DSAT(cascode) budgeted
        at 125 C, and NC from a replica at the units' density.
-     - outputs bench at ff_hot (sink_error); crossings run (not built yet)
+     - outputs bench at ff_hot (sink_error); crossings run (doc/crossings.md)
    * - L7
      - Switching idle unit gates onto NB dips NB by about 90 mV and upsets
        the other outputs for 20 to 30 ns.
@@ -111,3 +114,45 @@ reading of the plan added S1 and S2.
        currents in the settled transient at every corner, held to 50 nA by
        the project's row startup_idle.
      - supply bench (startup_idle)
+   * - R1
+     - ss MOS with low R and C at 1.62 V: V_Z reaches 1.40 V at 125 C and
+       leaves the mirror 0.22 V, the Z and R legs enter triode, drift reads
+       575 ppm/C and line regulation 7.9 %/V (3.7 %/V at -40 C).
+     - serious
+     - ZTC device at L=12 (W/L = 4.15/12), which sits about 0.1 V lower
+       at the same coefficient, so V_Z is 1.20 V there. Mirror units
+       W/L = 8/2 in moderate inversion keep 0.21 V above V_SDSAT. The
+       resistor pair and the output-leg drop were resized with it.
+     - drift and line benches at the crossing, kept as the corner
+       ss_hot_lv in signoff/ztcbias.toml; crossings run (doc/crossings.md)
+   * - R2
+     - fs MOS, 125 C, low R: line regulation 3.6 %/V, the same mechanism.
+     - serious
+     - As R1.
+     - crossings run (doc/crossings.md)
+   * - R3
+     - Start-up at ss_cold left the outputs at zero until 17 us and settled
+       at 18.1 us, with no margin for the extracted core's capacitance.
+     - serious
+     - The op-amp's bias now comes from the floor alone, without the bias
+       filter's time constant, so the loop comes up while the supply is
+       still ramping (outputs appear at 9 us at ss_cold) and settles at
+       about 10 us at every corner.
+     - startup bench at every corner on the extracted core; crossings run
+   * - R4
+     - The untrimmed current spans -21% to +31% of nominal over process and
+       resistor corners at 27 C and 1.8 V.
+     - note
+     - None now. The spread row reports it, and the crossings run gives the
+       current at each crossing.
+     - outputs bench (spread); crossings run (doc/crossings.md)
+   * - B1
+     - Wider mirror units gave every DC bench at ss with low R a second
+       solution with PG at 0.2 V and Z and R at the supply, while the
+       start-up transient settled correctly. The bias leg on PG fed M8
+       hundreds of microamps there, so M6 held PG down.
+     - serious
+     - No bias leg on PG (see L2), and M5 at 1.25 times the width that
+       balances M3, so a starved input pair lets PG rise.
+     - startup bench (its DC solution must agree with the transient) at
+       every corner and crossing

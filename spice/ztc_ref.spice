@@ -5,8 +5,10 @@ xres R VSS VSS ztc_res
 xamp VDD VSS R Z PG IAMP ztc_opamp
 
 * WIRE ESTIMATES
-Cw_pg PG VSS 20f
-Cw_z Z VSS 10f
-Cw_r R VSS 10f
-Cw_iamp IAMP VSS 5f
+* metal2 at 0.1 fF/um over the floorplan of layout/ztc_ref.tcl: PG 78 um, Z 4 um,
+* R 117 um (to INP and to ztc_res), IAMP 58 um
+Cw_pg PG VSS 8f
+Cw_z Z VSS 1f
+Cw_r R VSS 12f
+Cw_iamp IAMP VSS 6f
 .ends

@@ -1,0 +1,809 @@
+# HELPERS
+
+set layout_dir build/layout
+file mkdir $layout_dir
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc set_box {llx lly urx ury} {
+    box values [um $llx] [um $lly] [um $urx] [um $ury]
+}
+
+proc rect {layer llx lly urx ury} {
+    set_box $llx $lly $urx $ury
+    paint $layer
+}
+
+# Straight wire between two centre points
+proc segment {layer x1 y1 x2 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Bounding box in um of the given layers in the edit cell
+proc extent {layers} {
+    box values -1000um -1000um 1000um 1000um
+    select clear
+    select area $layers
+    set bbox [lmap value [select bbox] {magic::i2u $value}]
+    select clear
+    return $bbox
+}
+
+# Draw one kit device into its own cell. The terminal extents of a MOS device
+# or a res_high_po are kept in terminal(CELL,KEY) for the wires that land on it.
+proc device {cell type args} {
+    cellname create $cell
+    load $cell
+    box values 0 0 0 0
+    set params [sky130::sky130_fd_pr__${type}_defaults]
+    foreach {key value} $args {
+        dict set params $key $value
+    }
+    sky130::sky130_fd_pr__${type}_draw $params
+    if {[string match *fet* $type]} {
+        set ::terminal($cell,fingers) [dict get $params nf]
+        foreach {key layers} {channel nfet,nfetlvt,pfet,pfetlvt contact ndc,pdc gate pc} {
+            set ::terminal($cell,$key) [extent $layers]
+        }
+        if {[dict get $params guard]} {
+            set ::terminal($cell,ring) [extent psd,nsd]
+        }
+    } elseif {[string match res_high_po* $type]} {
+        set ::terminal($cell,head) [extent xpc]
+    }
+    cellname filepath $cell $::layout_dir
+    save
+}
+
+# Place a device cell by its origin, optionally rotated
+proc place {cell name x y {orientation ""}} {
+    set_box $x $y $x $y
+    if {$orientation eq ""} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell $orientation child 0 0
+    }
+    if {[lindex [what -list] 2] eq ""} {
+        error "$cell could not be placed"
+    }
+    identify $name
+}
+
+# x of diffusion contact k, counted from the left, of a MOS cell placed at x
+proc strip {cell x k} {
+    lassign $::terminal($cell,contact) x1 y1 x2 y2
+    set step [expr {($x2 - $x1 - 0.17) / $::terminal($cell,fingers)}]
+    return [expr {$x + $x1 + 0.085 + $k * $step}]
+}
+
+# Terminal y of a MOS cell placed at y: bottom, middle and top of the
+# diffusion contacts, and the centre of the gate contact
+proc levels {cell y} {
+    lassign $::terminal($cell,channel) x1 y1 x2 y2
+    lassign $::terminal($cell,gate) gate_x1 gate_y1 gate_x2 gate_y2
+    return [list [expr {$y + $y1}] [expr {$y + ($y1 + $y2) / 2.0}] [expr {$y + $y2}] \
+        [expr {$y + ($gate_y1 + $gate_y2) / 2.0}]]
+}
+
+proc channel_x {cell x} {
+    lassign $::terminal($cell,channel) x1 y1 x2 y2
+    return [expr {$x + ($x1 + $x2) / 2.0}]
+}
+
+# Diffusion edges of a MOS cell placed at x
+proc diff_x {cell x} {
+    lassign $::terminal($cell,contact) x1 y1 x2 y2
+    return [list [expr {$x + $x1 - 0.06}] [expr {$x + $x2 + 0.06}]]
+}
+
+# Via stack centred on a point, with a pad of every metal it reaches
+proc via {x y from to} {
+    set stack {li m1 m2 m3 m4}
+    set cuts {mcon 0.17 via1 0.26 via2 0.28 via3 0.32}
+    set pads {m1 0.36 m2 0.36 m3 0.5 m4 0.5}
+    set first [lsearch $stack $from]
+    set last [lsearch $stack $to]
+    for {set index $first} {$index < $last} {incr index} {
+        set layer [lindex $stack [expr {$index + 1}]]
+        set pad [expr {[dict get $pads $layer] / 2.0}]
+        rect $layer [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+        set cut [lindex $cuts [expr {2 * $index}]]
+        set half [expr {[lindex $cuts [expr {2 * $index + 1}]] / 2.0}]
+        set_box [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        sky130::${cut}_draw
+    }
+}
+
+# Label on a small box of the net's layer, made a port unless port is 0
+proc pin {name layer x y {port 1}} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name c $layer
+    if {$port} {
+        port make
+    }
+}
+
+# Tap ring on the contact centre line, with li and metal1 all round
+proc guard_ring {type llx lly urx ury} {
+    if {$type eq "p"} {
+        set tap {plus_diff_type psd plus_contact_type psc sub_type psub}
+    } else {
+        set tap {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+    }
+    set x [expr {($llx + $urx) / 2.0}]
+    set y [expr {($lly + $ury) / 2.0}]
+    set_box $x $y $x $y
+    sky130::guard_ring [expr {$urx - $llx}] [expr {$ury - $lly}] [dict merge $sky130::ruleset $tap]
+
+    # Metal1 all round. The kit's own side vias come closer than mcon spacing at the
+    # corners, so these mcon strips stop short of them.
+    foreach {x1 y1 x2 y2} [list $llx $lly $urx $lly  $llx $ury $urx $ury  $llx $lly $llx $ury  $urx $lly $urx $ury] {
+        segment m1 $x1 $y1 $x2 $y2 0.23
+        if {$y1 == $y2} {
+            set_box [expr {$x1 + 0.35}] [expr {$y1 - 0.085}] [expr {$x2 - 0.35}] [expr {$y2 + 0.085}]
+        } else {
+            set_box [expr {$x1 - 0.085}] [expr {$y1 + 0.35}] [expr {$x2 + 0.085}] [expr {$y2 - 0.35}]
+        }
+        sky130::mcon_draw
+    }
+}
+
+# Run one cell's block into a fresh cell and save it, stopping Magic on any error
+proc draw {cell body} {
+    foreach file [glob -nocomplain $::layout_dir/${cell}.mag $::layout_dir/${cell}_*.mag] {
+        file delete $file
+    }
+    if {[catch {
+        uplevel #0 $body
+        load $cell
+        cellname filepath $cell $::layout_dir
+        save
+    } message]} {
+        puts stderr "error: $cell: $message"
+        exit 1
+    }
+}
+
+# ZTC_RES
+
+# The array pitch is 2.0 um, the same as the drop resistors of ztc_core beside it.
+array set res {
+    pitch 2.0
+    length 18.3
+    head 10.15
+    ring_y 12.13
+}
+
+proc res_devices {} {
+    global res
+    device ztc_res_high res_high_po_0p69 l $res(length) guard 0
+    device ztc_res_generic res_generic_po w 0.33 l 10 guard 0
+    cellname create ztc_res
+    load ztc_res
+
+    # Every segment and both dummies in one orientation, so that each sees the same heads and neighbours
+    set names {RDUM1 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 RDUM2}
+    for {set index 0} {$index < [llength $names]} {incr index} {
+        place ztc_res_high [lindex $names $index] [expr {$index * $res(pitch)}] 0
+    }
+    place ztc_res_generic R12 26.5 -3.0
+    place ztc_res_generic R13 28.5 -3.0
+}
+
+proc res_serpentine {} {
+    global res
+
+    # Joins between neighbouring heads, alternating bottom and top
+    for {set node 1} {$node <= 10} {incr node} {
+        set x [expr {$node * $res(pitch)}]
+        set y [expr {$node % 2 ? -$res(head) : $res(head)}]
+        segment m1 $x $y [expr {$x + $res(pitch)}] $y 0.6
+        pin N$node m1 [expr {$x + $res(pitch) / 2.0}] $y 0
+    }
+
+    # R11 to the generic pair on metal2, over the dummy's tie
+    via 22.0 -9.6 m1 m2
+    via 26.5 -9.6 m1 m2
+    segment m2 22.0 -9.6 26.5 -9.6 0.36
+    pin N11 m2 24.0 -9.6 0
+    segment m1 26.5 3.0 28.5 3.0 0.6
+    pin N12 m1 27.5 3.0 0
+
+    # Dummy heads tied to the ring
+    foreach x [list 0.0 [expr {12 * $res(pitch)}]] {
+        foreach side {1 -1} {
+            segment m1 $x [expr {$side * 10.5}] $x [expr {$side * 11.95}] 0.59
+        }
+    }
+}
+
+proc res_ports {} {
+    global res
+    guard_ring p -1.3 -$res(ring_y) 29.6 $res(ring_y)
+
+    # TOP and BOT leave the ring on metal2
+    via 2.0 $res(head) m1 m2
+    segment m2 2.0 $res(head) 2.0 13.2 0.36
+    pin TOP m2 2.0 13.2
+    via 28.5 -9.0 m1 m2
+    segment m2 28.5 -9.0 28.5 -13.2 0.36
+    pin BOT m2 28.5 -13.2
+    pin VSS m1 -1.3 0.0
+}
+
+draw ztc_res {
+    res_devices
+    res_serpentine
+    res_ports
+}
+
+# ZTC_OPAMP
+
+# Columns of the input pair and of the loads above it, rows in y, and the points where
+# wires land on the resistor heads (r1_head) and on the capacitor's plates (c1_bottom, c1_top)
+array set opamp {
+    pitch 9.6
+    pair_y 4.175
+    pair_gate 2.9
+    inn 2.2
+    tail 1.5
+    pair_drain 5.975
+    nring_top 6.725
+    bias_gate 0.0
+    out_bar 0.75
+    nring_bottom -11.2
+    stage1 7.7
+    pring_bottom 8.725
+    load_drain 9.475
+    load_gate 10.275
+    load_y 11.095
+    pring_top 14.8
+    left -5.2
+    nring_right 53.2
+    pring_right 60.2
+    port_x -6.4
+    m5_x 56.6
+    m5_finger 2.5
+    m6_x 40.0
+    m7_x 26.0
+    m8_x 32.0
+    r1_x 27.0
+    r1_y -13.4
+    r1_head 31.0
+    c1_x 82.0
+    c1_y 0.5
+    c1_bottom -19.4
+    c1_top -19.0
+}
+
+proc opamp_devices {} {
+    global opamp
+    device ztc_opamp_pair nfet_01v8_lvt w 2 l 8 guard 0 viagate 0
+    device ztc_opamp_load pfet_01v8_lvt w 1 l 8 guard 0 viagate 0
+    device ztc_opamp_m5 pfet_01v8_lvt w $opamp(m5_finger) l 1 nf 4 guard 0 viagate 0
+    device ztc_opamp_m6 nfet_01v8 w 10 l 4 nf 2 guard 0 viagate 0
+    device ztc_opamp_m7 nfet_01v8 w 1.5 l 4 guard 0 viagate 0
+    device ztc_opamp_m8 nfet_01v8 w 10 l 4 guard 0 viagate 0
+    device ztc_opamp_r1 res_high_po_0p69 l 60
+    device ztc_opamp_c1 cap_mim_m3_1 w 38 l 38
+    cellname create ztc_opamp
+    load ztc_opamp
+}
+
+# Input pair M1 (A) and M2 (B), each in two halves of W = 2 placed ABBA between two
+# dummies, so that both devices share one centroid and see the same neighbours
+proc opamp_pair {} {
+    global opamp
+    set names {DUMMY_N1 M1A M2A M2B M1B DUMMY_N2}
+    for {set column 0} {$column < 6} {incr column} {
+        set x [expr {$column * $opamp(pitch)}]
+        set drain [strip ztc_opamp_pair $x 0]
+        set source [strip ztc_opamp_pair $x 1]
+        set top [expr {$opamp(pair_y) + 1.0}]
+        set bottom [expr {$opamp(pair_y) - 1.0}]
+        place ztc_opamp_pair [lindex $names $column] $x $opamp(pair_y)
+
+        if {$column == 0 || $column == 5} {
+            via $x $opamp(pair_gate) li m1
+            segment m1 $drain $opamp(pair_gate) $source $opamp(pair_gate)
+            segment m1 $drain $bottom $drain $opamp(pair_gate) 0.23
+            segment m1 $source $bottom $source $opamp(pair_gate) 0.23
+            continue
+        }
+
+        # Drains up to the loads, sources down to the tail
+        segment m1 $drain $top $drain $opamp(pair_drain) 0.23
+        via $drain $opamp(pair_drain) m1 m2
+        segment m1 $source $bottom $source $opamp(tail) 0.23
+        via $source $opamp(tail) m1 m2
+
+        if {$column == 1 || $column == 4} {
+            via $x $opamp(pair_gate) li m2
+        } else {
+            via $x $opamp(pair_gate) li m1
+            segment m1 $x $opamp(pair_gate) $x $opamp(inn)
+            via $x $opamp(inn) m1 m2
+        }
+    }
+
+    # Dummies to the ring
+    segment m1 [strip ztc_opamp_pair 0 0] $opamp(pair_y) $opamp(left) $opamp(pair_y)
+    segment m1 [strip ztc_opamp_pair [expr {5 * $opamp(pitch)}] 1] $opamp(pair_y) $opamp(nring_right) $opamp(pair_y)
+
+    segment m2 $opamp(port_x) $opamp(pair_gate) [expr {4 * $opamp(pitch)}] $opamp(pair_gate) 0.36
+    segment m2 $opamp(port_x) $opamp(inn) [expr {3 * $opamp(pitch)}] $opamp(inn) 0.36
+    segment m2 [strip ztc_opamp_pair $opamp(pitch) 1] $opamp(tail) [strip ztc_opamp_pair [expr {4 * $opamp(pitch)}] 1] $opamp(tail) 0.36
+}
+
+# Loads M4 (A) and M3 (B) in the same ABBA columns, each half above the pair half
+# that it loads, so that every drain is one straight metal2 line
+proc opamp_loads {} {
+    global opamp
+    set names {DUMMY_P1 M4A M3A M3B M4B DUMMY_P2}
+    for {set column 0} {$column < 6} {incr column} {
+        set x [expr {$column * $opamp(pitch)}]
+        set drain [strip ztc_opamp_load $x 0]
+        set source [strip ztc_opamp_load $x 1]
+        set top [expr {$opamp(load_y) + 0.5}]
+        set bottom [expr {$opamp(load_y) - 0.5}]
+        place ztc_opamp_load [lindex $names $column] $x $opamp(load_y)
+        segment m1 $source $top $source $opamp(pring_top) 0.23
+
+        if {$column == 0 || $column == 5} {
+            segment m1 $drain $top $drain $opamp(pring_top) 0.23
+            via $x $opamp(load_gate) li m1
+            segment m1 $drain $opamp(load_gate) $source $opamp(load_gate)
+            segment m1 $drain $bottom $drain $opamp(load_gate) 0.23
+            segment m1 $source $bottom $source $opamp(load_gate) 0.23
+            continue
+        }
+
+        via $x $opamp(load_gate) li m2
+        if {$column == 1 || $column == 4} {
+            segment m1 $drain $bottom $drain $opamp(load_drain) 0.23
+            via $drain $opamp(load_drain) m1 m2
+            segment m2 $drain $opamp(load_drain) $drain $opamp(pair_drain) 0.36
+            via $drain $opamp(stage1) m2 m3
+        } else {
+            segment m1 $drain $bottom $drain $opamp(load_gate) 0.23
+            via $drain $opamp(load_gate) m1 m2
+            segment m2 $drain $opamp(load_gate) $drain $opamp(pair_drain) 0.36
+        }
+    }
+    segment m2 [expr {$opamp(pitch) - 0.2}] $opamp(load_gate) [expr {4 * $opamp(pitch) + 0.2}] $opamp(load_gate) 0.36
+}
+
+# M7 and M6 beside the bias diode M8 that mirrors into both, all at one length and orientation
+proc opamp_bias {} {
+    global opamp
+    set gate $opamp(bias_gate)
+    set floor $opamp(nring_bottom)
+    foreach {name width} {M7 1.5 M8 10 M6 10} {
+        set x $opamp([string tolower $name]_x)
+        set y [expr {$gate - $width / 2.0 - 0.275}]
+        set top [expr {$y + $width / 2.0}]
+        set bottom [expr {$y - $width / 2.0}]
+        set cell ztc_opamp_[string tolower $name]
+        place $cell $name $x $y
+        for {set k 0} {$k <= $::terminal($cell,fingers)} {incr k} {
+            set stripe [strip $cell $x $k]
+            if {$k % 2} {
+                segment m1 $stripe $bottom $stripe $floor 0.23
+            } elseif {$name eq "M7"} {
+                segment m1 $stripe $top $stripe $opamp(tail) 0.23
+                via $stripe $opamp(tail) m1 m2
+            } elseif {$name eq "M8"} {
+                segment m1 $stripe $top $stripe $gate 0.23
+                via $stripe $gate m1 m2
+            } else {
+                segment m1 $stripe $top $stripe $opamp(out_bar) 0.23
+            }
+        }
+        via [expr {$name eq "M6" ? $x - 2.145 : $x}] $gate li m2
+    }
+
+    # M6 fingers share one gate and one drain bar
+    set x $opamp(m6_x)
+    segment li [expr {$x - 4.145}] $gate [expr {$x + 4.145}] $gate 0.17
+    segment m1 [strip ztc_opamp_m6 $x 0] $opamp(out_bar) [strip ztc_opamp_m6 $x 2] $opamp(out_bar)
+    segment m2 $opamp(port_x) $gate [expr {$x - 2.145}] $gate 0.36
+}
+
+proc opamp_second_stage {} {
+    global opamp
+    set x $opamp(m5_x)
+    set gate $opamp(load_gate)
+    set half [expr {$opamp(m5_finger) / 2.0}]
+    set y [expr {$gate + $half + 0.32}]
+    set bar [expr {$gate - 0.75}]
+    place ztc_opamp_m5 M5 $x $y
+
+    # Four fingers with one gate bar and one drain bar
+    segment li [expr {$x - 2.435}] $gate [expr {$x + 2.435}] $gate 0.17
+    for {set k 0} {$k <= 4} {incr k} {
+        set stripe [strip ztc_opamp_m5 $x $k]
+        if {$k % 2} {
+            segment m1 $stripe [expr {$y + $half}] $stripe $opamp(pring_top) 0.23
+        } else {
+            segment m1 $stripe [expr {$y - $half}] $stripe $bar 0.23
+        }
+    }
+    segment m1 [strip ztc_opamp_m5 $x 0] $bar [strip ztc_opamp_m5 $x 4] $bar
+
+    # Gate from stage1, drain to the capacitor's bottom plate
+    via [expr {$x - 1.935}] $gate li m3
+    segment m3 [expr {$x - 1.935}] $opamp(stage1) [expr {$x - 1.935}] $gate 0.4
+    via [strip ztc_opamp_m5 $x 4] $bar m1 m3
+    segment m3 [strip ztc_opamp_m5 $x 4] $bar [expr {$opamp(c1_x) + $opamp(c1_bottom)}] $bar 0.4
+}
+
+# Nulling resistor from stage1 to the top plate, bottom plate on OUT
+proc opamp_compensation {} {
+    global opamp
+    place ztc_opamp_r1 R1 $opamp(r1_x) $opamp(r1_y) 90
+    place ztc_opamp_c1 C1 $opamp(c1_x) $opamp(c1_y)
+    set stage1_head [expr {$opamp(r1_x) - $opamp(r1_head)}]
+    set zero_head [expr {$opamp(r1_x) + $opamp(r1_head)}]
+    set drain [strip ztc_opamp_m6 $opamp(m6_x) 2]
+
+    via $stage1_head $opamp(r1_y) m1 m3
+    segment m3 $stage1_head $opamp(r1_y) $stage1_head $opamp(stage1) 0.4
+    segment m3 $stage1_head $opamp(stage1) [expr {$opamp(m5_x) - 1.935}] $opamp(stage1) 0.4
+    via $zero_head $opamp(r1_y) m1 m4
+    segment m4 $zero_head $opamp(r1_y) [expr {$opamp(c1_x) + $opamp(c1_top)}] $opamp(r1_y) 0.5
+    via $drain $opamp(out_bar) m1 m3
+    segment m3 $drain $opamp(out_bar) [expr {$opamp(c1_x) + $opamp(c1_bottom)}] $opamp(out_bar) 0.4
+
+    # The resistor's own ring joins the NMOS ring
+    segment li 20.0 [expr {$opamp(r1_y) + 0.91}] 20.0 $opamp(nring_bottom) 0.5
+}
+
+proc opamp_rings {} {
+    global opamp
+    guard_ring p $opamp(left) $opamp(nring_bottom) $opamp(nring_right) $opamp(nring_top)
+    guard_ring n $opamp(left) $opamp(pring_bottom) $opamp(pring_right) $opamp(pring_top)
+    rect nwell [expr {$opamp(left) - 0.485}] [expr {$opamp(pring_bottom) - 0.485}] \
+        [expr {$opamp(pring_right) + 0.485}] [expr {$opamp(pring_top) + 0.485}]
+}
+
+proc opamp_ports {} {
+    global opamp
+    pin VDD m1 $opamp(left) 11.5
+    pin VSS m1 $opamp(left) -5.0
+    pin INP m2 $opamp(port_x) $opamp(pair_gate)
+    pin INN m2 $opamp(port_x) $opamp(inn)
+    pin OUT m3 [expr {$opamp(c1_x) + $opamp(c1_bottom) - 1.0}] [expr {$opamp(load_gate) - 0.75}]
+    pin IBIAS m2 $opamp(port_x) $opamp(bias_gate)
+    pin tail m2 20.0 $opamp(tail) 0
+    pin mirror m2 20.0 $opamp(load_gate) 0
+    pin stage1 m3 0.0 $opamp(stage1) 0
+    pin zero m4 [expr {$opamp(r1_x) + $opamp(r1_head) + 2.0}] $opamp(r1_y) 0
+}
+
+draw ztc_opamp {
+    opamp_devices
+    opamp_pair
+    opamp_loads
+    opamp_bias
+    opamp_second_stage
+    opamp_compensation
+    opamp_rings
+    opamp_ports
+}
+
+# ZTC_CORE
+
+# The drop resistors stand at the pitch of the ztc_res segments, so that the two
+# arrays continue each other in ztc_ref.
+array set core {
+    rs_pitch 2.0
+    unit_space 0.33
+    track_pitch 1.5
+}
+
+proc core_devices {} {
+    device ztc_core_mirror pfet_01v8_lvt w 4 l 2 nf 2 guard 0 botc 0 ;# W = 8 in two fingers
+    device ztc_core_mz nfet_01v8 w 4.15 l 12 guard 1 botc 0 viagb 100
+    device ztc_core_msu pfet_01v8 w 0.42 l 8 guard 0 botc 0
+    device ztc_core_mbf pfet_01v8 w 0.42 l 4 guard 0 botc 0
+    device ztc_core_msn nfet_01v8 w 0.42 l 15 guard 0 botc 0
+    device ztc_core_mst nfet_01v8 w 0.42 l 1 guard 0 botc 0
+    device ztc_core_rs res_high_po_0p69 l 18.3 guard 0
+    cellname create ztc_core
+    load ztc_core
+}
+
+# Riser on metal2 from a metal1 terminal at (x, y1) to a metal3 track at y2
+proc core_riser {x y1 y2} {
+    via $x $y1 m1 m2
+    segment m2 $x $y1 $x $y2 0.4
+    via $x $y2 m2 m3
+}
+
+proc core_row {} {
+    global core
+    set cell ztc_core_mirror
+    lassign $::terminal($cell,gate) gate_x1 gate_y1 gate_x2 gate_y2
+    lassign [levels $cell 0] bottom middle top gate
+    lassign [diff_x $cell 0] diff_x1 diff_x2
+    set pitch [expr {$diff_x2 - $diff_x1 + $core(unit_space)}]
+    set core(unit_pitch) $pitch
+
+    # The schematic order is already common-centroid. The dummies at both
+    # ends give every unit the same neighbours.
+    set names {MPDUM1 MPZ1 MPR1 MPO1 MPZ2 MPR2 MPO2 MPC1 MPC2 MPO3 MPR3 MPZ3 MPO4 MPR4 MPZ4 MPDUM2}
+    set last [expr {[llength $names] - 1}]
+    for {set i 0} {$i <= $last} {incr i} {
+        place $cell [lindex $names $i] [expr {$i * $pitch}] 0
+    }
+
+    # Ring, gate bus and tracks
+    set core(ring_x1) [expr {$diff_x1 - 0.685}]
+    set core(ring_x2) [expr {$last * $pitch + $diff_x2 + 0.685}]
+    set core(ring_y1) [expr {$bottom - 0.8}]
+    set bus_y1 [expr {$gate_y1 - 0.03}]
+    set bus_y2 [expr {$bus_y1 + 0.5}]
+    set core(ring_y2) [expr {$bus_y2 + 0.685}]
+    set core(bus_y) [expr {($bus_y1 + $bus_y2) / 2.0}]
+    set core(track_x1) [expr {$core(ring_x1) + 0.5}]
+    foreach leg {Z R O C SU} index {0 1 2 3 4} {
+        set core(track,$leg) [expr {$core(ring_y1) - 1.3 - $index * $core(track_pitch)}]
+    }
+
+    # Sources to the ring, drains down across all four tracks so that
+    # every unit carries the same riser
+    set legs {DUM Z R O Z R O C C O R Z O R Z DUM}
+    for {set i 0} {$i <= $last} {incr i} {
+        set x [expr {$i * $pitch}]
+        set leg [lindex $legs $i]
+        foreach k {0 2} {
+            set source [strip $cell $x $k]
+            segment m1 $source $core(ring_y1) $source $bottom 0.23
+        }
+        set drain [strip $cell $x 1]
+        if {$leg eq "DUM"} {
+            segment m1 $drain $core(ring_y1) $drain $bottom 0.23
+            foreach k {0 1 2} {
+                set contact [strip $cell $x $k]
+                segment m1 $contact $top $contact $gate 0.23
+            }
+            segment m1 [strip $cell $x 0] $gate [strip $cell $x 2] $gate 0.23
+            continue
+        }
+        via $drain $middle m1 m2
+        segment m2 $drain [expr {$top - 0.25}] $drain [expr {$core(track,C) - 0.05}] 0.4
+        via $drain $core(track,$leg) m2 m3
+        lappend core(reach,$leg) $drain
+    }
+
+    # Neighbouring sources joined at the ring
+    for {set i 0} {$i < $last} {incr i} {
+        rect m1 [expr {[strip $cell [expr {$i * $pitch}] 2] - 0.115}] $core(ring_y1) \
+            [expr {[strip $cell [expr {($i + 1) * $pitch}] 0] + 0.115}] $bottom
+    }
+
+    # Gate bus, taken over the right dummy to the PG drop outside the ring
+    set core(bus_x1) [expr {$pitch + $gate_x1 - 0.06}]
+    set bus_x2 [expr {($last - 1) * $pitch + $gate_x2 + 0.06}]
+    rect m1 $core(bus_x1) $bus_y1 $bus_x2 $bus_y2
+    set core(pg_x) [expr {$core(ring_x2) + 0.8}]
+    via [expr {$bus_x2 - 0.3}] $core(bus_y) m1 m2
+    segment m2 [expr {$bus_x2 - 0.3}] $core(bus_y) $core(pg_x) $core(bus_y) 0.4
+
+    guard_ring n $core(ring_x1) $core(ring_y1) $core(ring_x2) $core(ring_y2)
+    rect nwell [expr {$core(ring_x1) - 0.265}] [expr {$core(ring_y1) - 0.265}] \
+        [expr {$core(ring_x2) + 0.265}] [expr {$core(ring_y2) + 0.265}]
+}
+
+# Drop from the Z track onto a gate contact, halfway between two row units
+# to stay clear of their risers
+proc core_z_drop {x1 x2 y} {
+    global core
+    set pitch $core(unit_pitch)
+    set x [expr {ceil(($x1 + 0.3 - $pitch / 2.0) / $pitch) * $pitch + $pitch / 2.0}]
+    if {$x > $x2 - 0.3} {
+        error "no Z drop position between $x1 and $x2"
+    }
+    core_riser $x $y $core(track,Z)
+    lappend core(reach,Z) $x
+    return $x
+}
+
+proc core_nmos {} {
+    global core
+    set core(nring_y2) [expr {$core(track,SU) - 1.0}]
+
+    # MST drain under the PG drop, MSN and MZ to its left
+    lassign $::terminal(ztc_core_mst,gate) gate_x1 gate_y1 gate_x2 gate_y2
+    set small_y [expr {$core(nring_y2) - 0.8 - $gate_y2 - 0.03}]
+    set mst_x [expr {$core(pg_x) - [strip ztc_core_mst 0 1]}]
+    set msn_x [expr {[lindex [diff_x ztc_core_mst $mst_x] 0] - 1.0 - [lindex [diff_x ztc_core_msn 0] 1]}]
+    lassign $::terminal(ztc_core_mz,ring) ring_x1 ring_y1 ring_x2 ring_y2
+    set mz_x [expr {[lindex [diff_x ztc_core_msn $msn_x] 0] - 0.8 - $ring_x2}]
+    set mz_y [expr {$core(nring_y2) - 0.8 - $ring_y2}]
+    place ztc_core_mz MZ $mz_x $mz_y
+    place ztc_core_msn MSN $msn_x $small_y
+    place ztc_core_mst MST $mst_x $small_y
+    set core(nring_x1) [expr {$mz_x + $ring_x1 - 0.8}]
+    set core(nring_x2) [expr {[lindex [diff_x ztc_core_mst $mst_x] 1] + 0.8}]
+    set core(nring_y1) [expr {$mz_y + $ring_y1 - 0.8}]
+
+    # ZTC device: diode on Z, source to its own ring, its ring to the outer
+    # one. MZ keeps the kit's p+ ring inside the outer ring, which ties its
+    # body at the device and collects substrate noise before it reaches the
+    # reference.
+    lassign $::terminal(ztc_core_mz,gate) gate_x1 gate_y1 gate_x2 gate_y2
+    lassign [levels ztc_core_mz $mz_y] bottom middle top gate
+    set drain [strip ztc_core_mz $mz_x 0]
+    set source [strip ztc_core_mz $mz_x 1]
+    segment m1 $drain $top $drain $gate 0.23
+    segment m1 $drain $gate [expr {$mz_x + $gate_x2}] $gate 0.23
+    segment m1 $source $core(nring_y1) $source $bottom 0.23
+    core_z_drop [expr {$mz_x + $gate_x1}] [expr {$mz_x + $gate_x2}] $gate
+
+    # Start-up sense and pull-down: sources to the ring, SU on MSN drain
+    # and MST gate, PG on MST drain
+    lassign [levels ztc_core_msn $small_y] bottom middle top gate
+    foreach {cell x} [list ztc_core_msn $msn_x ztc_core_mst $mst_x] {
+        set source [strip $cell $x 0]
+        segment m1 $source $core(nring_y1) $source $bottom 0.23
+    }
+    lassign $::terminal(ztc_core_msn,gate) gate_x1 gate_y1 gate_x2 gate_y2
+    core_z_drop [expr {$msn_x + $gate_x1}] [expr {$msn_x + $gate_x2}] $gate
+    set su_drain [strip ztc_core_msn $msn_x 1]
+    set su_gate [channel_x ztc_core_mst $mst_x]
+    core_riser $su_drain $middle $core(track,SU)
+    core_riser $su_gate $gate $core(track,SU)
+    lappend core(reach,SU) $su_drain $su_gate
+    via $core(pg_x) $middle m1 m2
+    segment m2 $core(pg_x) $middle $core(pg_x) $core(bus_y) 0.4
+
+    guard_ring p $core(nring_x1) $core(nring_y1) $core(nring_x2) $core(nring_y2)
+}
+
+proc core_startup {} {
+    global core
+
+    # MBF, MSU2 and MSU1 from the right, in their own n+ ring beside the NMOS
+    set ring_x2 [expr {$core(nring_x1) - 1.5}]
+    set ring_y2 $core(nring_y2)
+    lassign $::terminal(ztc_core_msu,gate) gate_x1 gate_y1 gate_x2 gate_y2
+    set y [expr {$ring_y2 - 0.8 - $gate_y2 - 0.03}]
+    set mbf_x [expr {$ring_x2 - 0.685 - [lindex [diff_x ztc_core_mbf 0] 1]}]
+    set msu2_x [expr {[lindex [diff_x ztc_core_mbf $mbf_x] 0] - 1.0 - [lindex [diff_x ztc_core_msu 0] 1]}]
+    set msu1_x [expr {[lindex [diff_x ztc_core_msu $msu2_x] 0] - 1.0 - [lindex [diff_x ztc_core_msu 0] 1]}]
+    place ztc_core_msu MSU1 $msu1_x $y
+    place ztc_core_msu MSU2 $msu2_x $y
+    place ztc_core_mbf MBF $mbf_x $y
+    lassign [levels ztc_core_msu $y] bottom middle top gate
+    set ring_x1 [expr {[lindex [diff_x ztc_core_msu $msu1_x] 0] - 0.685}]
+    set ring_y1 [expr {$bottom - 0.8}]
+
+    # Sources to the ring, SUM between the pair, both gates on Z, SU up to
+    # its track
+    foreach {cell x} [list ztc_core_msu $msu1_x ztc_core_mbf $mbf_x] {
+        set source [strip $cell $x 0]
+        segment m1 $source $ring_y1 $source $bottom 0.23
+    }
+    segment m1 [strip ztc_core_msu $msu1_x 1] $middle [strip ztc_core_msu $msu2_x 0] $middle 0.23
+    segment m1 [expr {$msu1_x + $gate_x1}] $gate [expr {$msu2_x + $gate_x2}] $gate 0.23
+    set z_x [core_z_drop [expr {$msu1_x + $gate_x1}] [expr {$msu2_x + $gate_x2}] $gate]
+    set su_drain [strip ztc_core_msu $msu2_x 1]
+    core_riser $su_drain $middle $core(track,SU)
+    lappend core(reach,SU) $su_drain
+
+    # Bias floor: gate to VSS on the NMOS ring, drain is IAMP
+    set mbf_gate [channel_x ztc_core_mbf $mbf_x]
+    via $mbf_gate $gate m1 m2
+    segment m2 $mbf_gate $gate $core(nring_x1) $gate 0.4
+    via $core(nring_x1) $gate m1 m2
+    set core(iamp) [list [strip ztc_core_mbf $mbf_x 1] $middle]
+
+    # VDD to the row's ring, between two units
+    set x [expr {$z_x + $core(unit_pitch)}]
+    via $x $ring_y2 m1 m2
+    segment m2 $x $ring_y2 $x $core(ring_y1) 0.4
+    via $x $core(ring_y1) m1 m2
+
+    guard_ring n $ring_x1 $ring_y1 $ring_x2 $ring_y2
+    rect nwell [expr {$ring_x1 - 0.265}] [expr {$ring_y1 - 0.265}] \
+        [expr {$ring_x2 + 0.265}] [expr {$ring_y2 + 0.265}]
+}
+
+proc core_drop {} {
+    global core
+
+    # Upright segments as in ztc_res, dummies at both ends
+    lassign $::terminal(ztc_core_rs,head) head_x1 head_y1 head_x2 head_y2
+    set ring_x1 [expr {max($core(nring_x2), $core(pg_x)) + 1.5}]
+    set ring_y1 $core(nring_y1)
+    set x0 [expr {$ring_x1 + 0.085 + 0.6 - $head_x1}]
+    set y [expr {$ring_y1 + 0.085 + 0.6 - $head_y1}]
+    set core(rs_origin) [list $x0 $y]
+    set names {RSDUM1 RS1 RS2 RS3 RS4 RSDUM2}
+    for {set j 0} {$j < 6} {incr j} {
+        set column($j) [expr {$x0 + $j * $core(rs_pitch)}]
+        place ztc_core_rs [lindex $names $j] $column($j) $y
+    }
+    set ring_x2 [expr {$column(5) + $head_x2 + 0.6 + 0.085}]
+    set ring_y2 [expr {$y + $head_y2 + 0.6 + 0.085}]
+    set head_top [expr {$y + $head_y2 - 1.05}]
+    set head_bottom [expr {$y + $head_y1 + 1.05}]
+
+    # RS1 to RS4 in series, dummy heads on the ring
+    foreach {j head} [list 1 $head_bottom 2 $head_top 3 $head_bottom] {
+        segment m1 $column($j) $head [expr {$column($j) + $core(rs_pitch)}] $head 0.59
+    }
+    foreach j {0 5} {
+        segment m1 $column($j) $head_top $column($j) [expr {$ring_y2 - 0.2}] 0.59
+        segment m1 $column($j) $head_bottom $column($j) [expr {$ring_y1 + 0.2}] 0.59
+    }
+
+    # IOUTD from its track onto the top of RS1
+    core_riser $column(1) $head_top $core(track,O)
+    lappend core(reach,O) $column(1)
+    set core(iout) [list $column(4) $head_top]
+
+    guard_ring p $ring_x1 $ring_y1 $ring_x2 $ring_y2
+
+    # VSS between the two p+ rings
+    segment m1 $core(nring_x2) $ring_y1 $ring_x1 $ring_y1 0.23
+}
+
+proc core_tracks {} {
+    global core
+    foreach leg {Z R C} {
+        segment m3 $core(track_x1) $core(track,$leg) [tcl::mathfunc::max {*}$core(reach,$leg)] \
+            $core(track,$leg) 0.5
+    }
+    foreach leg {O SU} {
+        segment m3 [tcl::mathfunc::min {*}$core(reach,$leg)] $core(track,$leg) \
+            [tcl::mathfunc::max {*}$core(reach,$leg)] $core(track,$leg) 0.5
+    }
+}
+
+# Z, R and ICAS on their tracks at the left end
+proc core_ports {} {
+    global core
+    set pin_x [expr {$core(track_x1) + 0.5}]
+    pin VDD m1 [expr {$core(ring_x1) + 1.5}] $core(ring_y1)
+    pin VSS m1 [expr {$core(nring_x1) + 1.5}] $core(nring_y1)
+    pin PG m1 [expr {$core(bus_x1) + 0.7}] $core(bus_y)
+    pin Z m3 $pin_x $core(track,Z)
+    pin R m3 $pin_x $core(track,R)
+    pin IOUT m1 {*}$core(iout)
+    pin IAMP m1 {*}$core(iamp)
+    pin ICAS m3 $pin_x $core(track,C)
+}
+
+draw ztc_core {
+    core_devices
+    core_row
+    core_nmos
+    core_startup
+    core_drop
+    core_tracks
+    core_ports
+}
+
+# ZTC_REF
+
+# Floorplan only, to estimate the nets between the cells. ztc_res continues the
+# drop resistors of ztc_core at their pitch, and ztc_opamp is flipped so that its
+# inputs face the ports at the left end of ztc_core (INN level with Z).
+# At this pitch the two VSS tap rings clash at the shared edge, so ztc_ref is not
+# DRC-clean and an assembled layout must draw one ring there.
+draw ztc_ref {
+    cellname create ztc_ref
+    load ztc_ref
+    place ztc_core xcore 0 0
+    lassign $core(rs_origin) x y
+    place ztc_res xres [expr {$x + 6 * $core(rs_pitch)}] $y
+    place ztc_opamp xamp -12.0 -6.5 h
+}
+
+quit -noprompt
