@@ -33,18 +33,37 @@ generated:
 	  cmp $(BUILD)/generated/$$file xschem/$$file || exit 1; done
 
 # TYPICAL CORNER
-typical: netlists
+typical: netlists layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # CI
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: netlists
-	signoff run $(CONFIG); status=$$?; \
+# every configuration in signoff/, whole; the limits files are included by them
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: netlists layout
+	status=0; \
+	  for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	  echo "--- signoff/pending"; cat signoff/pending; \
 	  $(PYTHON) -m pytest -q tests || status=1; \
 	  exit $$status
 
 clean:
 	rm -rf $(BUILD)
+
+# CROSSINGS
+.PHONY: crossings
+crossings: netlists
+	$(PYTHON) scripts/crossings.py $(if $(JOBS),--jobs $(JOBS))
+
+# LAYOUT
+# a cell that the script did not write fails the target
+.PHONY: layout
+layout:
+	mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/ztc_core.mag $(BUILD)/layout/ztc_res.mag $(BUILD)/layout/ztc_opamp.mag
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ztc_ref.tcl </dev/null
+	@for cell in ztc_core ztc_res ztc_opamp; do \
+	  test -s $(BUILD)/layout/$$cell.mag || { echo "error: layout/ztc_ref.tcl wrote no $$cell.mag"; exit 1; }; done
