@@ -3,9 +3,10 @@
 .include $ROOT/benches/ranges.spice
 
 * REPLICAS
-* Extracted netlists renumber their devices, so each op-amp device is copied here with
-* its terminals held at the node voltages of the real one; the copy's V_DSAT is then the
-* real device's. The copies load nothing.
+* Extracted netlists renumber their devices, so each op-amp device (one half or one
+* finger group of it, as drawn) is copied here with its terminals held at the node
+* voltages of the real one; the copy's V_DSAT is then the real device's. The copies
+* load nothing.
 Estage1 c_stage1 0 xdut.xref.xamp.stage1 0 1
 Emirror c_mirror 0 xdut.xref.xamp.mirror 0 1
 Etail c_tail 0 xdut.xref.xamp.tail 0 1
@@ -14,12 +15,12 @@ Einn c_inn 0 xdut.xref.z 0 1
 Eout c_out 0 xdut.xref.pg 0 1
 Ebias c_bias 0 xdut.xref.iamp 0 1
 Esupply c_vdd 0 VDD 0 1
-XR1 c_stage1 c_inp c_tail 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=8
-XR2 c_mirror c_inn c_tail 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=8
+XR1 c_stage1 c_inp c_tail 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+XR2 c_mirror c_inn c_tail 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=8
 XR3 c_mirror c_mirror c_vdd c_vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=8
 XR4 c_stage1 c_mirror c_vdd c_vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=8
-XR5 c_out c_stage1 c_vdd c_vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=1
-XR6 c_out c_bias 0 0 sky130_fd_pr__nfet_01v8 W=20 L=4
+XR5 c_out c_stage1 c_vdd c_vdd sky130_fd_pr__pfet_01v8_lvt W=12.5 L=1 nf=5
+XR6 c_out c_bias 0 0 sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2
 XR7 c_tail c_bias 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=4
 XR8 c_bias c_bias 0 0 sky130_fd_pr__nfet_01v8 W=10 L=4
 

@@ -5,7 +5,9 @@ The plan was reviewed before any circuit existed, by reading and arithmetic. Eac
 finding below names the case that broke the plan, how serious it was, what the
 design does about it, and the testbench or test that now covers it. A later
 reading of the plan added S1 and S2. R1 to R4 come from running the first cut's
-benches at crossings of the specification's ranges, and B1 from repairing them.
+benches at crossings of the specification's ranges, and B1 and B2 from repairing
+them. V1 and V2 come from a review of the repaired core by a reviewer who had no
+part in it, with its own ngspice decks on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -123,13 +125,14 @@ benches at crossings of the specification's ranges, and B1 from repairing them.
        at the same coefficient, so V_Z is 1.20 V there. Mirror units
        W/L = 8/2 in moderate inversion keep 0.21 V above V_SDSAT. The
        resistor pair and the output-leg drop were resized with it.
-     - drift and line benches at the crossing, kept as the corner
-       ss_hot_lv in signoff/ztcbias.toml; crossings run (doc/crossings.md)
+     - every row at the crossing, kept as the corners ss_hot_lv_low and
+       ss_cold_lv_low of signoff/ztcbias.toml
    * - R2
      - fs MOS, 125 C, low R: line regulation 3.6 %/V, the same mechanism.
      - serious
-     - As R1.
-     - crossings run (doc/crossings.md)
+     - As R1. Line regulation there is now about 2 %/V, but the project row
+       opamp_margin misses at this crossing (see V2).
+     - crossings run (doc/crossings.md); signoff/pending
    * - R3
      - Start-up at ss_cold left the outputs at zero until 17 us and settled
        at 18.1 us, with no margin for the extracted core's capacitance.
@@ -156,3 +159,32 @@ benches at crossings of the specification's ranges, and B1 from repairing them.
        balances M3, so a starved input pair lets PG rise.
      - startup bench (its DC solution must agree with the transient) at
        every corner and crossing
+   * - B2
+     - PG held at ground for 5 us once the loop runs: at ss_cold, at ss,
+       -40 C, 1.62 V with low R and at sf, -40 C, 1.62 V with high R the
+       loop stayed at 20 uA to 25 uA with Z and R at the supply, because
+       M5 (L=1) was still weaker than M6 there. Start-up from a ramp or
+       from a held-zero state never entered it.
+     - serious
+     - A latch release in ztc_opamp: MDET senses Z within about 0.1 V of
+       VDD, and MSD and MPU then pull stage1 down and PG up.
+     - release bench at every corner (project row latch_release)
+   * - V1
+     - Start-up idle current at ff, 125 C, 1.98 V with high R: 49.6 nA
+       against the project's 50 nA, and 10 of 20 mismatch samples above it.
+       The lower V_Z gives the pull-up more gate drive.
+     - minor
+     - MSU1 and MSU2 at L=16, which gives 24 nA there. The trip point and
+       the held-zero start keep their margin.
+     - supply bench at the crossing ff_hot_hv_high (crossings run)
+   * - V2
+     - Op-amp margin at hot corners with fast or slow PMOS, worst with high
+       R at 1.98 V: M5 had 54 mV at fs, 125 C, 1.98 V, high R, because its
+       V_SD is the core mirror's gate drive while the floor bias rises 1.9
+       times over the supply; M3 and M4 also miss at fs, 125 C.
+     - minor
+     - Load halves at W=2 and M5 at W=12.5 give M4 and M5 at least 167 mV at
+       ff_hot. No specification row fails at these crossings, but the
+       project row still misses at five of them; they are listed with their
+       figures and three attempts in signoff/pending.
+     - margins bench in the crossings run (doc/crossings.md)

@@ -243,8 +243,9 @@ draw ztc_res {
 
 # ZTC_OPAMP
 
-# Columns of the input pair and of the loads above it, rows in y, and the points where
-# wires land on the resistor heads (r1_head) and on the capacitor's plates (c1_bottom, c1_top)
+# Columns of the input pair and of the loads above it, rows in y, the points where
+# wires land on the resistor heads (r1_head) and on the capacitor's plates (c1_bottom, c1_top),
+# and the n-well island of the latch release (well_*)
 array set opamp {
     pitch 9.6
     pair_y 4.175
@@ -255,40 +256,57 @@ array set opamp {
     nring_top 6.725
     bias_gate 0.0
     out_bar 0.75
-    nring_bottom -11.2
+    nring_bottom -14.2
     stage1 7.7
     pring_bottom 8.725
     load_drain 9.475
     load_gate 10.275
-    load_y 11.095
+    load_y 11.595
     pring_top 14.8
     left -5.2
     nring_right 53.2
-    pring_right 60.2
+    pring_right 61.5
     port_x -6.4
-    m5_x 56.6
+    m5_x 57.25
     m5_finger 2.5
     m6_x 40.0
     m7_x 26.0
     m8_x 32.0
-    r1_x 27.0
-    r1_y -13.4
-    r1_head 31.0
+    r1_x 42.0
+    r1_y -20.2
+    r1_head 46.0
     c1_x 82.0
     c1_y 0.5
     c1_bottom -19.4
     c1_top -19.0
+    well_left -3.8
+    well_right 5.6
+    well_bottom -12.8
+    well_top -1.0
+    vdd_x 4.8
+    vdd_hop 3.5
+    mdet_x -1.8
+    mdet_gate -1.6
+    mpu_x 3.0
+    mpu_y -3.0
+    msd_x 0.6
+    msd_hop -5.0
+    mpd_x 14.0
 }
 
 proc opamp_devices {} {
     global opamp
     device ztc_opamp_pair nfet_01v8_lvt w 2 l 8 guard 0 viagate 0
-    device ztc_opamp_load pfet_01v8_lvt w 1 l 8 guard 0 viagate 0
-    device ztc_opamp_m5 pfet_01v8_lvt w $opamp(m5_finger) l 1 nf 4 guard 0 viagate 0
+    device ztc_opamp_load pfet_01v8_lvt w 2 l 8 guard 0 viagate 0
+    device ztc_opamp_m5 pfet_01v8_lvt w $opamp(m5_finger) l 1 nf 5 guard 0 viagate 0
     device ztc_opamp_m6 nfet_01v8 w 10 l 4 nf 2 guard 0 viagate 0
     device ztc_opamp_m7 nfet_01v8 w 1.5 l 4 guard 0 viagate 0
     device ztc_opamp_m8 nfet_01v8 w 10 l 4 guard 0 viagate 0
-    device ztc_opamp_r1 res_high_po_0p69 l 60
+    device ztc_opamp_mdet pfet_01v8_lvt w 10 l 1 guard 0 viagate 0 botc 0
+    device ztc_opamp_mpu pfet_01v8 w 0.42 l 1 guard 0 viagate 0
+    device ztc_opamp_msd pfet_01v8_lvt w 0.42 l 1 guard 0 viagate 0 botc 0
+    device ztc_opamp_mpd nfet_01v8 w 0.42 l 8 guard 0 viagate 0
+    device ztc_opamp_r1 res_high_po_0p69 l 90
     device ztc_opamp_c1 cap_mim_m3_1 w 38 l 38
     cellname create ztc_opamp
     load ztc_opamp
@@ -348,8 +366,7 @@ proc opamp_loads {} {
         set x [expr {$column * $opamp(pitch)}]
         set drain [strip ztc_opamp_load $x 0]
         set source [strip ztc_opamp_load $x 1]
-        set top [expr {$opamp(load_y) + 0.5}]
-        set bottom [expr {$opamp(load_y) - 0.5}]
+        lassign [levels ztc_opamp_load $opamp(load_y)] bottom middle top
         place ztc_opamp_load [lindex $names $column] $x $opamp(load_y)
         segment m1 $source $top $source $opamp(pring_top) 0.23
 
@@ -415,33 +432,40 @@ proc opamp_bias {} {
 
 proc opamp_second_stage {} {
     global opamp
+    set cell ztc_opamp_m5
     set x $opamp(m5_x)
     set gate $opamp(load_gate)
     set half [expr {$opamp(m5_finger) / 2.0}]
     set y [expr {$gate + $half + 0.32}]
     set bar [expr {$gate - 0.75}]
-    place ztc_opamp_m5 M5 $x $y
+    set fingers $::terminal($cell,fingers)
+    set last_drain [strip $cell $x [expr {$fingers - $fingers % 2}]]
+    lassign $::terminal($cell,channel) channel_x1 channel_y1 channel_x2 channel_y2
+    set opamp(m5_gate) [expr {([strip $cell $x 0] + [strip $cell $x 1]) / 2.0}]
+    place $cell M5 $x $y
 
-    # Four fingers with one gate bar and one drain bar
-    segment li [expr {$x - 2.435}] $gate [expr {$x + 2.435}] $gate 0.17
-    for {set k 0} {$k <= 4} {incr k} {
-        set stripe [strip ztc_opamp_m5 $x $k]
+    # Fingers with one gate bar and one drain bar
+    segment li [expr {$x + $channel_x1}] $gate [expr {$x + $channel_x2}] $gate 0.17
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set stripe [strip $cell $x $k]
         if {$k % 2} {
             segment m1 $stripe [expr {$y + $half}] $stripe $opamp(pring_top) 0.23
         } else {
             segment m1 $stripe [expr {$y - $half}] $stripe $bar 0.23
         }
     }
-    segment m1 [strip ztc_opamp_m5 $x 0] $bar [strip ztc_opamp_m5 $x 4] $bar
+    segment m1 [strip $cell $x 0] $bar $last_drain $bar
 
     # Gate from stage1, drain to the capacitor's bottom plate
-    via [expr {$x - 1.935}] $gate li m3
-    segment m3 [expr {$x - 1.935}] $opamp(stage1) [expr {$x - 1.935}] $gate 0.4
-    via [strip ztc_opamp_m5 $x 4] $bar m1 m3
-    segment m3 [strip ztc_opamp_m5 $x 4] $bar [expr {$opamp(c1_x) + $opamp(c1_bottom)}] $bar 0.4
+    via $opamp(m5_gate) $gate li m3
+    segment m3 $opamp(m5_gate) $opamp(stage1) $opamp(m5_gate) $gate 0.4
+    via $last_drain $bar m1 m3
+    segment m3 $last_drain $bar [expr {$opamp(c1_x) + $opamp(c1_bottom)}] $bar 0.4
 }
 
-# Nulling resistor from stage1 to the top plate, bottom plate on OUT
+# Nulling resistor from stage1 to the top plate, bottom plate on OUT. R1 is too long for
+# the space beside C1 and runs below the whole cell. Its zero head meets the top plate from
+# underneath and sits low enough to keep the MiM spacing of capm.11 and capm.2b.
 proc opamp_compensation {} {
     global opamp
     place ztc_opamp_r1 R1 $opamp(r1_x) $opamp(r1_y) 90
@@ -452,9 +476,9 @@ proc opamp_compensation {} {
 
     via $stage1_head $opamp(r1_y) m1 m3
     segment m3 $stage1_head $opamp(r1_y) $stage1_head $opamp(stage1) 0.4
-    segment m3 $stage1_head $opamp(stage1) [expr {$opamp(m5_x) - 1.935}] $opamp(stage1) 0.4
+    segment m3 $stage1_head $opamp(stage1) $opamp(m5_gate) $opamp(stage1) 0.4
     via $zero_head $opamp(r1_y) m1 m4
-    segment m4 $zero_head $opamp(r1_y) [expr {$opamp(c1_x) + $opamp(c1_top)}] $opamp(r1_y) 0.5
+    segment m4 $zero_head $opamp(r1_y) $zero_head [expr {$opamp(c1_y) + $opamp(c1_top)}] 0.5
     via $drain $opamp(out_bar) m1 m3
     segment m3 $drain $opamp(out_bar) [expr {$opamp(c1_x) + $opamp(c1_bottom)}] $opamp(out_bar) 0.4
 
@@ -462,9 +486,88 @@ proc opamp_compensation {} {
     segment li 20.0 [expr {$opamp(r1_y) + 0.91}] 20.0 $opamp(nring_bottom) 0.5
 }
 
+# The latch release sits next to INN and IBIAS, with MDET, MPU and MSD in an n-well
+# island of their own inside the NMOS ring and MPD beside the island
+proc opamp_latch {} {
+    global opamp
+    lassign $::terminal(ztc_opamp_mpu,gate) gate_x1 gate_y1 gate_x2 gate_y2
+    set latch [expr {$opamp(mpu_y) + $gate_y1 + 0.085}]
+
+    # MDET from INN onto LATCH
+    set x $opamp(mdet_x)
+    set y [expr {$opamp(mdet_gate) - [lindex [levels ztc_opamp_mdet 0] 3]}]
+    lassign [levels ztc_opamp_mdet $y] bottom middle top gate
+    set mdet_drain [strip ztc_opamp_mdet $x 0]
+    set source [strip ztc_opamp_mdet $x 1]
+    place ztc_opamp_mdet MDET $x $y
+    via $x $opamp(inn) m2 m3
+    segment m3 $x $opamp(inn) $x $gate 0.4
+    via $x $gate li m3
+    segment m1 $source $top $source $opamp(well_top) 0.23
+    via $mdet_drain $latch m1 m2
+
+    # MPU from LATCH onto OUT
+    set x $opamp(mpu_x)
+    set y $opamp(mpu_y)
+    lassign [levels ztc_opamp_mpu $y] bottom middle top
+    set source [strip ztc_opamp_mpu $x 0]
+    set mpu_drain [strip ztc_opamp_mpu $x 1]
+    place ztc_opamp_mpu MPU $x $y
+    segment m1 $source $top $source $opamp(well_top) 0.23
+    via $x $latch li m2
+    via $mpu_drain $y m1 m3
+
+    # MSD from stage1 onto VSS, its gate on LATCH
+    set x $opamp(msd_x)
+    set y [expr {$latch - [lindex [levels ztc_opamp_msd 0] 3]}]
+    set bottom [lindex [levels ztc_opamp_msd $y] 0]
+    set source [strip ztc_opamp_msd $x 0]
+    set drain [strip ztc_opamp_msd $x 1]
+    set stage1 [expr {$opamp(r1_x) - $opamp(r1_head)}]
+    place ztc_opamp_msd MSD $x $y
+    via $x $latch li m2
+    segment m1 $source $bottom $source $opamp(msd_hop) 0.23
+    via $source $opamp(msd_hop) m1 m3
+    segment m3 $source $opamp(msd_hop) $stage1 $opamp(msd_hop) 0.4
+    segment m1 $drain $bottom $drain $opamp(msd_hop) 0.23
+    via $drain $opamp(msd_hop) m1 m2
+    segment m2 $drain $opamp(msd_hop) $drain $opamp(nring_bottom) 0.36
+    via $drain $opamp(nring_bottom) m1 m2
+
+    # MPD from IBIAS onto LATCH
+    set x $opamp(mpd_x)
+    set y [expr {$opamp(bias_gate) - 0.42 / 2.0 - 0.275}]
+    lassign [levels ztc_opamp_mpd $y] bottom middle top
+    set mpd_drain [strip ztc_opamp_mpd $x 0]
+    set source [strip ztc_opamp_mpd $x 1]
+    place ztc_opamp_mpd MPD $x $y
+    via $x $opamp(bias_gate) li m2
+    segment m1 $source $bottom $source $opamp(nring_bottom) 0.23
+    segment m1 $mpd_drain $bottom $mpd_drain $latch 0.23
+    via $mpd_drain $latch m1 m2
+    segment m2 $mdet_drain $latch $mpd_drain $latch
+    pin LATCH m2 [expr {$mpd_drain - 1.0}] $latch 0
+
+    # OUT over the bias devices to the drain bar of M6
+    set out [strip ztc_opamp_m6 $opamp(m6_x) 2]
+    segment m3 $mpu_drain $opamp(mpu_y) $out $opamp(mpu_y) 0.4
+    segment m3 $out $opamp(mpu_y) $out $opamp(out_bar) 0.4
+
+    # VDD from the PMOS ring between the first two pair columns
+    via $opamp(vdd_x) $opamp(pring_bottom) m1 m2
+    segment m2 $opamp(vdd_x) $opamp(pring_bottom) $opamp(vdd_x) $opamp(vdd_hop)
+    via $opamp(vdd_x) $opamp(vdd_hop) m2 m3
+    segment m3 $opamp(vdd_x) $opamp(vdd_hop) $opamp(vdd_x) $opamp(well_top) 0.4
+    via $opamp(vdd_x) $opamp(well_top) m1 m3
+}
+
+# The kit's p+ ring fills its inside with pwell, so the latch island goes in after it
 proc opamp_rings {} {
     global opamp
     guard_ring p $opamp(left) $opamp(nring_bottom) $opamp(nring_right) $opamp(nring_top)
+    guard_ring n $opamp(well_left) $opamp(well_bottom) $opamp(well_right) $opamp(well_top)
+    rect nwell [expr {$opamp(well_left) - 0.485}] [expr {$opamp(well_bottom) - 0.485}] \
+        [expr {$opamp(well_right) + 0.485}] [expr {$opamp(well_top) + 0.485}]
     guard_ring n $opamp(left) $opamp(pring_bottom) $opamp(pring_right) $opamp(pring_top)
     rect nwell [expr {$opamp(left) - 0.485}] [expr {$opamp(pring_bottom) - 0.485}] \
         [expr {$opamp(pring_right) + 0.485}] [expr {$opamp(pring_top) + 0.485}]
@@ -481,7 +584,7 @@ proc opamp_ports {} {
     pin tail m2 20.0 $opamp(tail) 0
     pin mirror m2 20.0 $opamp(load_gate) 0
     pin stage1 m3 0.0 $opamp(stage1) 0
-    pin zero m4 [expr {$opamp(r1_x) + $opamp(r1_head) + 2.0}] $opamp(r1_y) 0
+    pin zero m4 [expr {$opamp(r1_x) + $opamp(r1_head)}] [expr {$opamp(r1_y) + 0.5}] 0
 }
 
 draw ztc_opamp {
@@ -491,6 +594,7 @@ draw ztc_opamp {
     opamp_bias
     opamp_second_stage
     opamp_compensation
+    opamp_latch
     opamp_rings
     opamp_ports
 }
@@ -508,7 +612,7 @@ array set core {
 proc core_devices {} {
     device ztc_core_mirror pfet_01v8_lvt w 4 l 2 nf 2 guard 0 botc 0 ;# W = 8 in two fingers
     device ztc_core_mz nfet_01v8 w 4.15 l 12 guard 1 botc 0 viagb 100
-    device ztc_core_msu pfet_01v8 w 0.42 l 8 guard 0 botc 0
+    device ztc_core_msu pfet_01v8 w 0.42 l 16 guard 0 botc 0
     device ztc_core_mbf pfet_01v8 w 0.42 l 4 guard 0 botc 0
     device ztc_core_msn nfet_01v8 w 0.42 l 15 guard 0 botc 0
     device ztc_core_mst nfet_01v8 w 0.42 l 1 guard 0 botc 0

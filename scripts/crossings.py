@@ -130,7 +130,7 @@ def view_table(runs, corners):
     return lines
 
 
-def document(runs, corners, figure_of, own_corners, jobs, minutes):
+def document(runs, corners, figure_of, own_corners, jobs, minutes, kept=()):
     held = (f" signoff sim judges a row at the corner it is given in place of the row's own corners, so the rows "
             f"held to fewer corners ({own_corners}) are judged at every crossing as well.") * bool(own_corners)
     lines = [
@@ -140,7 +140,8 @@ def document(runs, corners, figure_of, own_corners, jobs, minutes):
         f"of every block are run at them once, outside CI. We ran the benches {', '.join(BENCHES[:-1])} and "
         f"{BENCHES[-1]} of {CONFIG} (which includes signoff/ztcbias.toml) at the crossings below, one `signoff sim` "
         f"run for each bench and corner in build/x_BENCH_CORNER. The {len(runs)} runs took {minutes:.1f} minutes "
-        f"of wall time on {jobs} workers.", "",
+        f"of wall time on {jobs} workers. Crossings that are kept as corners of signoff/ztcbias.toml "
+        f"({', '.join(kept) or 'none'}) run there with every row in CI, and are not repeated here.", "",
         "| Corner | Process | Temperature (C) | Supply (V) | R and C |", "|---|---|---|---|---|",
         *[f"| {c['name']} | {c['process']} | {c['temp']} | {c['vdd']} | {c.get('res', 'typical')} |" for c in corners],
         "", "signoff names the cells that it simulated from their schematics, and takes every other cell from "
@@ -174,7 +175,8 @@ def main():
         runs = list(pool.map(simulate, *zip(*[(bench, corner["name"]) for bench in BENCHES for corner in corners])))
     minutes = (time.monotonic() - start) / 60
 
-    DOC.write_text(document(runs, corners, figure_of, own_corners, jobs, minutes))
+    kept = [corner["name"] for corner in tomllib.loads(Path("signoff/ztcbias.toml").read_text()).get("corner", [])]
+    DOC.write_text(document(runs, corners, figure_of, own_corners, jobs, minutes, kept))
     failed = [run for run in runs if run.reason]
     sys.stderr.write("".join(f"failed: {run.bench} at {run.corner}: {run.reason}\n" for run in failed))
     print(f"{len(runs)} runs, {len(failed)} failed, {sum(len(misses(run)) for run in runs)} rows missed, "

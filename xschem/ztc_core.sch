@@ -159,7 +159,7 @@ C {lab_pin.sym} 180 0 0 1 {name=l72 lab=VSS}
 T {W/L = 4.15/12 runs 10 uA above the ZTC current, so V_GS rises with T at the resistor pair's coefficient. At the same coefficient the long channel sits about 0.1 V lower than L=3.9, which the mirror needs at ss, low R, 125 C and 1.62 V.} 0 60 0 0 0.2 0.2 {}
 T {START-UP} 800 -120 0 0 0.3 0.3 {}
 T {Z low (no current) lifts SU and MST pulls PG down; a live Z near 1.1 V holds SU at ground} 800 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MSU1 L=8 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MSU1 L=16 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -167,8 +167,8 @@ C {lab_pin.sym} 820 -30 0 1 {name=l73 lab=VDD}
 C {lab_pin.sym} 780 0 0 0 {name=l74 lab=Z}
 C {lab_pin.sym} 820 30 0 1 {name=l75 lab=SUM}
 C {lab_pin.sym} 820 0 0 1 {name=l76 lab=VDD}
-T {regular VT, two L=8 in series: about 4 nA at ff, 125 C, 1.98 V once Z is live, and several hundred nA to lift SU while Z is low} 860 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=MSU2 L=8 W=0.42 nf=1 mult=1
+T {regular VT, two L=16 in series: at most 25 nA at ff, 125 C, 1.98 V with high R once Z is live (the lowest V_Z with the highest leakage), and about a hundred nA to lift SU while Z is low} 860 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=MSU2 L=16 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
