@@ -4,7 +4,7 @@ adabias is the bias current reference of an image-sensor chip. A diode-connected
 
 ```
  VDD --+------------+------------+------------+------------+-------------
-   ztc_core: PMOS mirror on PG (Z, R, output, cascode bias, op-amp bias) + start-up
+   ztc_core: PMOS mirror on PG (Z, R, output, cascode bias), start-up, bias floor
        | Z          | R          | IOUT       | IAMP       | ICAS
    ZTC diode    ztc_res        ztc_bias     ztc_opamp    ztc_bias
    nfet_01v8    high_po +      NMOS diode   bias diode   cascode bias
@@ -17,15 +17,17 @@ adabias is the bias current reference of an image-sensor chip. A diode-connected
 
 The loop solves I R(T) = V_GS(I, T). In the notation of Filanovsky and Najafizadeh ("Zeroing in On a Zero-Temperature Coefficient Point", Section II, equation 7), V_GS = V_GSF + alpha_T T (1 - sqrt(I/I_DF)).
 
-The textbook form holds the device at its ZTC current and cancels the resistor pair's coefficients against each other. That is not possible in this PDK: the ngspice models give res_high_po about +8.7% and res_generic_po about +15% from -40 C to 125 C, both positive, and res_high_po's heads carry no coefficient at all. We therefore bias the ZTC device (W/L = 1.05/3.9) at about 2.5 times its ZTC current, where V_GS rises with temperature at the rate of the resistor pair. Twelve res_high_po segments set the value and two res_generic_po segments trim the first-order coefficient. Every segment is its own instance at its drawn length, because the heads set part of the coefficient.
+The textbook form holds the device at its ZTC current and cancels the resistor pair's coefficients against each other. That is not possible in this PDK: the ngspice models give res_high_po about +8.7% and res_generic_po about +15% from -40 C to 125 C, both positive, and res_high_po's heads carry no coefficient at all. We therefore bias the ZTC device (W/L = 4.15/12) at about twice its ZTC current, where V_GS rises with temperature at the rate of the resistor pair. The long channel puts V_GS about 0.1 V lower than a short one at the same coefficient, which leaves the mirror its headroom at 1.62 V with slow transistors and low resistors. Eleven res_high_po segments set the value and two res_generic_po segments trim the first-order coefficient. Every segment is its own instance at its drawn length, because the heads set part of the coefficient.
+
+The op-amp takes its bias from a fixed pull-up in ztc_core (MBF, 2.9 uA at tt), never from the mirror on PG, because a bias that follows PG both closes a positive-feedback path around the loop and lets a DC solution latch with PG low.
 
 ## Blocks and pins
 
 | Cell | Form | Contents |
 |---|---|---|
-| ztc_opamp | xschem | two-stage Miller op-amp, nfet_01v8_lvt pair, pfet_01v8_lvt loads, MIM Miller capacitor with nulling resistor, filtered bias |
-| ztc_res | xschem (written by scripts/gen_ztc_res.py) | resistor pair drawn segment by segment, end dummies |
-| ztc_core | xschem | ZTC device, pfet_01v8_lvt mirror, start-up, output-leg drop resistor, op-amp bias floor |
+| ztc_opamp | xschem, drawn | two-stage Miller op-amp, nfet_01v8_lvt pair, pfet_01v8_lvt loads, MIM Miller capacitor with nulling resistor |
+| ztc_res | xschem (written by scripts/gen_ztc_res.py), drawn | resistor pair drawn segment by segment, end dummies |
+| ztc_core | xschem, drawn | ZTC device, pfet_01v8_lvt mirror, start-up, output-leg drop resistor, op-amp bias floor |
 | ztc_bias | xschem (written by scripts/gen_bank.py) | ten-unit reference diode with cascode, NC replica, NB and NC decoupling |
 | ztc_sink | xschem (written by scripts/gen_bank.py) | ten units with cascodes, nine steered between OUT and a dump, range decoder |
 | ztc_ref | spice/ztc_ref.spice | ztc_core, ztc_res, ztc_opamp |
@@ -60,21 +62,35 @@ Every figure below comes from `signoff run signoff/ztcbias.toml` on the schemati
 
 The loop crosses over at 1.8 MHz to 2.0 MHz. At tt a 2% current step into R overshoots by 1.3%, which a second-order loop would show at 70 degrees, and a range change of one sink moves the other outputs by at most 0.67%, back within 1% at once (`make`, testbenches step and range_step).
 
+## Layout
+
+The reference core is drawn and the output bank stays schematic. layout/ztc_ref.tcl, one Magic script run by `make layout`, draws ztc_core, ztc_res and ztc_opamp with the kit's device generators into build/layout/:
+
+- ztc_core: the sixteen mirror units in one row in a common-centroid order with a dummy at each end, the ZTC device in its own guard ring, the start-up and the four output-leg drop resistors in an array of the same pitch and orientation as ztc_res.
+- ztc_res: the eleven res_high_po segments and two dummies side by side at a 2.0 um pitch, joined as a serpentine, with the two res_generic_po segments beside them.
+- ztc_opamp: the input pair and its loads as halves in ABBA columns between dummies, the bias devices in one row, the Miller MIM and its nulling resistor, and the latch release.
+
+signoff/ztccore.toml signs the three cells off with DRC (Magic's full rules and the kit's KLayout deck), LVS and a capacitance-only extraction, and holds the core's phase margin on the drawn cells alone (benches/core_loop.sp, with the bank's reference diode as kit devices). signoff/ztcbias.toml simulates the same extracted cells in every bench. The nets between the three cells carry wire estimates in spice/ztc_ref.spice, taken from the floorplan cell that the script places. The kit's Magic extraction also counts the metal4 over the MIM as a 126 fF capacitor in parallel with the 2.9 pF Miller capacitor, which the extracted figures include.
+
 ## Using it
 
-Two commands do all the set-up and work:
+Three commands do all the set-up and work:
 
-- `make` netlists the schematics with xschem and runs every testbench at the typical corner, printing its figures.
-- `make test` is what CI runs: it netlists everything, runs `signoff run signoff/ztcbias.toml` whole, prints signoff/pending and runs the tests of the measurements (`pytest`).
+- `make` netlists the schematics with xschem, draws the core and runs every testbench at the typical corner, printing its figures.
+- `make test` is what CI runs: it netlists and draws everything, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and runs the tests of the measurements (`pytest`).
+- `make crossings` runs the shortest benches at the crossings of the specification's ranges that the sign-off corners leave out, through crossings/ztcbias.toml, and writes doc/crossings.md. It takes about 12 minutes on 6 cores and is not part of CI.
 
-The project needs these tools on the machine: ngspice, xschem, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pytest (`.ci/run` installs the last two), and `signoff`, the sign-off command. `signoff` runs our testbenches at every corner with fixed mismatch seeds and holds each figure to the locked limits in signoff/ztcbias.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs these tools on the machine: ngspice, xschem, Magic, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pytest (`.ci/run` installs the last two), and `signoff`, the sign-off command, which brings its own runs of Netgen and KLayout. `signoff` runs our testbenches at every corner with fixed mismatch seeds and holds each figure to the locked limits in signoff/ztcbias.limits.toml and signoff/ztccore.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics and symbols |
 | spice/ | the levels above the leaves |
+| layout/ | the Magic script of the reference core |
 | benches/ | ngspice testbenches, one per figure group |
 | meas/ | measurements that the testbenches call (box drift, line regulation, Tian's method, settling, matching, sink error, step and disturbance) |
-| tests/ | tests of the measurements, with their inputs in tests/cases/ |
-| signoff/ | sign-off configuration, locked limits and open items |
-| doc/ | design review table and notes on design failures |
+| scripts/ | generators of the regular schematics and the crossings run |
+| tests/ | tests of the measurements and of the crossings table, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | sign-off configurations, locked limits and open items |
+| crossings/ | the configuration of the crossings run, outside CI |
+| doc/ | design review table, crossings table and notes on design failures |
