@@ -25,8 +25,8 @@ part in it, with its own ngspice decks on the schematic.
        its exact ZTC current gives an output that falls about 9% over the
        range.
      - serious
-     - The ZTC device (nfet_01v8, W/L = 1.05/3.9) runs at about 2.5 times
-       its ZTC current, where V_GS rises at the resistor pair's composite
+     - The ZTC device (nfet_01v8, W/L = 4.15/12) runs at about twice its
+       ZTC current, where V_GS rises at the resistor pair's composite
        coefficient. Every resistor segment is its own instance at its drawn
        length, and two res_generic_po segments trim the first-order term.
      - drift bench at every corner (drift_10u, drift_1u)

@@ -127,7 +127,7 @@ C {lab_pin.sym} 720 30 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 720 0 0 1 {name=l28 lab=VSS}
 T {Sink, twice M8. PG sits at 0.82 V or more (ss_cold),
 where the margins bench gives every op-amp device
-at least 370 mV above V_DSAT.} 640 55 0 0 0.2 0.2 {}
+at least 360 mV above V_DSAT.} 640 55 0 0 0.2 0.2 {}
 
 T {COMPENSATION} 440 -330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 500 -250 0 0 {name=R1 W=0.69 L=90 model=res_high_po spiceprefix=X mult=1}

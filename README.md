@@ -41,26 +41,30 @@ The op-amp takes its bias from a fixed pull-up in ztc_core (MBF, 2.9 uA at tt), 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ztcbias.toml` on the schematic netlists with junction areas and estimated wire loads, at the three corners of the specification: tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C) and ff_hot (ff, 125 C, 1.98 V, low R and C). No figure is from an extracted layout yet, although the specification names the extracted core for the drift and phase margin rows. That, the model and its row are open items in signoff/pending.
+Every figure below comes from `make test` on this checkout, that is `signoff run signoff/ztcbias.toml` and `signoff run signoff/ztccore.toml`. ztc_core, ztc_res and ztc_opamp are simulated from their extracted layouts and ztc_bias and ztc_sink from their schematics with junction areas and estimated wire loads; signoff calls that mixed view "schematic" because the bank is not drawn. The five corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C), ff_hot (ff, 125 C, 1.98 V, low R and C) and two crossings kept as corners: ss_cold_lv_low and ss_hot_lv_low (ss, low R and C, 1.62 V, at -40 C and 125 C).
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Output current over nominal at 0.9 V, both ranges | 0.95 to 1.05 at tt | 0.981 | | |
-| Output current, 10 uA range (reported) | none | 9.81 uA | 8.72 uA | 11.51 uA |
-| Sink error, 0.5 V to VDD | 2% | 0.08% | 0.08% | 0.10% |
-| Drift, 10 uA range (box method) | 400 ppm/C | 64 | 86 | 124 |
-| Drift, 1 uA range (box method) | 500 ppm/C | 64 | 84 | 125 |
-| Drift stretch row, 10 uA range | 150 ppm/C at tt | 64 | | |
-| Line regulation, 1.62 V to 1.98 V | 3 %/V | 1.23 | 1.39 | 0.51 |
-| Supply current, 10 uA range | 120 uA at tt | 51.4 uA | | |
-| Mismatch, sigma of deviation from the mean (40 samples) | 1.5% | 0.56% to 0.69% | | |
-| Phase margin (Tian's method at PG) | 55 deg | 75.7 | 80.2 | 71.5 |
-| Start-up after a 10 us ramp | 20 us | 14.5 us | 18.1 us | 11.8 us |
-| Start-up branch current once running (project row) | 50 nA | 0.04 nA | 0.001 nA | 4.2 nA |
-| Op-amp V_DS - V_DSAT, worst device (project row) | 140 mV | 452 mV | 232 mV | 193 mV |
-| Model against extracted circuit | 2% at tt | not built | | |
+| Row | Limit | tt | ss_cold | ff_hot | ss_cold_lv_low | ss_hot_lv_low |
+|---|---|---|---|---|---|---|
+| Output current over nominal at 0.9 V, both ranges | 0.95 to 1.05 at tt | 0.993 | | | | |
+| Output current at 27 C and 1.8 V, 10 uA range (reported) | none | 9.93 uA | 8.70 uA | 11.81 uA | 12.86 uA | 12.86 uA |
+| Sink error, 0.5 V to VDD | 2% | 0.08% | 0.09% | 0.10% | 0.06% | 0.06% |
+| Drift, 10 uA range (box method) | 400 ppm/C | 92 | 153 | 140 | 236 | 236 |
+| Drift, 1 uA range (box method) | 500 ppm/C | 91 | 152 | 140 | 237 | 237 |
+| Drift stretch row, 10 uA range | 150 ppm/C at tt | 92 | | | | |
+| Line regulation, 1.62 V to 1.98 V | 3 %/V | 0.06 | 0.35 | 0.89 | 0.38 | 1.66 |
+| Supply current, 10 uA range | 120 uA at tt | 43.9 uA | | | | |
+| Mismatch, sigma of deviation from the mean (40 samples) | 1.5% | 0.57% to 0.71% | | | | |
+| Phase margin (Tian's method at PG) | 55 deg | 82.7 | 79.8 | 80.9 | 66.0 | 69.7 |
+| Phase margin of the drawn core alone (signoff/ztccore.toml) | 55 deg | 82.7 | 79.8 | 80.9 | | |
+| Start-up after a 10 us ramp | 20 us | 9.8 us | 11.1 us | 9.0 us | 11.4 us | 10.8 us |
+| Start-up branch current once running (project row) | 50 nA | 0.21 nA | 0.001 nA | 7.5 nA | 0.002 nA | 0.009 nA |
+| Recovery after PG is held low from 10 us to 15 us (project row) | 30 us | 17.4 us | 20.4 us | 22.2 us | 18.8 us | 18.9 us |
+| Op-amp V_DS - V_DSAT, worst device (project row) | 140 mV | 401 mV | 367 mV | 165 mV | 371 mV | 309 mV |
+| Model against extracted circuit | 2% at tt | not built | | | | |
 
-The loop crosses over at 1.8 MHz to 2.0 MHz. At tt a 2% current step into R overshoots by 1.3%, which a second-order loop would show at 70 degrees, and a range change of one sink moves the other outputs by at most 0.67%, back within 1% at once (`make`, testbenches step and range_step).
+The drawn cells pass DRC and LVS, and their areas are 2426 um2 (ztc_core), 838 um2 (ztc_res) and 4451 um2 (ztc_opamp). The loop crosses over at 0.5 MHz (ss_hot_lv_low) to 1.3 MHz (ff_hot). At tt a 2% current step into R overshoots by 0.1%, and a range change of one sink moves the other outputs by at most 0.66%, back within 1% at once (`signoff sim signoff/ztcbias.toml step --corner tt` and `range_step`, extracted core).
+
+Ten further crossings of the specification's ranges are in doc/crossings.md (`make crossings`). Every specification row holds there. The project row for the op-amp's device margins misses at five hot crossings with fast or slow PMOS, down to 70 mV, and is listed with its attempts in signoff/pending.
 
 ## Layout
 

@@ -10,3 +10,5 @@ We fixed it in two steps:
 - M5 is W=10, 1.25 times the width at which its gate voltage matches M3's. With a starved input pair it outsources M6 and PG rises out of the latch. The loop's gain hides the systematic offset that this leaves. A wider M5 (W=12) also escaped, but its lower gate drive left M4 less than 140 mV above saturation at ff, 125 C.
 
 The startup bench compares each output after the ramp with the DC solution at the same corner, and the two agree at tt, ss_cold, ff_hot and every crossing in doc/crossings.md (signoff sim, schematic). The op-amp bias now varies with the supply (1.6 uA at ss_cold, 4.3 uA at ff_hot), which moves the crossover but not the margin, because gm1 and gm2 scale together.
+
+The wider M5 did not hold at cold, slow corners once PG was forced low after start-up, which the startup bench never does. The op-amp now has a latch release, and M5 is W=12.5 for the margins of M4 and M5 (see the notes on the latch release and on the load width).
