@@ -7,4 +7,4 @@ The headroom is set by V_Z, and V_Z at a given coefficient depends on the ZTC de
 - The ZTC device is now nfet_01v8 W/L = 4.15/12. V_Z at ss, low R, 125 C, 1.62 V is 1.20 V.
 - The mirror units are pfet_01v8_lvt W/L = 8/2 (two fingers), in moderate inversion at gm/ID 9 to 13. V_SDSAT is 0.21 V at that corner, so the legs keep 0.21 V above saturation, six times U_T. Units of 16/2 kept 0.26 V there but lifted PG to within 0.32 V of the supply at ff_hot, which left M5 of the op-amp only 111 mV above saturation against the project's 140 mV.
 
-The resistor pair lost a segment (11 of 18.3 um) to keep 10 uA with the lower V_Z, and the output-leg drop is four segments. At that crossing drift is now 236 ppm/C and line regulation 1.7 %/V, and the same crossing at 1.98 V reads 199 ppm/C against 311 ppm/C before (signoff sim, schematic). Every figure of the crossings is in doc/crossings.md.
+The resistor pair lost a segment (11 of 18.3 um) to keep 10 uA with the lower V_Z, and the output-leg drop is four segments. At that crossing, now a corner of signoff/ztcbias.toml, drift is 236 ppm/C and line regulation 1.66 %/V (make test, extracted core). The same crossing at 1.98 V reads 199 ppm/C against 311 ppm/C before (signoff sim on a configuration with that corner added, extracted core). Every figure of the crossings is in doc/crossings.md.
