@@ -7,7 +7,8 @@ design does about it, and the testbench or test that now covers it. A later
 reading of the plan added S1 and S2. R1 to R4 come from running the first cut's
 benches at crossings of the specification's ranges, and B1 and B2 from repairing
 them. V1 and V2 come from a review of the repaired core by a reviewer who had no
-part in it, with its own ngspice decks on the schematic.
+part in it, with its own ngspice decks on the schematic, and W1 to W3 from a
+second such review of the latch release on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -188,3 +189,33 @@ part in it, with its own ngspice decks on the schematic.
        project row still misses at five of them; they are listed with their
        figures and three attempts in signoff/pending.
      - margins bench in the crossings run (doc/crossings.md)
+   * - W1
+     - The latch release does not act hot. In the held state Z sits 24 mV
+       to 36 mV below VDD, and at 85 C to 125 C MDET (pfet_01v8_lvt) still
+       outsources MPD, so LATCH stays above 0.86 VDD. After PG is released
+       the outputs carry twice their current until 48 us at ff, 125 C,
+       1.62 V, low R and 56 us at fs there, and 35 us to 36 us at fs, 125 C,
+       1.98 V, against the project row's 30 us.
+     - serious
+     - Not fixed yet: a trip point that follows the lvt threshold (a matched
+       lvt replica against MDET), or an M5 that outsources M6 clearly when
+       the pair is starved hot. Listed in signoff/pending.
+     - release bench in the crossings run (doc/crossings.md)
+   * - W2
+     - The same fixed trip point leaves MDET 1.2 times MPD's current in
+       operation at sf, -40 C, 1.62 V, low R (LATCH 37 mV below VDD, 138 mV
+       in the worst of 100 mismatch samples). The core drops out below
+       1.555 V there (1.58 V in that sample), against 1.49 V without the
+       release.
+     - minor
+     - As W1; no specification row fails at 1.62 V.
+     - none in CI yet; listed in signoff/pending
+   * - W3
+     - Where the release instead of the op-amp regulates the core, below
+       the supply range, it rings: 3.4 MHz between 6.7 uA and 13.8 uA at
+       sf, -40 C, 1.47 V, low R, and a step to 17.4 uA at 1.554 V during a
+       1 ms ramp when the op-amp takes over. Every ramp ends at the
+       operating point.
+     - minor
+     - A one-shot release (hysteresis on LATCH), with the fix of W1.
+     - none in CI yet; listed in signoff/pending

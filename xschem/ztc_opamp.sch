@@ -160,11 +160,12 @@ bias never follows PG.} -460 55 0 0 0.2 0.2 {}
 
 T {LATCH RELEASE} 640 160 0 0 0.3 0.3 {}
 T {Z and R driven to the supply starve the input pair, and at cold, slow corners the op-amp
-can then rest with PG low. MDET holds LATCH at VDD against the 60 nA of MPD whenever Z
-sits 0.4 V or more below VDD, which holds at every corner in operation. Once Z comes
-within about 0.1 V of VDD, LATCH falls: MSD pulls stage1 down, so that M5 drives PG up,
-and MPU helps it. Without MSD the step of PG lifted stage1 above VDD through C1 and the
-release took up to 17 us.} 640 190 0 0 0.2 0.2 {}
+can then rest with PG low. MDET holds LATCH near VDD against the 40 to 60 nA of MPD in
+operation; the closest case is sf, -40 C, 1.62 V, low R, where LATCH sits 37 mV below VDD.
+Once Z comes within about 0.1 V of VDD at cold corners, LATCH falls: MSD pulls stage1 down,
+so that M5 drives PG up, and MPU helps it. Without MSD the step of PG lifted stage1 above
+VDD through C1. At 85 C and above MDET stays on even with Z 25 mV below VDD, so the
+release does not act there and recovery is slow (signoff/pending).} 640 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 330 0 0 {name=MDET L=1 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -64,7 +64,7 @@ Every figure below comes from `make test` on this checkout, that is `signoff run
 
 The drawn cells pass DRC and LVS, and their areas are 2426 um2 (ztc_core), 838 um2 (ztc_res) and 4451 um2 (ztc_opamp). The loop crosses over at 0.5 MHz (ss_hot_lv_low) to 1.3 MHz (ff_hot). At tt a 2% current step into R overshoots by 0.1%, and a range change of one sink moves the other outputs by at most 0.66%, back within 1% at once (`signoff sim signoff/ztcbias.toml step --corner tt` and `range_step`, extracted core).
 
-Ten further crossings of the specification's ranges are in doc/crossings.md (`make crossings`). Every specification row holds there. The project row for the op-amp's device margins misses at five hot crossings with fast or slow PMOS, down to 70 mV, and is listed with its attempts in signoff/pending.
+Ten further crossings of the specification's ranges are in doc/crossings.md (`make crossings`). Every specification row holds there. Two project rows miss at hot crossings with fast or slow PMOS, and both are listed in signoff/pending: the op-amp's device margins (down to 70 mV against 140 mV at five crossings), and the recovery after PG is held low (36 us against 30 us at fs, 125 C, 1.98 V, and no recovery within the 40 us record at ff and fs, 125 C, 1.62 V), because the latch release does not act hot.
 
 ## Layout
 

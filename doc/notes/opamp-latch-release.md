@@ -7,4 +7,6 @@ We added a latch release to ztc_opamp:
 - MDET (pfet_01v8_lvt W/L = 10/1, gate on INN) holds LATCH at VDD against the 60 nA of MPD whenever Z sits 0.4 V or more below the supply, which holds at every corner in operation.
 - With Z and R at the supply MDET turns off and LATCH falls. MSD (pfet_01v8_lvt, from stage1 to VSS, gate on LATCH) pulls stage1 down so that M5 drives PG up, and MPU (pfet_01v8 from VDD to PG) helps it. Without MSD the step of PG coupled stage1 above the supply through the Miller capacitor, and the release took up to 17 us.
 
-The release bench now recovers within 2.4 us to 10.2 us of the release at tt, ss_cold, ff_hot, both kept crossings and three more (signoff sim, schematic op-amp). The project row latch_release holds it to 30 us from the start of the record (15 us after the release) at every corner. At hot, fast corners the low threshold of the pfet_01v8_lvt keeps MDET on even with Z at the supply, so the release does not act there; the state does not hold there either, because M5 outpulls M6 (release bench at ff_hot and at ff, 125 C, 1.98 V with high R and C).
+The release bench recovers within 2.4 us to 7.2 us of the release at the five corners of signoff/ztcbias.toml (make test, extracted core), and the project row latch_release holds it to 30 us from the start of the record (15 us after the release).
+
+A second review of the change found that the release does not act hot. MDET's trip point is a fixed gate drive against a fixed current, while the pfet_01v8_lvt threshold falls to about 0.1 V at 125 C with fast PMOS: in the held state Z sits 24 mV to 36 mV below the supply and MDET still holds LATCH above 0.86 VDD. At ff and fs, 125 C, 1.62 V, low R the outputs are back only 33 us to 41 us after the release, and at fs, 125 C, 1.98 V about 20 us after it, so the row misses at those crossings (doc/crossings.md). At sf, -40 C, 1.62 V, low R the same fixed trip point leaves MDET only 1.2 times MPD's current in operation, and the core drops out below 1.555 V (below the specification's range). Below the range the release can also take over the regulation and ring. The fix is a trip point that follows the lvt threshold, for example against a matched lvt replica, and a one-shot release; it is listed in signoff/pending.
