@@ -167,7 +167,7 @@ C {lab_pin.sym} 820 -30 0 1 {name=l73 lab=VDD}
 C {lab_pin.sym} 780 0 0 0 {name=l74 lab=Z}
 C {lab_pin.sym} 820 30 0 1 {name=l75 lab=SUM}
 C {lab_pin.sym} 820 0 0 1 {name=l76 lab=VDD}
-T {regular VT, two L=16 in series: at most 25 nA at ff, 125 C, 1.98 V with high R once Z is live (the lowest V_Z with the highest leakage), and about a hundred nA to lift SU while Z is low} 860 -40 0 0 0.2 0.2 {}
+T {regular VT, two L=16 in series: 24 nA at ff, 125 C, 1.98 V with high R once Z is live (the lowest V_Z with the highest leakage), 7.5 nA at ff_hot} 860 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=MSU2 L=16 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

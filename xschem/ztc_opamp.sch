@@ -160,7 +160,7 @@ bias never follows PG.} -460 55 0 0 0.2 0.2 {}
 
 T {LATCH RELEASE} 640 160 0 0 0.3 0.3 {}
 T {Z and R driven to the supply starve the input pair, and at cold, slow corners the op-amp
-can then rest with PG low. MDET holds LATCH near VDD against the 40 to 60 nA of MPD in
+can then rest with PG low. MDET holds LATCH near VDD against the tens of nA of MPD in
 operation; the closest case is sf, -40 C, 1.62 V, low R, where LATCH sits 37 mV below VDD.
 Once Z comes within about 0.1 V of VDD at cold corners, LATCH falls: MSD pulls stage1 down,
 so that M5 drives PG up, and MPU helps it. Without MSD the step of PG lifted stage1 above
