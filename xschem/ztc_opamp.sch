@@ -30,8 +30,8 @@ C {lab_pin.sym} 130 -400 0 0 {name=l106 lab=mirror}
 C {lab_pin.sym} 170 -370 0 1 {name=l107 lab=mirror}
 C {lab_pin.sym} 170 -400 0 1 {name=l108 lab=VDD}
 T {LVT load, halves of W=2 interdigitated with M4.
-W=2 keeps the narrow-width shift of V_T out,
-which cost M4 20 mV of margin at ff, 125 C.
+With halves of W=1 (and M5 at W=10) M4 had
+119 mV above V_DSAT at ff_hot (margins bench).
 Larger loads pull the mirror pole onto the crossover.} -60 -345 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -400 0 0 {name=M4A L=8 W=2 nf=1 mult=1
@@ -135,9 +135,9 @@ C {lab_pin.sym} 500 -280 0 1 {name=l29 lab=stage1}
 C {lab_pin.sym} 500 -220 0 1 {name=l30 lab=zero}
 C {lab_pin.sym} 480 -250 0 0 {name=l31 lab=VSS}
 T {Nulling resistor, 43 kOhm, above
-(1 + C_PG/Cc)/gm2 at ss_cold (gm2 51 uS),
-so the zero sits in the left half plane near
-the second pole at ss, -40 C, 1.62 V, low R.} 530 -270 0 0 0.2 0.2 {}
+(1 + C_PG/Cc)/gm2 at ss_cold (gm2 51 uS).
+Against 29 kOhm it raised the phase margin at
+ss, -40 C, 1.62 V, low R from 58 to 68 degrees.} 530 -270 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -100 0 0 {name=C1 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 -130 0 1 {name=l32 lab=zero}

@@ -1,6 +1,6 @@
 # Op-amp load halves at W=1 and the margin of M4
 
-The drawn op-amp split each load (pfet_01v8_lvt W/L = 2/8) into two halves of W=1 for an interdigitated pattern. The margins bench then read 142.6 mV for M4 at ff_hot on the extracted netlist, against 160 mV on the schematic. Its copies of the devices still had the schematic's W=2, so the figure was not that of the drawn devices. With copies of the drawn halves the margin was 119 mV, below the project's 140 mV: at W=1 the kit's models put the pfet_01v8_lvt in another width bin, with a lower threshold.
+The drawn op-amp split each load (pfet_01v8_lvt W/L = 2/8) into two halves of W=1 for an interdigitated pattern. The margins bench then read 142.6 mV for M4 at ff_hot on the extracted netlist, against 160 mV on the schematic. Its copies of the devices still had the schematic's W=2, so the figure was not that of the drawn devices. With copies of the drawn halves the margin was 119 mV, below the project's 140 mV (margins bench on the schematic with the halves). We take it for a narrow-width effect of the kit's pfet_01v8_lvt models, but did not isolate it.
 
 We fixed it in three steps:
 
