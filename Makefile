@@ -67,3 +67,10 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ztc_ref.tcl </dev/null
 	@for cell in ztc_core ztc_res ztc_opamp; do \
 	  test -s $(BUILD)/layout/$$cell.mag || { echo "error: layout/ztc_ref.tcl wrote no $$cell.mag"; exit 1; }; done
+
+# DATASHEET
+# matplotlib is installed here only, because no other target imports it
+.PHONY: datasheet
+datasheet: netlists layout
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/datasheet.py $(if $(PLOTS),--only $(PLOTS))
