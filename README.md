@@ -17,7 +17,7 @@ adabias is the bias current reference of an image-sensor chip. A diode-connected
 
 The loop solves I R(T) = V_GS(I, T). In the notation of Filanovsky and Najafizadeh ("Zeroing in On a Zero-Temperature Coefficient Point", Section II, equation 7), V_GS = V_GSF + alpha_T T (1 - sqrt(I/I_DF)).
 
-The textbook form holds the device at its ZTC current and cancels the resistor pair's coefficients against each other. That is not possible in this PDK: the ngspice models give res_high_po about +8.7% and res_generic_po about +15% from -40 C to 125 C, both positive, and res_high_po's heads carry no coefficient at all. We therefore bias the ZTC device (W/L = 4.15/12) at about twice its ZTC current, where V_GS rises with temperature at the rate of the resistor pair. The long channel puts V_GS about 0.1 V lower than a short one at the same coefficient, which leaves the mirror its headroom at 1.62 V with slow transistors and low resistors. Eleven res_high_po segments set the value and two res_generic_po segments trim the first-order coefficient. Every segment is its own instance at its drawn length, because the heads set part of the coefficient.
+The textbook form holds the device at its ZTC current and cancels the resistor pair's coefficients against each other. That is not possible in this PDK: the ngspice models give res_high_po about +8.7% and res_generic_po about +15% from -40 C to 125 C, both positive, and res_high_po's heads carry no coefficient at all. We therefore bias the ZTC device (W/L = 4.15/12) at about three times its ZTC current (3.2 times at tt by the model bench's fit), where V_GS rises with temperature at the rate of the resistor pair. The long channel puts V_GS about 0.1 V lower than a short one at the same coefficient, which leaves the mirror its headroom at 1.62 V with slow transistors and low resistors. Eleven res_high_po segments set the value and two res_generic_po segments trim the first-order coefficient. Every segment is its own instance at its drawn length, because the heads set part of the coefficient.
 
 The op-amp takes its bias from a fixed pull-up in ztc_core (MBF, 2.9 uA at tt), never from the mirror on PG, because a bias that follows PG both closes a positive-feedback path around the loop and lets a DC solution latch with PG low.
 
@@ -41,7 +41,7 @@ The op-amp takes its bias from a fixed pull-up in ztc_core (MBF, 2.9 uA at tt), 
 
 ## Results
 
-Every figure below comes from `make test` on this checkout, that is `signoff run signoff/ztcbias.toml` and `signoff run signoff/ztccore.toml`. ztc_core, ztc_res and ztc_opamp are simulated from their extracted layouts and ztc_bias and ztc_sink from their schematics with junction areas and estimated wire loads; signoff calls that mixed view "schematic" because the bank is not drawn. The five corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C), ff_hot (ff, 125 C, 1.98 V, low R and C) and two crossings kept as corners: ss_cold_lv_low and ss_hot_lv_low (ss, low R and C, 1.62 V, at -40 C and 125 C).
+Every figure below comes from `make test` on this checkout, that is `signoff run signoff/ztcbias.toml` and `signoff run signoff/ztccore.toml`, except the model's agreement away from tt, which `signoff run` does not bind and which comes from the model bench's runs in `make datasheet`. doc/datasheet.md gives the same figures with their curves. ztc_core, ztc_res and ztc_opamp are simulated from their extracted layouts and ztc_bias and ztc_sink from their schematics with junction areas and estimated wire loads; signoff calls that mixed view "schematic" because the bank is not drawn. The five corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C), ff_hot (ff, 125 C, 1.98 V, low R and C) and two crossings kept as corners: ss_cold_lv_low and ss_hot_lv_low (ss, low R and C, 1.62 V, at -40 C and 125 C).
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lv_low | ss_hot_lv_low |
 |---|---|---|---|---|---|---|
@@ -60,11 +60,25 @@ Every figure below comes from `make test` on this checkout, that is `signoff run
 | Start-up branch current once running (project row) | 50 nA | 0.21 nA | 0.001 nA | 7.5 nA | 0.002 nA | 0.009 nA |
 | Recovery after PG is held low from 10 us to 15 us (project row) | 30 us | 17.4 us | 20.4 us | 22.2 us | 18.8 us | 18.9 us |
 | Op-amp V_DS - V_DSAT, worst device (project row) | 140 mV | 401 mV | 367 mV | 165 mV | 371 mV | 309 mV |
-| Model against extracted circuit | 2% at tt | not built | | | | |
+| Model against circuit, largest difference over -40 C to 125 C | 2% at tt | 0.33% | 0.31% | 0.37% | 0.19% | 0.19% |
 
 The drawn cells pass DRC and LVS, and their areas are 2426 um2 (ztc_core), 838 um2 (ztc_res) and 4451 um2 (ztc_opamp). The loop crosses over at 0.5 MHz (ss_hot_lv_low) to 1.3 MHz (ff_hot). At tt a 2% current step into R overshoots by 0.1%, and a range change of one sink moves the other outputs by at most 0.66%, back within 1% at once (`signoff sim signoff/ztcbias.toml step --corner tt` and `range_step`, extracted core).
 
 Ten further crossings of the specification's ranges are in doc/crossings.md (`make crossings`). Every specification row holds there. Two project rows miss at hot crossings with fast or slow PMOS, and both are listed in signoff/pending: the op-amp's device margins (down to 70 mV against 140 mV at five crossings), and the recovery after PG is held low (36 us against 30 us at fs, 125 C, 1.98 V, and no recovery within the 40 us record at ff and fs, 125 C, 1.62 V), because the latch release does not act hot.
+
+## Model and planted faults
+
+model/ztc_ref.va is a Verilog-A model of each output's current against temperature, compiled with OpenVAF. It solves I R(T) = V_GS(I, T) with V_GS in the form of equation 6 of Filanovsky and Najafizadeh (Section II) and scales the result by the gain from the core to each output in each range. The model bench (model/bench.py, bench model in signoff/ztcbias.toml) fits every parameter to block simulations of the extracted core and the schematic bank at the same corner, builds the model into the run's folder under build/, and compares it with the whole circuit's drift sweep. doc/datasheet.md gives the fitted parameters and uses the model for the records over a fine temperature grid.
+
+Three faults are planted by signoff in copies of the project, and each is caught:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| mirror_unit_on_z (signoff/ztccore.toml) | one mirror unit's drain drawn on the Z track | LVS |
+| bias_diode_nine_units | the reference diode of ztc_bias placed with nine units instead of ten | main_tt (1.103 at tt, every output in both ranges) |
+| sink_cascode_on_nb | the gate of ztc_sink's always-on cascode typed NB instead of NC | sink_error (30.8% to 33.9% in the 1 uA range) |
+
+The nine-unit diode also moves the model: its fitted gain rises from 0.9997 to 1.1102 and its current at 27 C from 9.955 uA to 11.056 uA, while its difference from the circuit stays at 0.33%.
 
 ## Layout
 
@@ -78,13 +92,14 @@ signoff/ztccore.toml signs the three cells off with DRC (Magic's full rules and 
 
 ## Using it
 
-Three commands do all the set-up and work:
+Four commands do all the set-up and work:
 
 - `make` netlists the schematics with xschem, draws the core and runs every testbench at the typical corner, printing its figures.
 - `make test` is what CI runs: it netlists and draws everything, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and runs the tests of the measurements (`pytest`).
+- `make datasheet` runs the benches behind the datasheet's plots and the model bench at the five corners, and writes doc/plots/. It installs matplotlib first and takes about 15 minutes on 8 cores.
 - `make crossings` runs the shortest benches at the crossings of the specification's ranges that the sign-off corners leave out, through crossings/ztcbias.toml, and writes doc/crossings.md. It takes about 14 minutes on 8 cores and is not part of CI.
 
-The project needs these tools on the machine: ngspice, xschem, Magic, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pytest (`.ci/run` installs the last two), and `signoff`, the sign-off command, which brings its own runs of Netgen and KLayout. `signoff` runs our testbenches at every corner with fixed mismatch seeds and holds each figure to the locked limits in signoff/ztcbias.limits.toml and signoff/ztccore.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs these tools on the machine: ngspice, xschem, Magic, OpenVAF, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pytest (`.ci/run` installs the last two, and `make datasheet` installs matplotlib), and `signoff`, the sign-off command, which brings its own runs of Netgen and KLayout. `signoff` runs our testbenches at every corner with fixed mismatch seeds and holds each figure to the locked limits in signoff/ztcbias.limits.toml and signoff/ztccore.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 | Folder | Contents |
 |---|---|
@@ -93,8 +108,9 @@ The project needs these tools on the machine: ngspice, xschem, Magic, the sky130
 | layout/ | the Magic script of the reference core |
 | benches/ | ngspice testbenches, one per figure group |
 | meas/ | measurements that the testbenches call (box drift, line regulation, Tian's method, settling, matching, sink error, step and disturbance) |
-| scripts/ | generators of the regular schematics and the crossings run |
-| tests/ | tests of the measurements and of the crossings table, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| model/ | the Verilog-A model and the model bench that fits it |
+| scripts/ | generators of the regular schematics, the crossings run and the datasheet's plots |
+| tests/ | tests of the measurements, the model's fit, the crossings table and the datasheet's readers, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, locked limits and open items |
 | crossings/ | the configuration of the crossings run, outside CI |
-| doc/ | design review table, crossings table and notes on design failures |
+| doc/ | datasheet and its plots, design review table, crossings table and notes on design failures |

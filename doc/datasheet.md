@@ -1,0 +1,128 @@
+# adabias datasheet
+
+adabias is a bias current reference for SKY130. A diode-connected nfet_01v8 sets a 10 uA core current through a two-stage op-amp and a resistor pair, and four matched, low-voltage cascoded NMOS sinks copy it. Each sink has its own range pin that selects 10 uA or 1 uA. The current is untrimmed, and a one-time trim of the absolute value is planned as a later addition.
+
+These notes give the figures that the sign-off runs measured, the curves behind them and the model that stands in for the transistors in long records. Every figure names its view: the extracted core means ztc_core, ztc_res and ztc_opamp simulated from their extracted layouts together with the output bank (ztc_bias, ztc_sink) from its schematic, which stays undrawn. signoff calls that mixed view "schematic" in its own reports.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.62 V to 1.98 V |
+| VSS | supply | ground |
+| OUT0 to OUT3 | current sink | output current, into the pin |
+| RANGE0 to RANGE3 | CMOS input | 1 selects the 10 uA range (ten units), 0 selects the 1 uA range (one unit) |
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.8 | 1.98 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| Output voltage OUTk | 0.5 | 0.9 | VDD | V |
+| Range pin levels | VSS | | VDD | V |
+
+The benches hold every output at 0.9 V unless they sweep it, and drive the range pins through 1 kOhm.
+
+## Figures
+
+Every figure below comes from one `make test` on commit 1376d35, that is `signoff run signoff/ztcbias.toml` and `signoff run signoff/ztccore.toml`, unless its row names another run. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C), ff_hot (ff, 125 C, 1.98 V, low R and C), and two crossings kept as corners, ss_cold_lv_low and ss_hot_lv_low (ss, 1.62 V, low R and C, at -40 C and 125 C). A temperature sweep overrides the corner's own temperature, so the two kept crossings read alike in the drift rows and at 27 C. The last column gives the view.
+
+| Figure | Limit | tt | ss_cold | ff_hot | ss_cold_lv_low | ss_hot_lv_low | View |
+|---|---|---|---|---|---|---|---|
+| Output current over nominal at 0.9 V, every output in both ranges | 0.95 to 1.05 at tt | 0.993 | | | | | extracted core |
+| Output current at 27 C and 1.8 V, 10 uA range (reported) | none | 9.93 uA | 8.70 uA | 11.81 uA | 12.86 uA | 12.86 uA | extracted core |
+| Sink error from 0.5 V to VDD | 2% | 0.081% | 0.085% | 0.097% | 0.065% | 0.056% | extracted core |
+| Drift, 10 uA range (box method, -40 C to 125 C) | 400 ppm/C | 92 | 153 | 140 | 236 | 236 | extracted core |
+| Drift, 1 uA range | 500 ppm/C | 91 | 152 | 140 | 237 | 237 | extracted core |
+| Drift, 10 uA range, stretch row | 150 ppm/C at tt | 92 | | | | | extracted core |
+| Line regulation, 1.62 V to 1.98 V | 3 %/V | 0.06 | 0.35 | 0.89 | 0.38 | 1.66 | extracted core |
+| Supply current, 10 uA range, outputs excluded | 120 uA at tt | 43.9 uA | | | | | extracted core |
+| Mismatch, sigma of each output's deviation from the mean (40 samples) | 1.5% | 0.57% to 0.71% | | | | | extracted core |
+| Loop phase margin (Tian's method at PG) | 55 deg | 82.7 | 79.8 | 80.9 | 66.0 | 69.7 | extracted core |
+| Loop phase margin, drawn cells alone (signoff/ztccore.toml) | 55 deg | 82.7 | 79.8 | 80.9 | | | extracted core |
+| Start-up from a 10 us supply ramp | 20 us | 9.8 us | 11.1 us | 9.0 us | 11.4 us | 10.8 us | extracted core |
+| Start-up branch current once running (project row) | 50 nA | 0.21 nA | 0.001 nA | 7.5 nA | 0.002 nA | 0.009 nA | extracted core |
+| Recovery after PG is held low from 10 us to 15 us (project row) | 30 us | 17.4 us | 20.4 us | 22.2 us | 18.8 us | 18.9 us | extracted core |
+| Op-amp V_DS - V_DSAT, worst device (project row) | 140 mV | 401 mV | 367 mV | 165 mV | 371 mV | 309 mV | extracted core |
+| Model against circuit, largest difference over -40 C to 125 C | 2% at tt | 0.33% | 0.31% | 0.37% | 0.19% | 0.19% | model and extracted core |
+| Drift, 10 uA range, from the model | none | 96 | 152 | 170 | 241 | 241 | model |
+
+The model's figures away from tt come from the runs of `make datasheet` (`signoff sim signoff/ztcbias.toml model --corner C`), because `signoff run` binds the model at tt only. At tt the model bench gave the same figures in both runs.
+
+The drawn cells pass DRC and LVS. Their areas are 2426 um2 (ztc_core), 838 um2 (ztc_res) and 4451 um2 (ztc_opamp). Ten further crossings of the specification's ranges are in doc/crossings.md (`make crossings`, extracted core), and every specification row holds there.
+
+## Temperature behaviour
+
+The loop solves I R(T) = V_GS(I, T). The textbook form holds the device at its ZTC current and cancels the temperature coefficients of the two resistors against each other. The PDK's resistor pair has no opposite coefficients: in the ngspice models both res_high_po and res_generic_po rise with temperature, and res_high_po's heads carry no coefficient at all. We therefore bias the ZTC device (W/L = 4.15/12) at about three times its ZTC current, where V_GS rises with temperature at the rate of the resistor pair. Eleven res_high_po segments set the value and two res_generic_po segments trim the first-order coefficient.
+
+The model bench fits both halves of that balance at every corner. At tt (`make test`) it reads V_GSF = 0.804 V, alpha = -0.998 mV/K, I_DF = 3.15 uA and m = 1.70 for the device, within 4.9 mV of the simulated V_GS from 4 uA to 18 uA, and R0 = 104.1 kOhm, tc1 = 498 ppm/K and tc2 = 1.16 ppm/K^2 for the pair. At 10 uA the device runs at 3.2 times I_DF. The core current is the ratio of two rising quantities, so what is left is their curvature: the current peaks near 30 C and falls by about 1% towards -40 C and 1.5% towards 125 C (drift.png).
+
+## Spread over corners
+
+The untrimmed current at 27 C and 1.8 V follows the resistor's process corner more than the transistors'. At the five corners it runs from 8.70 uA (ss, high R) to 12.86 uA (ss, low R), against 9.93 uA at tt, and at the ten crossings of doc/crossings.md from 8.00 uA (ff, high R) to 12.78 uA (fs, low R). The untrimmed spread is therefore about -20% to +30% of nominal. The model bench shows where it comes from: R0 moves from 87.8 kOhm (low R) to 117.1 kOhm (high R) while V_GSF moves by 44 mV between ss and ff. The later trim must cover this range.
+
+## Model
+
+model/ztc_ref.va is a Verilog-A model of one output's current against temperature, compiled with OpenVAF. It solves the loop's equation with V_GS in the form of Filanovsky and Najafizadeh ("Zeroing in On a Zero-Temperature Coefficient Point", Section II, equation 6),
+
+    V_GS = V_GSF + alpha T (1 - sqrt((I / I_DF) / (T / T0)^(2 - m)))
+
+and R(T) = R0 (1 + tc1 dT + tc2 dT^2), and scales the core current by the gain from the core to the output, g0 (1 + g1 dT + g2 dT^2), with one set of g for each output and range. The positive root of the quadratic in sqrt(I) is the running state; the zero-current state is left to the start-up circuit.
+
+The model bench (`signoff sim signoff/ztcbias.toml model --corner C`, part of `signoff run` at tt) takes every parameter from block simulations of the same netlists that the other benches use, at the same corner:
+
+- V_GSF, alpha, I_DF and m from ztc_core with PG at the supply and a current of 4 uA to 18 uA forced into Z, at six temperatures.
+- R0, tc1 and tc2 from ztc_res carrying 10 uA from -40 C to 125 C.
+- The gains from ztc_core, ztc_bias and the four ztc_sink with Z and R held at the model's V_GS and PG swept, read where the R leg carries the model's core current, at six temperatures in each range.
+
+It then builds the model with OpenVAF, runs it and the whole circuit's drift sweep, and prints the largest difference. At tt the largest difference is 0.33% in every output and range, against the specification's 2%. At the other four corners it is 0.19% to 0.37%. The model reads high by up to 0.33% near 75 C and low by 0.1% at -40 C (model_check.png).
+
+The model's gain comes from the bank's own simulation, so it follows a change in the bank. With the planted fault bias_diode_nine_units (a reference diode of nine units) the model bench at tt read a gain of 1.1102 in place of 0.99966 and a current of 11.056 uA in place of 9.955 uA at 27 C, while its difference from the circuit stayed at 0.33% (a patched copy of the project, `signoff sim signoff/ztcbias.toml model --corner tt`).
+
+The model omits mismatch, the output's compliance (it is an ideal sink, valid from 0.5 V to the supply), line regulation and every dynamic effect. The records from it below say so.
+
+## Curves
+
+Each plot is made by `make datasheet` (scripts/datasheet.py) from the benches' own output files, and its caption names the `signoff sim` command, the corners and the view. The runs behind them simulated the same circuits, benches and layout as the table's run. They show OUT0; the other outputs carry the same nominal current.
+
+Output current against temperature at the five corners, extracted core:
+
+![Output current against temperature](plots/drift.png)
+
+The model's record over the same corners in 1 C steps (model):
+
+![Model output current against temperature](plots/model.png)
+
+Model against circuit at tt (model and extracted core):
+
+![Model against circuit](plots/model_check.png)
+
+Output current against supply, extracted core:
+
+![Output current against supply](plots/line.png)
+
+Output current against output voltage from 0.5 V to the supply in both ranges, extracted core:
+
+![Output current against output voltage](plots/outputs.png)
+
+Start-up after a 10 us supply ramp, extracted core:
+
+![Start-up](plots/startup.png)
+
+Loop gain and phase by Tian's method at PG, tt, extracted core:
+
+![Loop gain and phase](plots/loop.png)
+
+The drawn core (layout/ztc_ref.tcl):
+
+![Drawn core](plots/layout.png)
+
+## Open items
+
+Two project rows miss at crossings outside the sign-off corners, and both are listed in signoff/pending with their attempts:
+
+- The op-amp's device margins fall to 70 mV to 138 mV against 140 mV at five hot crossings with fast or slow PMOS. No specification row misses there.
+- The recovery after PG is held low takes 35 us to 36 us at fs, 125 C, 1.98 V, and at ff and fs, 125 C, 1.62 V, low R the outputs have not recovered within the 40 us record, because the latch release does not act hot. A start-up from a supply ramp settles within 8.5 us to 11.4 us at every corner and crossing run.
+
+Matching in the 1 uA range, where one unit sets each output, is not measured by any bench.
