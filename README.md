@@ -78,7 +78,7 @@ Three faults are planted by signoff in copies of the project, and each is caught
 | bias_diode_nine_units | the reference diode of ztc_bias placed with nine units instead of ten | main_tt (1.103 at tt, every output in both ranges) |
 | sink_cascode_on_nb | the gate of ztc_sink's always-on cascode typed NB instead of NC | sink_error (30.8% to 33.9% in the 1 uA range) |
 
-The nine-unit diode also moves the model: its fitted gain rises from 0.9997 to 1.1102 and its current at 27 C from 9.955 uA to 11.056 uA, while its difference from the circuit stays at 0.33%.
+The nine-unit diode also moves the model: its fitted gain rises from 0.9997 to 1.1102 and its current at 27 C from 9.955 uA to 11.056 uA, while its difference from the circuit stays at 0.33% (the model bench at tt on a patched copy of the project).
 
 ## Layout
 
