@@ -3,11 +3,12 @@
 .include ${netlist}
 
 * ZTC DEVICE
-* PG at the supply holds the mirror off, so the forced current flows into the diode alone
+* PG at the supply holds the mirror off. The off Z units still leak into the diode (about
+* 80 nA at ff and 125 C), so the R units, held at V(Z), measure that leakage beside them.
 Vdd VDD 0 {vdd}
 Vpg PG 0 {vdd}
 Iz 0 Z dc 10u
-Vr R 0 0
+Er R 0 Z 0 1
 Vout IOUT 0 0
 Vcas ICAS 0 0
 Vamp IAMP 0 0

@@ -92,18 +92,23 @@ def device_and_resistor(folder, env):
         sweeps += [f"option temp={temp}",
                    f"dc Iz {start} {stop} {step}",
                    f"let temp_c = v(z) * 0 + {temp}",
-                   "wrdata device.txt temp_c v(z)",
+                   "wrdata device.txt temp_c v(z) i(er)",
                    "set appendwrite"]
     text = template("model_blocks.sp", header=env["SIGNOFF_HEADER"],
                     netlist=env["SIGNOFF_NETLIST"], device_sweeps="\n".join(sweeps))
     simulate(folder, "model_blocks", text, ["device.txt", "resistor.txt"])
 
     points = int(round((stop - start) / step)) + 1
-    device = read(folder / "device.txt", required=("temp_c", "v(z)"))
+    device = read(folder / "device.txt", required=("temp_c", "v(z)", "i(er)"))
     for temp in DEVICE_TEMPS:
         if rows_at(device, "temp_c", temp).sum() != points:
             raise MeasurementError(f"{device.path}: expected {points} currents at {temp} C")
-    device_fit = fit.fit_device(device.scale, device.column("temp_c"), device.column("v(z)"))
+    leakage = device.column("i(er)")
+    if np.any(leakage < 0) or np.any(leakage > 0.05 * device.scale):
+        raise MeasurementError(f"{device.path}: the off mirror units leak {leakage.max():g} A, "
+                               "outside 0 to 5% of the forced current")
+    device_fit = fit.fit_device(device.scale + leakage, device.column("temp_c"),
+                                device.column("v(z)"))
 
     resistor = read(folder / "resistor.txt", required=("resistance",))
     resistor_fit = fit.fit_resistor(resistor.scale, resistor.column("resistance"))
