@@ -17,7 +17,7 @@ adabias is the bias current reference of an image-sensor chip. A diode-connected
 
 The loop solves I R(T) = V_GS(I, T). In the notation of Filanovsky and Najafizadeh ("Zeroing in On a Zero-Temperature Coefficient Point", Section II, equation 7), V_GS = V_GSF + alpha_T T (1 - sqrt(I/I_DF)).
 
-The textbook form holds the device at its ZTC current and cancels the resistor pair's coefficients against each other. That is not possible in this PDK: the ngspice models give res_high_po about +8.7% and res_generic_po about +15% from -40 C to 125 C, both positive, and res_high_po's heads carry no coefficient at all. We therefore bias the ZTC device (W/L = 4.15/12) at about three times its ZTC current (3.2 times at tt by the model bench's fit), where V_GS rises with temperature at the rate of the resistor pair. The long channel puts V_GS about 0.1 V lower than a short one at the same coefficient, which leaves the mirror its headroom at 1.62 V with slow transistors and low resistors. Eleven res_high_po segments set the value and two res_generic_po segments trim the first-order coefficient. Every segment is its own instance at its drawn length, because the heads set part of the coefficient.
+The textbook form holds the device at its ZTC current and cancels the resistor pair's coefficients against each other. That is not possible in this PDK: the ngspice models give res_high_po about +8.7% and res_generic_po about +15% from -40 C to 125 C, both positive, and res_high_po's heads carry no coefficient at all. We therefore bias the ZTC device (W/L = 4.15/12) at about three times its ZTC current (3.1 times at tt by the model bench's fit), where V_GS rises with temperature at the rate of the resistor pair. The long channel puts V_GS about 0.1 V lower than a short one at the same coefficient, which leaves the mirror its headroom at 1.62 V with slow transistors and low resistors. Eleven res_high_po segments set the value and two res_generic_po segments trim the first-order coefficient. Every segment is its own instance at its drawn length, because the heads set part of the coefficient.
 
 The op-amp takes its bias from a fixed pull-up in ztc_core (MBF, 2.9 uA at tt), never from the mirror on PG, because a bias that follows PG both closes a positive-feedback path around the loop and lets a DC solution latch with PG low.
 
@@ -60,7 +60,7 @@ Every figure below comes from `make test` on this checkout, that is `signoff run
 | Start-up branch current once running (project row) | 50 nA | 0.21 nA | 0.001 nA | 7.5 nA | 0.002 nA | 0.009 nA |
 | Recovery after PG is held low from 10 us to 15 us (project row) | 30 us | 17.4 us | 20.4 us | 22.2 us | 18.8 us | 18.9 us |
 | Op-amp V_DS - V_DSAT, worst device (project row) | 140 mV | 401 mV | 367 mV | 165 mV | 371 mV | 309 mV |
-| Model against circuit, largest difference over -40 C to 125 C | 2% at tt | 0.33% | 0.31% | 0.37% | 0.19% | 0.19% |
+| Model against circuit, largest difference over -40 C to 125 C | 2% at tt | 0.30% | 0.30% | 0.24% | 0.18% | 0.18% |
 
 The drawn cells pass DRC and LVS, and their areas are 2426 um2 (ztc_core), 838 um2 (ztc_res) and 4451 um2 (ztc_opamp). The loop crosses over at 0.5 MHz (ss_hot_lv_low) to 1.3 MHz (ff_hot). At tt a 2% current step into R overshoots by 0.1%, and a range change of one sink moves the other outputs by at most 0.66%, back within 1% at once (`signoff sim signoff/ztcbias.toml step --corner tt` and `range_step`, extracted core).
 
@@ -78,7 +78,7 @@ Three faults are planted by signoff in copies of the project, and each is caught
 | bias_diode_nine_units | the reference diode of ztc_bias placed with nine units instead of ten | main_tt (1.103 at tt, every output in both ranges) |
 | sink_cascode_on_nb | the gate of ztc_sink's always-on cascode typed NB instead of NC | sink_error (30.8% to 33.9% in the 1 uA range) |
 
-The nine-unit diode also moves the model: its fitted gain rises from 0.9997 to 1.1102 and its current at 27 C from 9.955 uA to 11.056 uA, while its difference from the circuit stays at 0.33% (the model bench at tt on a patched copy of the project).
+The nine-unit diode also moves the model: its fitted gain rises from 0.9997 to 1.1102 and its current at 27 C from 9.954 uA to 11.055 uA, while its difference from the circuit stays at 0.30% (the model bench at tt on a patched copy of the project).
 
 ## Layout
 

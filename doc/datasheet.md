@@ -45,10 +45,10 @@ Every figure below comes from one `make test` on commit 1376d35, that is `signof
 | Start-up branch current once running (project row) | 50 nA | 0.21 nA | 0.001 nA | 7.5 nA | 0.002 nA | 0.009 nA | extracted core |
 | Recovery after PG is held low from 10 us to 15 us (project row) | 30 us | 17.4 us | 20.4 us | 22.2 us | 18.8 us | 18.9 us | extracted core |
 | Op-amp V_DS - V_DSAT, worst device (project row) | 140 mV | 401 mV | 367 mV | 165 mV | 371 mV | 309 mV | extracted core |
-| Model against circuit, largest difference over -40 C to 125 C | 2% at tt | 0.33% | 0.31% | 0.37% | 0.19% | 0.19% | model and extracted core |
-| Drift, 10 uA range, from the model | none | 96 | 152 | 170 | 241 | 241 | model |
+| Model against circuit, largest difference over -40 C to 125 C | 2% at tt | 0.30% | 0.30% | 0.24% | 0.18% | 0.18% | model and extracted core |
+| Drift, 10 uA range, from the model | none | 98 | 152 | 158 | 240 | 240 | model |
 
-The model's figures away from tt come from the runs of `make datasheet` (`signoff sim signoff/ztcbias.toml model --corner C`), because `signoff run` binds the model at tt only. At tt the model bench gave the same figures in both runs.
+The two model rows come from the runs of `make datasheet` on commit 269a816 (`signoff sim signoff/ztcbias.toml model --corner C`), after the model bench's device fit was made to add the leakage of the off mirror units; the circuits, the other benches and the layout are those of the table's run. `signoff run` binds the model at tt only.
 
 The drawn cells pass DRC and LVS. Their areas are 2426 um2 (ztc_core), 838 um2 (ztc_res) and 4451 um2 (ztc_opamp). Ten further crossings of the specification's ranges are in doc/crossings.md (`make crossings`, extracted core), and every specification row holds there.
 
@@ -56,11 +56,11 @@ The drawn cells pass DRC and LVS. Their areas are 2426 um2 (ztc_core), 838 um2 (
 
 The loop solves I R(T) = V_GS(I, T). The textbook form holds the device at its ZTC current and cancels the temperature coefficients of the two resistors against each other. The PDK's resistor pair has no opposite coefficients: in the ngspice models both res_high_po and res_generic_po rise with temperature, and res_high_po's heads carry no coefficient at all. We therefore bias the ZTC device (W/L = 4.15/12) at about three times its ZTC current, where V_GS rises with temperature at the rate of the resistor pair. Eleven res_high_po segments set the value and two res_generic_po segments trim the first-order coefficient.
 
-The model bench fits both halves of that balance at every corner. At tt (`make test`) it reads V_GSF = 0.804 V, alpha = -0.998 mV/K, I_DF = 3.15 uA and m = 1.70 for the device, within 4.9 mV of the simulated V_GS from 4 uA to 18 uA, and R0 = 104.1 kOhm, tc1 = 498 ppm/K and tc2 = 1.16 ppm/K^2 for the pair. At 10 uA the device runs at 3.2 times I_DF. The core current is the ratio of two rising quantities, so what is left is their curvature: the current peaks near 30 C and falls by about 1% towards -40 C and 1.5% towards 125 C (drift.png).
+The model bench fits both halves of that balance at every corner. At tt (`make datasheet`) it reads V_GSF = 0.806 V, alpha = -1.007 mV/K, I_DF = 3.21 uA and m = 1.71 for the device, within 4.6 mV of the simulated V_GS from 4 uA to 18 uA, and R0 = 104.1 kOhm, tc1 = 498 ppm/K and tc2 = 1.16 ppm/K^2 for the pair. At 10 uA the device runs at 3.1 times I_DF. The core current is the ratio of two rising quantities, so what is left is their curvature: the current peaks near 30 C and falls by about 1% towards -40 C and 1.5% towards 125 C (drift.png).
 
 ## Spread over corners
 
-The untrimmed current at 27 C and 1.8 V follows the resistor's process corner more than the transistors'. At the five corners it runs from 8.70 uA (ss, high R) to 12.86 uA (ss, low R), against 9.93 uA at tt, and at the ten crossings of doc/crossings.md from 8.00 uA (ff, high R) to 12.78 uA (fs, low R). The untrimmed spread is therefore about -20% to +30% of nominal. The model bench shows where it comes from: R0 moves from 87.8 kOhm (low R) to 117.1 kOhm (high R) while V_GSF moves by 44 mV between ss and ff. The later trim must cover this range.
+The untrimmed current at 27 C and 1.8 V follows the resistor's process corner more than the transistors'. At the five corners it runs from 8.70 uA (ss, high R) to 12.86 uA (ss, low R), against 9.93 uA at tt, and at the ten crossings of doc/crossings.md from 8.00 uA (ff, high R) to 12.78 uA (fs, low R). The untrimmed spread is therefore about -20% to +30% of nominal. The model bench shows where it comes from: R0 moves from 87.8 kOhm (low R) to 117.1 kOhm (high R) while V_GSF moves by 31 mV between ss and ff. The later trim must cover this range.
 
 ## Model
 
@@ -72,13 +72,13 @@ and R(T) = R0 (1 + tc1 dT + tc2 dT^2), and scales the core current by the gain f
 
 The model bench (`signoff sim signoff/ztcbias.toml model --corner C`, part of `signoff run` at tt) takes every parameter from block simulations of the same netlists that the other benches use, at the same corner:
 
-- V_GSF, alpha, I_DF and m from ztc_core with PG at the supply and a current of 4 uA to 18 uA forced into Z, at six temperatures.
+- V_GSF, alpha, I_DF and m from ztc_core with PG at the supply and a current of 4 uA to 18 uA forced into Z, at six temperatures. The off mirror units of the Z leg leak into the diode (16 nA at tt and 80 nA at ff, 125 C), so the R leg's units, held at V(Z), measure that leakage and the fit adds it to the forced current.
 - R0, tc1 and tc2 from ztc_res carrying 10 uA from -40 C to 125 C.
 - The gains from ztc_core, ztc_bias and the four ztc_sink with Z and R held at the model's V_GS and PG swept, read where the R leg carries the model's core current, at six temperatures in each range.
 
-It then builds the model with OpenVAF, runs it and the whole circuit's drift sweep, and prints the largest difference. At tt the largest difference is 0.33% in every output and range, against the specification's 2%. At the other four corners it is 0.19% to 0.37%. The model reads high by up to 0.33% near 75 C and low by 0.1% at -40 C (model_check.png).
+It then builds the model with OpenVAF, runs it and the whole circuit's drift sweep, and prints the largest difference. At tt the largest difference is 0.30% in every output and range, against the specification's 2%. At the other four corners it is 0.18% to 0.30%. The model reads high by up to 0.30% near 75 C and low by 0.07% at -40 C (model_check.png).
 
-The model's gain comes from the bank's own simulation, so it follows a change in the bank. With the planted fault bias_diode_nine_units (a reference diode of nine units) the model bench at tt read a gain of 1.1102 in place of 0.99966 and a current of 11.056 uA in place of 9.955 uA at 27 C, while its difference from the circuit stayed at 0.33% (a patched copy of the project, `signoff sim signoff/ztcbias.toml model --corner tt`).
+The model's gain comes from the bank's own simulation, so it follows a change in the bank. With the planted fault bias_diode_nine_units (a reference diode of nine units) the model bench at tt read a gain of 1.1102 in place of 0.99966 and a current of 11.055 uA in place of 9.954 uA at 27 C, while its difference from the circuit stayed at 0.30% (a patched copy of the project, `signoff sim signoff/ztcbias.toml model --corner tt`).
 
 The model omits mismatch, the output's compliance (it is an ideal sink, valid from 0.5 V to the supply), line regulation and every dynamic effect. The records from it below say so.
 
