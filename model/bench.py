@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCE = ROOT / "model" / "ztc_ref.va"
 
 DEVICE_TEMPS = (-40, 0, 27, 60, 90, 125)
-DEVICE_CURRENTS = (4e-6, 18e-6, 1e-6)   # start, stop, step; the corners run 8 to 14 uA
+DEVICE_CURRENTS = (4e-6, 18e-6, 1e-6)   # start, stop, step; the corners run 8 to 13 uA
 GAIN_TEMPS = (-40, 0, 27, 60, 90, 125)
 PG_SPAN = (1.2, 0.3, 0.01)             # V below the supply: from, to, step
 OUTPUTS = range(4)

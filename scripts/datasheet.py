@@ -348,39 +348,34 @@ def drift_plot(config, plots):
     save(figure, "drift", caption(runs, ["drift10.txt", "drift1.txt", "OUT0"], view), plots)
 
 
-# LINE
+# LINE AND OUTPUTS
+
+def voltage_sweep_plot(config, plots, bench, title, xlabel, reference, span, swept):
+    """One voltage sweep of every corner, both ranges, against its value at reference."""
+    corners = {corner["name"]: corner for corner in config["corner"]}
+    runs = runs_of(bench)
+    view = common_view(runs, config["cells"])
+    figure, axes = range_grid(title, xlabel, f"{reference:g} V", len(runs))
+    for run in runs:
+        corner = corners[run.corner]
+        low, high = span(corner)
+        sweeps = [read_sweep(run.folder / f"{bench}{suffix}.txt", "v-sweep", low, high)
+                  for suffix in RANGES]
+        plot_ranges(axes, sweeps, reference, corner_label(corner, swept),
+                    {"color": COLOURS[run.corner]})
+    figure_legend(figure, axes)
+    files = [f"{bench}{suffix}.txt" for suffix in RANGES] + ["OUT0"]
+    save(figure, bench, caption(runs, files, view), plots)
+
 
 def line_plot(config, plots):
-    corners = {corner["name"]: corner for corner in config["corner"]}
-    runs = runs_of("line")
-    view = common_view(runs, config["cells"])
-    figure, axes = range_grid("Output current against supply", "supply voltage VDD (V)", "1.8 V",
-                              len(runs))
-    for run in runs:
-        sweeps = [read_sweep(run.folder / f"line{suffix}.txt", "v-sweep", 1.62, 1.98)
-                  for suffix in RANGES]
-        plot_ranges(axes, sweeps, 1.8, corner_label(corners[run.corner], "vdd"),
-                    {"color": COLOURS[run.corner]})
-    figure_legend(figure, axes)
-    save(figure, "line", caption(runs, ["line10.txt", "line1.txt", "OUT0"], view), plots)
+    voltage_sweep_plot(config, plots, "line", "Output current against supply",
+                       "supply voltage VDD (V)", 1.8, lambda corner: (1.62, 1.98), "vdd")
 
-
-# OUTPUTS
 
 def outputs_plot(config, plots):
-    corners = {corner["name"]: corner for corner in config["corner"]}
-    runs = runs_of("outputs")
-    view = common_view(runs, config["cells"])
-    figure, axes = range_grid("Output current against output voltage", "output voltage OUT0 (V)",
-                              "0.9 V", len(runs))
-    for run in runs:
-        vdd = corners[run.corner]["vdd"]
-        sweeps = [read_sweep(run.folder / f"outputs{suffix}.txt", "v-sweep", 0.5, vdd)
-                  for suffix in RANGES]
-        plot_ranges(axes, sweeps, 0.9, corner_label(corners[run.corner]),
-                    {"color": COLOURS[run.corner]})
-    figure_legend(figure, axes)
-    save(figure, "outputs", caption(runs, ["outputs10.txt", "outputs1.txt", "OUT0"], view), plots)
+    voltage_sweep_plot(config, plots, "outputs", "Output current against output voltage",
+                       "output voltage OUT0 (V)", 0.9, lambda corner: (0.5, corner["vdd"]), None)
 
 
 # START-UP

@@ -34,7 +34,7 @@ def test_device_fit_tells_mobility_exponents_apart():
 
 def test_device_fit_rejects_a_threshold_that_rises():
     current, temp, vgs = device_grid()
-    # mirror image in temperature: V_GS at 10 uA falls where the device's rises
+    # mirrored about its mean, V_GS falls with current and its slope in temperature flips
     with pytest.raises(MeasurementError):
         fit.fit_device(current, temp, 2 * vgs.mean() - vgs)
 
