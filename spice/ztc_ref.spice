@@ -2,11 +2,11 @@
 .subckt ztc_ref VDD VSS IOUT ICAS
 xcore VDD VSS PG Z R IOUT IAMP ICAS ztc_core
 xres R VSS VSS ztc_res
-xamp VDD VSS R Z PG IAMP ztc_opamp
+xamp VDD VSS Z R PG IAMP ztc_opamp
 
 * WIRE ESTIMATES
 * metal2 at 0.1 fF/um over the floorplan of layout/ztc_ref.tcl: PG 78 um, Z 4 um,
-* R 117 um (to INP and to ztc_res), IAMP 58 um
+* R 117 um (to INN and to ztc_res), IAMP 58 um
 Cw_pg PG VSS 8f
 Cw_z Z VSS 1f
 Cw_r R VSS 12f

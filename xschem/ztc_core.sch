@@ -15,7 +15,7 @@ C {iopin.sym} -380 -280 0 0 {name=p7 lab=IAMP}
 C {iopin.sym} -380 -250 0 0 {name=p8 lab=ICAS}
 T {PMOS MIRROR, UNITS W=8 L=2 NF=2 LVT} 0 -420 0 0 0.3 0.3 {}
 T {W/L = 4 runs the units in moderate inversion (gm/ID 9 to 13 at tt): V_SDSAT is 0.21 V at ss, low R, 125 C, where V_Z reaches 1.20 V and 1.62 V leaves the legs 0.42 V. Wider units lift PG towards VDD and squeeze M5 of the op-amp at ff, 125 C. L=2 keeps the output conductance low, because the output leg's drain sits up to 65 mV from V_Z. LVT keeps PG at 0.82 V or more (ss_cold).} 0 -390 0 0 0.2 0.2 {}
-T {Z and R legs share a drain voltage; the output leg is brought close to it by RS1 to RS4} 0 -370 0 0 0.2 0.2 {}
+T {Z and R legs share a drain voltage; the output leg is brought close to it by RS1 to RS5} 0 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MPDUM1 L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -147,6 +147,40 @@ C {lab_pin.sym} 2540 -300 0 0 {name=l66 lab=VDD}
 C {lab_pin.sym} 2580 -270 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 2580 -300 0 1 {name=l68 lab=VDD}
 T {end dummy} 2550 -250 0 0 0.2 0.2 {}
+T {MIRROR MASTER} 2800 -420 0 0 0.3 0.3 {}
+T {Four diode units on PG. MN in ztc_opamp sinks their current, so PG sits one unit's V_SG below VDD and the op-amp's own devices never share that room. Four units put the pole of PG near 10 MHz (gm about 100 uS against 1.4 pF of unit gates); fewer move it onto the crossover.} 2800 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -300 0 0 {name=MPM1 L=2 W=8 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 -330 0 1 {name=lm1a lab=VDD}
+C {lab_pin.sym} 2780 -300 0 0 {name=lm1b lab=PG}
+C {lab_pin.sym} 2820 -270 0 1 {name=lm1c lab=PG}
+C {lab_pin.sym} 2820 -300 0 1 {name=lm1d lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2960 -300 0 0 {name=MPM2 L=2 W=8 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2980 -330 0 1 {name=lm2a lab=VDD}
+C {lab_pin.sym} 2940 -300 0 0 {name=lm2b lab=PG}
+C {lab_pin.sym} 2980 -270 0 1 {name=lm2c lab=PG}
+C {lab_pin.sym} 2980 -300 0 1 {name=lm2d lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3120 -300 0 0 {name=MPM3 L=2 W=8 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3140 -330 0 1 {name=lm3a lab=VDD}
+C {lab_pin.sym} 3100 -300 0 0 {name=lm3b lab=PG}
+C {lab_pin.sym} 3140 -270 0 1 {name=lm3c lab=PG}
+C {lab_pin.sym} 3140 -300 0 1 {name=lm3d lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3280 -300 0 0 {name=MPM4 L=2 W=8 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3300 -330 0 1 {name=lm4a lab=VDD}
+C {lab_pin.sym} 3260 -300 0 0 {name=lm4b lab=PG}
+C {lab_pin.sym} 3300 -270 0 1 {name=lm4c lab=PG}
+C {lab_pin.sym} 3300 -300 0 1 {name=lm4d lab=VDD}
 T {ZTC DEVICE} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 160 0 0 0 {name=MZ L=12 W=4.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -205,28 +239,32 @@ C {lab_pin.sym} 1620 290 0 1 {name=l95 lab=IAMP}
 C {lab_pin.sym} 1620 260 0 1 {name=l96 lab=VDD}
 T {gate at VSS, the op-amp's only bias: 2.9 uA at tt (1.6 uA at ss_cold, 4.3 uA at ff_hot). A bias leg on PG let a DC solution latch with PG low and Z and R at the supply, so none is used.} 1660 300 0 0 0.2 0.2 {}
 T {OUTPUT LEG DROP} 0 380 0 0 0.3 0.3 {}
-T {4 x 18.3 um res_high_po drop 10 uA by about 0.36 V, so IOUTD sits within 65 mV of V_Z at tt from -40 C to 125 C and follows the resistor corner; without a drop the output leg had 0.5 V more V_SD than the core legs and line regulation reached 21 %/V at ff, 125 C. RSDUM1 and RSDUM2 end the array.} 0 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 500 0 0 {name=RS1 W=0.69 L=18.3 model=res_high_po spiceprefix=X mult=1}
+T {5 x 16.8 um res_high_po drop 10 uA by about 0.43 V. IOUTD then sits near V_Z at 125 C and 1.62 V, where the legs have least room, and up to 0.17 V above it cold, where they have room to spare. The drop sets the largest local line slope: 4 x 18.3 um gave 7.0 %/V at fs, 125 C, 1.62 V, low R (the output leg had more room than the core legs), 5 x 18.3 um gave 4.1 %/V at ss, -40 C, 1.62 V, low R (less room). RSDUM1 and RSDUM2 end the array.} 0 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 500 0 0 {name=RS1 W=0.69 L=16.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 470 0 0 {name=lr0a lab=IOUTD}
 C {lab_pin.sym} 0 530 0 0 {name=lr0b lab=IS1}
 C {lab_pin.sym} -20 500 0 0 {name=lr0c lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 100 500 0 0 {name=RS2 W=0.69 L=18.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 500 0 0 {name=RS2 W=0.69 L=16.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 470 0 0 {name=lr1a lab=IS1}
 C {lab_pin.sym} 100 530 0 0 {name=lr1b lab=IS2}
 C {lab_pin.sym} 80 500 0 0 {name=lr1c lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 200 500 0 0 {name=RS3 W=0.69 L=18.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 500 0 0 {name=RS3 W=0.69 L=16.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 470 0 0 {name=lr2a lab=IS2}
 C {lab_pin.sym} 200 530 0 0 {name=lr2b lab=IS3}
 C {lab_pin.sym} 180 500 0 0 {name=lr2c lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 300 500 0 0 {name=RS4 W=0.69 L=18.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 500 0 0 {name=RS4 W=0.69 L=16.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 470 0 0 {name=lr3a lab=IS3}
-C {lab_pin.sym} 300 530 0 0 {name=lr3b lab=IOUT}
+C {lab_pin.sym} 300 530 0 0 {name=lr3b lab=IS4}
 C {lab_pin.sym} 280 500 0 0 {name=lr3c lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -100 500 0 0 {name=RSDUM1 W=0.69 L=18.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -100 500 0 0 {name=RSDUM1 W=0.69 L=16.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -100 470 0 0 {name=lrd1a lab=VSS}
 C {lab_pin.sym} -100 530 0 0 {name=lrd1b lab=VSS}
 C {lab_pin.sym} -120 500 0 0 {name=lrd1c lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 500 0 0 {name=RSDUM2 W=0.69 L=18.3 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 470 0 0 {name=lrd2a lab=VSS}
-C {lab_pin.sym} 400 530 0 0 {name=lrd2b lab=VSS}
-C {lab_pin.sym} 380 500 0 0 {name=lrd2c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 400 500 0 0 {name=RS5 W=0.69 L=16.8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 470 0 0 {name=lr4a lab=IS4}
+C {lab_pin.sym} 400 530 0 0 {name=lr4b lab=IOUT}
+C {lab_pin.sym} 380 500 0 0 {name=lr4c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 500 500 0 0 {name=RSDUM2 W=0.69 L=16.8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 500 470 0 0 {name=lrd2a lab=VSS}
+C {lab_pin.sym} 500 530 0 0 {name=lrd2b lab=VSS}
+C {lab_pin.sym} 480 500 0 0 {name=lrd2c lab=VSS}
