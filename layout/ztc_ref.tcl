@@ -243,86 +243,80 @@ draw ztc_res {
 
 # ZTC_OPAMP
 
-# Columns of the input pair and of the loads above it, rows in y, the points where
-# wires land on the resistor heads (r1_head) and on the capacitor's plates (c1_bottom, c1_top),
-# and the n-well island of the latch release (well_*)
+# Columns of the input pair and of the loads above it, the rows in y, the
+# degeneration rows under the bias row (res_*), the points where wires land on
+# the resistor heads (r1_head) and on the capacitor's plates (c1_bottom, c1_top),
+# and the metal3 risers of s1, the tail and s2 at the left end (s1_x, tail_x, s2_x)
 array set opamp {
     pitch 9.6
-    pair_y 4.175
+    pair_y 5.175
     pair_gate 2.9
     inn 2.2
-    tail 1.5
-    pair_drain 5.975
-    nring_top 6.725
-    bias_gate 0.0
-    out_bar 0.75
-    nring_bottom -14.2
-    stage1 7.7
-    pring_bottom 8.725
-    load_drain 9.475
-    load_gate 10.275
-    load_y 11.595
-    pring_top 14.8
+    s1 1.5
+    s2 0.8
+    tail 0.1
+    drive 0.1
+    bias_gate -0.6
+    vss_bar -7.9
+    res_x 37.0
+    res_y -10.0
+    res_pitch 2.0
+    res_head 36.0
+    nring_bottom -21.3
+    pair_drain 7.975
+    nring_top 8.725
+    stage1 9.7
+    pring_bottom 10.725
+    load_drain 11.475
+    load_gate 12.275
+    load_y 14.095
+    pring_top 17.8
     left -5.2
-    nring_right 53.2
-    pring_right 61.5
+    nring_right 75.0
+    pring_right 57.8
     port_x -6.4
-    m5_x 57.25
-    m5_finger 2.5
-    m6_x 40.0
-    m7_x 26.0
-    m8_x 32.0
-    r1_x 42.0
-    r1_y -20.2
-    r1_head 46.0
-    c1_x 82.0
-    c1_y 0.5
-    c1_bottom -19.4
-    c1_top -19.0
-    well_left -3.8
-    well_right 5.6
-    well_bottom -12.8
-    well_top -1.0
-    vdd_x 4.8
-    vdd_hop 3.5
-    mdet_x -1.8
-    mdet_gate -1.6
-    mpu_x 3.0
-    mpu_y -3.0
-    msd_x 0.6
-    msd_hop -5.0
-    mpd_x 14.0
+    s1_x -0.5
+    tail_x -1.5
+    s2_x -2.5
+    bias_left 2.0
+    bias_space 1.0
+    m5_x 55.5
+    r1_x 45.0
+    r1_y -23.5
+    r1_head 48.5
+    c1_x 99.0
+    c1_y -0.5
+    c1_bottom -21.4
+    c1_top -21.0
 }
 
 proc opamp_devices {} {
     global opamp
-    device ztc_opamp_pair nfet_01v8_lvt w 2 l 8 guard 0 viagate 0
-    device ztc_opamp_load pfet_01v8_lvt w 2 l 8 guard 0 viagate 0
-    device ztc_opamp_m5 pfet_01v8_lvt w $opamp(m5_finger) l 1 nf 5 guard 0 viagate 0
-    device ztc_opamp_m6 nfet_01v8 w 10 l 4 nf 2 guard 0 viagate 0
-    device ztc_opamp_m7 nfet_01v8 w 1.5 l 4 guard 0 viagate 0
-    device ztc_opamp_m8 nfet_01v8 w 10 l 4 guard 0 viagate 0
-    device ztc_opamp_mdet pfet_01v8_lvt w 10 l 1 guard 0 viagate 0 botc 0
-    device ztc_opamp_mpu pfet_01v8 w 0.42 l 1 guard 0 viagate 0
-    device ztc_opamp_msd pfet_01v8_lvt w 0.42 l 1 guard 0 viagate 0 botc 0
-    device ztc_opamp_mpd nfet_01v8 w 0.42 l 8 guard 0 viagate 0
-    device ztc_opamp_r1 res_high_po_0p69 l 90
-    device ztc_opamp_c1 cap_mim_m3_1 w 38 l 38
+    device ztc_opamp_pair nfet_01v8_lvt w 4 l 8 guard 0 viagate 0
+    device ztc_opamp_load pfet_01v8_lvt w 3 l 8 guard 0 viagate 0
+    device ztc_opamp_m5 pfet_01v8_lvt w 2 l 1 guard 0 viagate 0
+    device ztc_opamp_m6 nfet_01v8 w 6 l 1 nf 15 guard 0 viagate 0 ;# W = 90
+    device ztc_opamp_m7 nfet_01v8 w 6 l 1 nf 4 guard 0 viagate 0 ;# W = 24
+    device ztc_opamp_m8 nfet_01v8 w 6 l 1 nf 5 guard 0 viagate 0 ;# W = 30
+    device ztc_opamp_mn nfet_01v8 w 1 l 1 guard 0 viagate 0
+    device ztc_opamp_rs res_high_po_0p69 l 70 guard 0
+    device ztc_opamp_r1 res_high_po_0p69 l 95
+    device ztc_opamp_c1 cap_mim_m3_1 w 42 l 42
     cellname create ztc_opamp
     load ztc_opamp
 }
 
-# Input pair M1 (A) and M2 (B), each in two halves of W = 2 placed ABBA between two
-# dummies, so that both devices share one centroid and see the same neighbours
+# Input pair M1 (A) and M2 (B), each in two halves of W = 4 placed ABBA between two
+# dummies, so that both devices share one centroid and see the same neighbours.
+# The M1 halves meet on s1 and the M2 halves on s2.
 proc opamp_pair {} {
     global opamp
     set names {DUMMY_N1 M1A M2A M2B M1B DUMMY_N2}
+    lassign [levels ztc_opamp_pair $opamp(pair_y)] bottom middle top
     for {set column 0} {$column < 6} {incr column} {
         set x [expr {$column * $opamp(pitch)}]
         set drain [strip ztc_opamp_pair $x 0]
         set source [strip ztc_opamp_pair $x 1]
-        set top [expr {$opamp(pair_y) + 1.0}]
-        set bottom [expr {$opamp(pair_y) - 1.0}]
         place ztc_opamp_pair [lindex $names $column] $x $opamp(pair_y)
 
         if {$column == 0 || $column == 5} {
@@ -333,13 +327,14 @@ proc opamp_pair {} {
             continue
         }
 
-        # Drains up to the loads, sources down to the tail
+        # Drains up to the loads, sources down to their own side
+        set side [expr {$column == 1 || $column == 4 ? "s1" : "s2"}]
         segment m1 $drain $top $drain $opamp(pair_drain) 0.23
         via $drain $opamp(pair_drain) m1 m2
-        segment m1 $source $bottom $source $opamp(tail) 0.23
-        via $source $opamp(tail) m1 m2
+        segment m1 $source $bottom $source $opamp($side) 0.23
+        via $source $opamp($side) m1 m2
 
-        if {$column == 1 || $column == 4} {
+        if {$side eq "s1"} {
             via $x $opamp(pair_gate) li m2
         } else {
             via $x $opamp(pair_gate) li m1
@@ -354,7 +349,8 @@ proc opamp_pair {} {
 
     segment m2 $opamp(port_x) $opamp(pair_gate) [expr {4 * $opamp(pitch)}] $opamp(pair_gate) 0.36
     segment m2 $opamp(port_x) $opamp(inn) [expr {3 * $opamp(pitch)}] $opamp(inn) 0.36
-    segment m2 [strip ztc_opamp_pair $opamp(pitch) 1] $opamp(tail) [strip ztc_opamp_pair [expr {4 * $opamp(pitch)}] 1] $opamp(tail) 0.36
+    segment m2 $opamp(s1_x) $opamp(s1) [strip ztc_opamp_pair [expr {4 * $opamp(pitch)}] 1] $opamp(s1) 0.36
+    segment m2 $opamp(s2_x) $opamp(s2) [strip ztc_opamp_pair [expr {3 * $opamp(pitch)}] 1] $opamp(s2) 0.36
 }
 
 # Loads M4 (A) and M3 (B) in the same ABBA columns, each half above the pair half
@@ -362,11 +358,11 @@ proc opamp_pair {} {
 proc opamp_loads {} {
     global opamp
     set names {DUMMY_P1 M4A M3A M3B M4B DUMMY_P2}
+    lassign [levels ztc_opamp_load $opamp(load_y)] bottom middle top
     for {set column 0} {$column < 6} {incr column} {
         set x [expr {$column * $opamp(pitch)}]
         set drain [strip ztc_opamp_load $x 0]
         set source [strip ztc_opamp_load $x 1]
-        lassign [levels ztc_opamp_load $opamp(load_y)] bottom middle top
         place ztc_opamp_load [lindex $names $column] $x $opamp(load_y)
         segment m1 $source $top $source $opamp(pring_top) 0.23
 
@@ -394,76 +390,129 @@ proc opamp_loads {} {
     segment m2 [expr {$opamp(pitch) - 0.2}] $opamp(load_gate) [expr {4 * $opamp(pitch) + 0.2}] $opamp(load_gate) 0.36
 }
 
-# M7 and M6 beside the bias diode M8 that mirrors into both, all at one length and orientation
+# Bias row: M7 and M6 either side of the bias diode M8, all at one length and
+# orientation, and MN beside M6. Every top gate contact sits on the IBIAS line
+# and every source runs down to the VSS bar above the degeneration rows.
 proc opamp_bias {} {
     global opamp
     set gate $opamp(bias_gate)
-    set floor $opamp(nring_bottom)
-    foreach {name width} {M7 1.5 M8 10 M6 10} {
-        set x $opamp([string tolower $name]_x)
-        set y [expr {$gate - $width / 2.0 - 0.275}]
-        set top [expr {$y + $width / 2.0}]
-        set bottom [expr {$y - $width / 2.0}]
+    set edge $opamp(bias_left)
+    foreach name {M7 M8 M6 MN} {
         set cell ztc_opamp_[string tolower $name]
+        lassign [diff_x $cell 0] diff_x1 diff_x2
+        lassign $::terminal($cell,gate) gate_x1 gate_y1 gate_x2 gate_y2
+        set x [expr {$edge - $diff_x1}]
+        set y [expr {$gate - $gate_y2 + 0.085}]
+        set edge [expr {$x + $diff_x2 + $opamp(bias_space)}]
+        set opamp([string tolower $name]_x) $x
+        lassign [levels $cell $y] bottom middle top
         place $cell $name $x $y
+
+        # One gate bar across the fingers, its via between the first two contacts
+        set gate_via [expr {([strip $cell $x 0] + [strip $cell $x 1]) / 2.0}]
+        segment li [expr {$x + $gate_x1}] $gate [expr {$x + $gate_x2}] $gate 0.17
+        via $gate_via $gate li [expr {$name eq "MN" ? "m1" : "m2"}]
+
         for {set k 0} {$k <= $::terminal($cell,fingers)} {incr k} {
             set stripe [strip $cell $x $k]
             if {$k % 2} {
-                segment m1 $stripe $bottom $stripe $floor 0.23
+                segment m1 $stripe $bottom $stripe $opamp(vss_bar) 0.23
             } elseif {$name eq "M7"} {
                 segment m1 $stripe $top $stripe $opamp(tail) 0.23
                 via $stripe $opamp(tail) m1 m2
             } elseif {$name eq "M8"} {
                 segment m1 $stripe $top $stripe $gate 0.23
                 via $stripe $gate m1 m2
+            } elseif {$name eq "M6"} {
+                segment m1 $stripe $top $stripe $opamp(drive) 0.23
             } else {
-                segment m1 $stripe $top $stripe $opamp(out_bar) 0.23
+                set opamp(out) [list $stripe $y]
             }
         }
-        via [expr {$name eq "M6" ? $x - 2.145 : $x}] $gate li m2
+        if {$name eq "MN"} {
+            segment m1 $gate_via $gate $gate_via $opamp(drive) 0.23
+            set opamp(mn_gate) $gate_via
+        } elseif {$name eq "M6"} {
+            set opamp(m6_gate) $gate_via
+        }
     }
 
-    # M6 fingers share one gate and one drain bar
-    set x $opamp(m6_x)
-    segment li [expr {$x - 4.145}] $gate [expr {$x + 4.145}] $gate 0.17
-    segment m1 [strip ztc_opamp_m6 $x 0] $opamp(out_bar) [strip ztc_opamp_m6 $x 2] $opamp(out_bar)
-    segment m2 $opamp(port_x) $gate [expr {$x - 2.145}] $gate 0.36
+    # Tail onto the M7 drains, drive bar from the M6 drains to the MN gate
+    set m7_last [strip ztc_opamp_m7 $opamp(m7_x) $::terminal(ztc_opamp_m7,fingers)]
+    segment m2 $opamp(tail_x) $opamp(tail) $m7_last $opamp(tail) 0.36
+    segment m1 [strip ztc_opamp_m6 $opamp(m6_x) 0] $opamp(drive) $opamp(mn_gate) $opamp(drive)
+    segment m2 $opamp(port_x) $gate $opamp(m6_gate) $gate 0.36
+    segment m1 $opamp(left) $opamp(vss_bar) $opamp(nring_right) $opamp(vss_bar)
+
+    # The ring alone leaves the middle of the bias row out of latch-up reach
+    # (LU.2), so the VSS bar also carries a p+ tap along its length.
+    set tap_x1 [expr {$opamp(left) + 0.6}]
+    set tap_x2 [expr {$opamp(nring_right) - 0.6}]
+    set_box $tap_x1 [expr {$opamp(vss_bar) - 0.085}] $tap_x2 [expr {$opamp(vss_bar) + 0.085}]
+    sky130::subconn_draw
+    set_box [expr {$tap_x1 + 0.2}] [expr {$opamp(vss_bar) - 0.085}] [expr {$tap_x2 - 0.2}] [expr {$opamp(vss_bar) + 0.085}]
+    sky130::mcon_draw
 }
 
+# Degeneration rows under the bias row, one orientation and one pitch, with
+# a dummy above and below. Each side's two segments join at the right-hand
+# heads. s1, the tail and s2 come down on metal3 to the left-hand heads.
+proc opamp_degeneration {} {
+    global opamp
+    set names {RDUM1 RS1A RS1B RS2B RS2A RDUM2}
+    set left [expr {$opamp(res_x) - $opamp(res_head)}]
+    set right [expr {$opamp(res_x) + $opamp(res_head)}]
+    for {set row 0} {$row < 6} {incr row} {
+        set y($row) [expr {$opamp(res_y) - $row * $opamp(res_pitch)}]
+        place ztc_opamp_rs [lindex $names $row] $opamp(res_x) $y($row) 90
+    }
+
+    segment m1 $right $y(1) $right $y(2) 0.6
+    segment m1 $right $y(3) $right $y(4) 0.6
+    segment m1 $left $y(2) $left $y(3) 0.6
+
+    # Dummy heads to VSS
+    foreach x [list $left $right] {
+        segment m1 $x $y(0) $x $opamp(vss_bar) 0.59
+        segment m1 $x $y(5) $x $opamp(nring_bottom) 0.59
+    }
+
+    foreach {side row} {s1 1 tail 2 s2 4} {
+        set x $opamp(${side}_x)
+        segment m1 $x $y($row) $left $y($row) 0.6
+        via $x $y($row) m1 m3
+        segment m3 $x $y($row) $x $opamp($side) 0.4
+        via $x $opamp($side) m2 m3
+    }
+}
+
+# M5 drives the capacitor's bottom plate. Its drain via sits clear of the
+# stage1 riser that comes up to its gate.
 proc opamp_second_stage {} {
     global opamp
     set cell ztc_opamp_m5
     set x $opamp(m5_x)
     set gate $opamp(load_gate)
-    set half [expr {$opamp(m5_finger) / 2.0}]
-    set y [expr {$gate + $half + 0.32}]
+    lassign $::terminal($cell,gate) gate_x1 gate_y1 gate_x2 gate_y2
+    set y [expr {$gate - $gate_y1 - 0.085}]
+    lassign [levels $cell $y] bottom middle top
+    set source [strip $cell $x 0]
+    set drain [strip $cell $x 1]
     set bar [expr {$gate - 0.75}]
-    set fingers $::terminal($cell,fingers)
-    set last_drain [strip $cell $x [expr {$fingers - $fingers % 2}]]
-    lassign $::terminal($cell,channel) channel_x1 channel_y1 channel_x2 channel_y2
-    set opamp(m5_gate) [expr {([strip $cell $x 0] + [strip $cell $x 1]) / 2.0}]
+    set hop [expr {$x + 1.5}]
     place $cell M5 $x $y
 
-    # Fingers with one gate bar and one drain bar
-    segment li [expr {$x + $channel_x1}] $gate [expr {$x + $channel_x2}] $gate 0.17
-    for {set k 0} {$k <= $fingers} {incr k} {
-        set stripe [strip $cell $x $k]
-        if {$k % 2} {
-            segment m1 $stripe [expr {$y + $half}] $stripe $opamp(pring_top) 0.23
-        } else {
-            segment m1 $stripe [expr {$y - $half}] $stripe $bar 0.23
-        }
-    }
-    segment m1 [strip $cell $x 0] $bar $last_drain $bar
+    segment m1 $source $top $source $opamp(pring_top) 0.23
+    segment m1 $drain $bottom $drain $bar 0.23
+    segment m1 $drain $bar $hop $bar
 
-    # Gate from stage1, drain to the capacitor's bottom plate
-    via $opamp(m5_gate) $gate li m3
-    segment m3 $opamp(m5_gate) $opamp(stage1) $opamp(m5_gate) $gate 0.4
-    via $last_drain $bar m1 m3
-    segment m3 $last_drain $bar [expr {$opamp(c1_x) + $opamp(c1_bottom)}] $bar 0.4
+    via $x $gate li m3
+    segment m3 $x $opamp(stage1) $x $gate 0.4
+    via $hop $bar m1 m3
+    segment m3 $hop $bar [expr {$opamp(c1_x) + $opamp(c1_bottom)}] $bar 0.4
 }
 
-# Nulling resistor from stage1 to the top plate, bottom plate on OUT. R1 is too long for
+# Nulling resistor from stage1 to the top plate, bottom plate on drive. R1 is too long for
 # the space beside C1 and runs below the whole cell. Its zero head meets the top plate from
 # underneath and sits low enough to keep the MiM spacing of capm.11 and capm.2b.
 proc opamp_compensation {} {
@@ -472,102 +521,23 @@ proc opamp_compensation {} {
     place ztc_opamp_c1 C1 $opamp(c1_x) $opamp(c1_y)
     set stage1_head [expr {$opamp(r1_x) - $opamp(r1_head)}]
     set zero_head [expr {$opamp(r1_x) + $opamp(r1_head)}]
-    set drain [strip ztc_opamp_m6 $opamp(m6_x) 2]
+    set drain [strip ztc_opamp_m6 $opamp(m6_x) [expr {$::terminal(ztc_opamp_m6,fingers) - 1}]]
 
     via $stage1_head $opamp(r1_y) m1 m3
     segment m3 $stage1_head $opamp(r1_y) $stage1_head $opamp(stage1) 0.4
-    segment m3 $stage1_head $opamp(stage1) $opamp(m5_gate) $opamp(stage1) 0.4
+    segment m3 $stage1_head $opamp(stage1) $opamp(m5_x) $opamp(stage1) 0.4
     via $zero_head $opamp(r1_y) m1 m4
     segment m4 $zero_head $opamp(r1_y) $zero_head [expr {$opamp(c1_y) + $opamp(c1_top)}] 0.5
-    via $drain $opamp(out_bar) m1 m3
-    segment m3 $drain $opamp(out_bar) [expr {$opamp(c1_x) + $opamp(c1_bottom)}] $opamp(out_bar) 0.4
+    via $drain $opamp(drive) m1 m3
+    segment m3 $drain $opamp(drive) [expr {$opamp(c1_x) + $opamp(c1_bottom)}] $opamp(drive) 0.4
 
     # The resistor's own ring joins the NMOS ring
     segment li 20.0 [expr {$opamp(r1_y) + 0.91}] 20.0 $opamp(nring_bottom) 0.5
 }
 
-# The latch release sits next to INN and IBIAS, with MDET, MPU and MSD in an n-well
-# island of their own inside the NMOS ring and MPD beside the island
-proc opamp_latch {} {
-    global opamp
-    lassign $::terminal(ztc_opamp_mpu,gate) gate_x1 gate_y1 gate_x2 gate_y2
-    set latch [expr {$opamp(mpu_y) + $gate_y1 + 0.085}]
-
-    # MDET from INN onto LATCH
-    set x $opamp(mdet_x)
-    set y [expr {$opamp(mdet_gate) - [lindex [levels ztc_opamp_mdet 0] 3]}]
-    lassign [levels ztc_opamp_mdet $y] bottom middle top gate
-    set mdet_drain [strip ztc_opamp_mdet $x 0]
-    set source [strip ztc_opamp_mdet $x 1]
-    place ztc_opamp_mdet MDET $x $y
-    via $x $opamp(inn) m2 m3
-    segment m3 $x $opamp(inn) $x $gate 0.4
-    via $x $gate li m3
-    segment m1 $source $top $source $opamp(well_top) 0.23
-    via $mdet_drain $latch m1 m2
-
-    # MPU from LATCH onto OUT
-    set x $opamp(mpu_x)
-    set y $opamp(mpu_y)
-    lassign [levels ztc_opamp_mpu $y] bottom middle top
-    set source [strip ztc_opamp_mpu $x 0]
-    set mpu_drain [strip ztc_opamp_mpu $x 1]
-    place ztc_opamp_mpu MPU $x $y
-    segment m1 $source $top $source $opamp(well_top) 0.23
-    via $x $latch li m2
-    via $mpu_drain $y m1 m3
-
-    # MSD from stage1 onto VSS, its gate on LATCH
-    set x $opamp(msd_x)
-    set y [expr {$latch - [lindex [levels ztc_opamp_msd 0] 3]}]
-    set bottom [lindex [levels ztc_opamp_msd $y] 0]
-    set source [strip ztc_opamp_msd $x 0]
-    set drain [strip ztc_opamp_msd $x 1]
-    set stage1 [expr {$opamp(r1_x) - $opamp(r1_head)}]
-    place ztc_opamp_msd MSD $x $y
-    via $x $latch li m2
-    segment m1 $source $bottom $source $opamp(msd_hop) 0.23
-    via $source $opamp(msd_hop) m1 m3
-    segment m3 $source $opamp(msd_hop) $stage1 $opamp(msd_hop) 0.4
-    segment m1 $drain $bottom $drain $opamp(msd_hop) 0.23
-    via $drain $opamp(msd_hop) m1 m2
-    segment m2 $drain $opamp(msd_hop) $drain $opamp(nring_bottom) 0.36
-    via $drain $opamp(nring_bottom) m1 m2
-
-    # MPD from IBIAS onto LATCH
-    set x $opamp(mpd_x)
-    set y [expr {$opamp(bias_gate) - 0.42 / 2.0 - 0.275}]
-    lassign [levels ztc_opamp_mpd $y] bottom middle top
-    set mpd_drain [strip ztc_opamp_mpd $x 0]
-    set source [strip ztc_opamp_mpd $x 1]
-    place ztc_opamp_mpd MPD $x $y
-    via $x $opamp(bias_gate) li m2
-    segment m1 $source $bottom $source $opamp(nring_bottom) 0.23
-    segment m1 $mpd_drain $bottom $mpd_drain $latch 0.23
-    via $mpd_drain $latch m1 m2
-    segment m2 $mdet_drain $latch $mpd_drain $latch
-    pin LATCH m2 [expr {$mpd_drain - 1.0}] $latch 0
-
-    # OUT over the bias devices to the drain bar of M6
-    set out [strip ztc_opamp_m6 $opamp(m6_x) 2]
-    segment m3 $mpu_drain $opamp(mpu_y) $out $opamp(mpu_y) 0.4
-    segment m3 $out $opamp(mpu_y) $out $opamp(out_bar) 0.4
-
-    # VDD from the PMOS ring between the first two pair columns
-    via $opamp(vdd_x) $opamp(pring_bottom) m1 m2
-    segment m2 $opamp(vdd_x) $opamp(pring_bottom) $opamp(vdd_x) $opamp(vdd_hop)
-    via $opamp(vdd_x) $opamp(vdd_hop) m2 m3
-    segment m3 $opamp(vdd_x) $opamp(vdd_hop) $opamp(vdd_x) $opamp(well_top) 0.4
-    via $opamp(vdd_x) $opamp(well_top) m1 m3
-}
-
-# The kit's p+ ring fills its inside with pwell, so the latch island goes in after it
 proc opamp_rings {} {
     global opamp
     guard_ring p $opamp(left) $opamp(nring_bottom) $opamp(nring_right) $opamp(nring_top)
-    guard_ring n $opamp(well_left) $opamp(well_bottom) $opamp(well_right) $opamp(well_top)
-    rect nwell [expr {$opamp(well_left) - 0.485}] [expr {$opamp(well_bottom) - 0.485}] \
-        [expr {$opamp(well_right) + 0.485}] [expr {$opamp(well_top) + 0.485}]
     guard_ring n $opamp(left) $opamp(pring_bottom) $opamp(pring_right) $opamp(pring_top)
     rect nwell [expr {$opamp(left) - 0.485}] [expr {$opamp(pring_bottom) - 0.485}] \
         [expr {$opamp(pring_right) + 0.485}] [expr {$opamp(pring_top) + 0.485}]
@@ -575,15 +545,18 @@ proc opamp_rings {} {
 
 proc opamp_ports {} {
     global opamp
-    pin VDD m1 $opamp(left) 11.5
+    pin VDD m1 $opamp(left) 14.0
     pin VSS m1 $opamp(left) -5.0
     pin INP m2 $opamp(port_x) $opamp(pair_gate)
     pin INN m2 $opamp(port_x) $opamp(inn)
-    pin OUT m3 [expr {$opamp(c1_x) + $opamp(c1_bottom) - 1.0}] [expr {$opamp(load_gate) - 0.75}]
+    pin OUT m1 {*}$opamp(out)
     pin IBIAS m2 $opamp(port_x) $opamp(bias_gate)
-    pin tail m2 20.0 $opamp(tail) 0
+    pin tail m2 0.5 $opamp(tail) 0
+    pin s1 m2 20.0 $opamp(s1) 0
+    pin s2 m2 20.0 $opamp(s2) 0
     pin mirror m2 20.0 $opamp(load_gate) 0
     pin stage1 m3 0.0 $opamp(stage1) 0
+    pin drive m3 [expr {$opamp(c1_x) + $opamp(c1_bottom) - 1.0}] $opamp(drive) 0
     pin zero m4 [expr {$opamp(r1_x) + $opamp(r1_head)}] [expr {$opamp(r1_y) + 0.5}] 0
 }
 
@@ -592,9 +565,9 @@ draw ztc_opamp {
     opamp_pair
     opamp_loads
     opamp_bias
+    opamp_degeneration
     opamp_second_stage
     opamp_compensation
-    opamp_latch
     opamp_rings
     opamp_ports
 }
@@ -616,7 +589,7 @@ proc core_devices {} {
     device ztc_core_mbf pfet_01v8 w 0.42 l 4 guard 0 botc 0
     device ztc_core_msn nfet_01v8 w 0.42 l 15 guard 0 botc 0
     device ztc_core_mst nfet_01v8 w 0.42 l 1 guard 0 botc 0
-    device ztc_core_rs res_high_po_0p69 l 18.3 guard 0
+    device ztc_core_rs res_high_po_0p69 l 16.8 guard 0
     cellname create ztc_core
     load ztc_core
 }
@@ -637,9 +610,10 @@ proc core_row {} {
     set pitch [expr {$diff_x2 - $diff_x1 + $core(unit_space)}]
     set core(unit_pitch) $pitch
 
-    # The schematic order is already common-centroid. The dummies at both
-    # ends give every unit the same neighbours.
-    set names {MPDUM1 MPZ1 MPR1 MPO1 MPZ2 MPR2 MPO2 MPC1 MPC2 MPO3 MPR3 MPZ3 MPO4 MPR4 MPZ4 MPDUM2}
+    # The schematic order is already common-centroid, and the diodes MPM1 to
+    # MPM4 go two at each end. The dummies at both ends give every unit the
+    # same neighbours.
+    set names {MPDUM1 MPM1 MPM2 MPZ1 MPR1 MPO1 MPZ2 MPR2 MPO2 MPC1 MPC2 MPO3 MPR3 MPZ3 MPO4 MPR4 MPZ4 MPM3 MPM4 MPDUM2}
     set last [expr {[llength $names] - 1}]
     for {set i 0} {$i <= $last} {incr i} {
         place $cell [lindex $names $i] [expr {$i * $pitch}] 0
@@ -659,8 +633,9 @@ proc core_row {} {
     }
 
     # Sources to the ring, drains down across all four tracks so that
-    # every unit carries the same riser
-    set legs {DUM Z R O Z R O C C O R Z O R Z DUM}
+    # every unit carries the same riser. The diodes keep theirs off the
+    # tracks and take the drain up to the gate bus.
+    set legs {DUM M M Z R O Z R O C C O R Z O R Z M M DUM}
     for {set i 0} {$i <= $last} {incr i} {
         set x [expr {$i * $pitch}]
         set leg [lindex $legs $i]
@@ -680,6 +655,10 @@ proc core_row {} {
         }
         via $drain $middle m1 m2
         segment m2 $drain [expr {$top - 0.25}] $drain [expr {$core(track,C) - 0.05}] 0.4
+        if {$leg eq "M"} {
+            segment m1 $drain $top $drain $gate 0.23
+            continue
+        }
         via $drain $core(track,$leg) m2 m3
         lappend core(reach,$leg) $drain
     }
@@ -828,21 +807,21 @@ proc core_drop {} {
     set x0 [expr {$ring_x1 + 0.085 + 0.6 - $head_x1}]
     set y [expr {$ring_y1 + 0.085 + 0.6 - $head_y1}]
     set core(rs_origin) [list $x0 $y]
-    set names {RSDUM1 RS1 RS2 RS3 RS4 RSDUM2}
-    for {set j 0} {$j < 6} {incr j} {
+    set names {RSDUM1 RS1 RS2 RS3 RS4 RS5 RSDUM2}
+    for {set j 0} {$j < 7} {incr j} {
         set column($j) [expr {$x0 + $j * $core(rs_pitch)}]
         place ztc_core_rs [lindex $names $j] $column($j) $y
     }
-    set ring_x2 [expr {$column(5) + $head_x2 + 0.6 + 0.085}]
+    set ring_x2 [expr {$column(6) + $head_x2 + 0.6 + 0.085}]
     set ring_y2 [expr {$y + $head_y2 + 0.6 + 0.085}]
     set head_top [expr {$y + $head_y2 - 1.05}]
     set head_bottom [expr {$y + $head_y1 + 1.05}]
 
-    # RS1 to RS4 in series, dummy heads on the ring
-    foreach {j head} [list 1 $head_bottom 2 $head_top 3 $head_bottom] {
+    # RS1 to RS5 in series, dummy heads on the ring
+    foreach {j head} [list 1 $head_bottom 2 $head_top 3 $head_bottom 4 $head_top] {
         segment m1 $column($j) $head [expr {$column($j) + $core(rs_pitch)}] $head 0.59
     }
-    foreach j {0 5} {
+    foreach j {0 6} {
         segment m1 $column($j) $head_top $column($j) [expr {$ring_y2 - 0.2}] 0.59
         segment m1 $column($j) $head_bottom $column($j) [expr {$ring_y1 + 0.2}] 0.59
     }
@@ -850,7 +829,7 @@ proc core_drop {} {
     # IOUTD from its track onto the top of RS1
     core_riser $column(1) $head_top $core(track,O)
     lappend core(reach,O) $column(1)
-    set core(iout) [list $column(4) $head_top]
+    set core(iout) [list $column(5) $head_bottom]
 
     guard_ring p $ring_x1 $ring_y1 $ring_x2 $ring_y2
 
@@ -906,7 +885,7 @@ draw ztc_ref {
     load ztc_ref
     place ztc_core xcore 0 0
     lassign $core(rs_origin) x y
-    place ztc_res xres [expr {$x + 6 * $core(rs_pitch)}] $y
+    place ztc_res xres [expr {$x + 7 * $core(rs_pitch)}] $y
     place ztc_opamp xamp -12.0 -6.5 h
 }
 
