@@ -46,16 +46,44 @@ def settle_time(transient, operating_point, band, nominal, floor):
     return max(settled)
 
 
+def hold_rise(transient, operating_point, start, end, factor):
+    """Every output must reach factor times its DC value between start and end."""
+    time = transient.scale
+    if not start < end:
+        raise MeasurementError(f"{transient.path}: hold window {start:g} s to {end:g} s is empty")
+    if start < time[0] or end > time[-1]:
+        raise MeasurementError(
+            f"{transient.path}: hold window {start:g} s to {end:g} s is outside the record "
+            f"({time[0]:g} s to {time[-1]:g} s)")
+    inside = (time >= start) & (time <= end)
+    if not inside.any():
+        raise MeasurementError(
+            f"{transient.path}: no sample between {start:g} s and {end:g} s")
+
+    for name, current in transient.real_columns().items():
+        dc_value = float(operating_point.column(name)[0])
+        peak = float(current[inside].max())
+        if peak < factor * dc_value:
+            raise MeasurementError(
+                f"{transient.path}: {name!r} peaks at {peak:g} A between {start:g} s and "
+                f"{end:g} s, below {factor:g} x its DC value {dc_value:g} A, so the hold did "
+                "not disturb it")
+
+
 def measure(arguments):
-    seconds = settle_time(read(arguments.tranfile), read(arguments.opfile),
+    transient, operating_point = read(arguments.tranfile), read(arguments.opfile)
+    seconds = settle_time(transient, operating_point,
                           arguments.band, arguments.nominal, arguments.floor)
+    if arguments.hold is not None:
+        hold_rise(transient, operating_point, *arguments.hold, arguments.rise)
     return [("settle_us", seconds * 1e6)]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m meas.settle",
-        description="Start-up settling time of every output against the live DC solution.")
+        description="Settling time of every output against the live DC solution, after start-up "
+                    "or after a hold that must have disturbed every output.")
     parser.add_argument("tranfile", help="transient from the start of the supply ramp at t = 0")
     parser.add_argument("opfile", help="op of the same circuit, corner and supply")
     parser.add_argument("--band", type=positive_float, required=True,
@@ -64,6 +92,15 @@ def main(argv=None):
                         help="nominal output current in A")
     parser.add_argument("--floor", type=positive_float, required=True,
                         help="lowest DC value accepted, as a fraction of the nominal current")
+    parser.add_argument("--hold", type=positive_float, nargs=2, metavar=("START", "END"),
+                        help="window in s in which a disturbance holds the outputs off their DC "
+                             "value")
+    parser.add_argument("--rise", type=positive_float, metavar="FACTOR",
+                        help="each output must reach FACTOR times its DC value inside the hold "
+                             "window")
+    arguments = parser.parse_args(argv)
+    if (arguments.hold is None) != (arguments.rise is None):
+        parser.error("--hold and --rise go together")
     return run(parser, measure, argv)
 
 

@@ -93,3 +93,64 @@ def test_operating_point_has_one_row(tmp_path):
     write(opfile, "v(vdd)", [1.8, 1.8], {"i(vam0)": [10e-6, 10e-6]})
     with pytest.raises(MeasurementError, match="2 rows"):
         settle.settle_time(read(tranfile), read(opfile), 5, 1e-5, 0.5)
+
+
+# HOLD CHECK
+
+HOLD = ["--hold", "12e-6", "15e-6", "--rise", "1.5"]
+RELEASE = corners((0, 0), (2, 0), (8, 10), (10, 10), (11, 20), (15, 20), (18, 10), (40, 10))
+EARLY = corners((0, 0), (2, 0), (8, 10), (10, 10), (11, 20), (11.5, 10), (40, 10))
+LATE = corners((0, 0), (2, 0), (8, 10), (15.5, 10), (16, 20), (17, 10), (40, 10))
+
+
+def run_hold(tmp_path, capsys, transient, hold=HOLD):
+    status = settle.main(records(tmp_path, transient, (10e-6,) * len(transient)) + OPTIONS + hold)
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+def test_doubled_outputs_pass_and_settle_after_release(tmp_path, capsys):
+    status, out, _ = run_hold(tmp_path, capsys, (RELEASE, RELEASE))
+    assert status == 0
+    assert float(out.split(" = ")[1]) == pytest.approx(15 + 3 * 9.5 / 10, rel=1e-5)  # 17.85 us
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_flat_output_fails(tmp_path, capsys, order):
+    transient = [(RELEASE, PROMPT)[index] for index in order]
+    status, out, err = run_hold(tmp_path, capsys, transient)
+    assert status == 2 and out == ""
+    assert f"'i(vam{order.index(1)})' peaks at 1e-05 A between 1.2e-05 s and 1.5e-05 s" in err
+    assert "below 1.5 x its DC value" in err
+
+
+@pytest.mark.parametrize("transient", [EARLY, LATE])
+def test_rise_outside_window_fails(tmp_path, capsys, transient):
+    status, out, err = run_hold(tmp_path, capsys, (RELEASE, transient))
+    assert status == 2 and out == ""
+    assert "'i(vam1)' peaks at 1e-05 A" in err
+
+
+@pytest.mark.parametrize("window, message", [
+    (["45e-6", "50e-6"], "outside the record (0 s to 4e-05 s)"),
+    (["35e-6", "45e-6"], "outside the record"),
+    (["15e-6", "12e-6"], "is empty"),
+])
+def test_bad_window_fails(tmp_path, capsys, window, message):
+    status, out, err = run_hold(tmp_path, capsys, (RELEASE,), ["--hold", *window, "--rise", "1.5"])
+    assert status == 2 and out == "" and message in err and "tran.txt: hold window" in err
+
+
+def test_window_without_samples_fails(tmp_path, capsys):
+    time = np.linspace(0, 40e-6, 5)  # 10 us apart
+    current = np.interp(time, TIME, RELEASE)
+    status = settle.main(records(tmp_path, (current,), (10e-6,), time)
+                         + OPTIONS + HOLD)
+    assert status == 2 and "no sample between" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("options", [["--hold", "12e-6", "15e-6"], ["--rise", "1.5"]])
+def test_hold_and_rise_go_together(tmp_path, options):
+    with pytest.raises(SystemExit) as stop:
+        settle.main(records(tmp_path, (RELEASE,), (10e-6,)) + OPTIONS + options)
+    assert stop.value.code == 2
