@@ -8,7 +8,11 @@ reading of the plan added S1 and S2. R1 to R4 come from running the first cut's
 benches at crossings of the specification's ranges, and B1 and B2 from repairing
 them. V1 and V2 come from a review of the repaired core by a reviewer who had no
 part in it, with its own ngspice decks on the schematic, and W1 to W3 from a
-second such review of the latch release on the extracted core.
+second such review of the latch release on the extracted core. R7 and R8 come
+from a review of the drawn core at its own crossings and are closed by the
+redesign of the op-amp's output. The findings Y1 onwards come from a review of
+that redesign by a reviewer who had no part in it, with its own decks on the
+extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -184,11 +188,11 @@ second such review of the latch release on the extracted core.
        V_SD is the core mirror's gate drive while the floor bias rises 1.9
        times over the supply; M3 and M4 also miss at fs, 125 C.
      - minor
-     - Load halves at W=2 and M5 at W=12.5 give M4 and M5 at least 167 mV at
-       ff_hot. No specification row fails at these crossings, but the
-       project row still misses at five of them; they are listed with their
-       figures and three attempts in signoff/pending.
-     - margins bench in the crossings run (doc/crossings.md)
+     - Closed by R7: M5 no longer drives PG, so its V_SD is VDD less
+       the gate drive of MN, and the loads carry 0.8 of IBIAS. The worst
+       device keeps 149 mV (the tail at ff, -40 C, 1.98 V, high R).
+     - margins bench at every corner (signoff run) and crossing (crossings
+       run, doc/crossings.md)
    * - W1
      - The latch release does not act hot. In the held state Z sits 24 mV
        to 36 mV below VDD, and at 85 C to 125 C MDET (pfet_01v8_lvt) still
@@ -197,10 +201,11 @@ second such review of the latch release on the extracted core.
        1.62 V, low R and 56 us at fs there, and 35 us to 36 us at fs, 125 C,
        1.98 V, against the project row's 30 us.
      - serious
-     - Not fixed yet: a trip point that follows the lvt threshold (a matched
-       lvt replica against MDET), or an M5 that outsources M6 clearly when
-       the pair is starved hot. Listed in signoff/pending.
-     - release bench in the crossings run (doc/crossings.md)
+     - Closed by R7: the latch release is removed. With the pair starved,
+       M5, sized weaker than a copy of the loads, loses to M6, so drive
+       falls, MN turns off and PG rises at every corner and crossing.
+     - release bench at every corner (signoff run) and crossing (crossings
+       run, doc/crossings.md)
    * - W2
      - The same fixed trip point leaves MDET 1.2 times MPD's current in
        operation at sf, -40 C, 1.62 V, low R (LATCH 37 mV below VDD, 138 mV
@@ -208,8 +213,8 @@ second such review of the latch release on the extracted core.
        1.555 V there (1.58 V in that sample), against 1.49 V without the
        release.
      - minor
-     - As W1; no specification row fails at 1.62 V.
-     - none in CI yet; listed in signoff/pending
+     - Closed with W1: MDET is gone.
+     - none needed; the device no longer exists
    * - W3
      - Where the release instead of the op-amp regulates the core, below
        the supply range, it rings: 3.4 MHz between 6.7 uA and 13.8 uA at
@@ -217,5 +222,28 @@ second such review of the latch release on the extracted core.
        1 ms ramp when the op-amp takes over. Every ramp ends at the
        operating point.
      - minor
-     - A one-shot release (hysteresis on LATCH), with the fix of W1.
-     - none in CI yet; listed in signoff/pending
+     - Closed with W1: no release device can take over the regulation.
+     - none needed; the device no longer exists
+   * - R7
+     - At 1.62 V and 125 C every PMOS of the op-amp had one lvt mirror gate
+       drive as V_SD: the op-amp margin was 70 mV at fs, 125 C, 1.98 V, high
+       R, the latch release took 35 us to more than 40 us at four hot
+       crossings, and the local slope of the outputs against the supply
+       reached 7.0 %/V at fs, 125 C, 1.62 V, low R while the secant row read
+       2.0 %/V.
+     - serious
+     - The op-amp's second stage drives MN, which sinks the current of four
+       diode units on PG, so no op-amp device shares the room under PG. The
+       loads carry 0.8 of IBIAS, the pair is degenerated, M5 is weaker than
+       a copy of the loads and the latch release is removed. The output-leg
+       drop is five segments of 16.8 um. Worst op-amp margin 149 mV, worst
+       local slope 2.50 %/V, recovery 15 us to 19 us.
+     - margins, line (row line_slope) and release benches at every corner
+       (signoff run) and crossing (crossings run, doc/crossings.md)
+   * - R8
+     - The release bench passed if its hold switch failed to pull PG down,
+       because the outputs then never left their value.
+     - minor
+     - The bench fails unless every output reaches 1.5 times its DC value
+       between 12 us and 15 us of the hold (meas.settle --hold, --rise).
+     - release bench; tests/test_settle.py

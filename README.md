@@ -4,13 +4,13 @@ adabias is the bias current reference of an image-sensor chip. A diode-connected
 
 ```
  VDD --+------------+------------+------------+------------+-------------
-   ztc_core: PMOS mirror on PG (Z, R, output, cascode bias), start-up, bias floor
+   ztc_core: PMOS mirror on PG (master, Z, R, output, cascode bias), start-up, bias floor
        | Z          | R          | IOUT       | IAMP       | ICAS
    ZTC diode    ztc_res        ztc_bias     ztc_opamp    ztc_bias
    nfet_01v8    high_po +      NMOS diode   bias diode   cascode bias
                 generic_po     (10 units)                   |
-       +-- INN - ztc_opamp - INP --+                        | NB, NC
-                    | OUT = PG                    4 x ztc_sink (OUTk, RANGEk)
+       +-- INP - ztc_opamp - INN --+                        | NB, NC
+                    | OUT: MN sinks the master on PG   4 x ztc_sink (OUTk, RANGEk)
 ```
 
 ## Principle
@@ -19,15 +19,15 @@ The loop solves I R(T) = V_GS(I, T). In the notation of Filanovsky and Najafizad
 
 The textbook form holds the device at its ZTC current and cancels the resistor pair's coefficients against each other. That is not possible in this PDK: the ngspice models give res_high_po about +8.7% and res_generic_po about +15% from -40 C to 125 C, both positive, and res_high_po's heads carry no coefficient at all. We therefore bias the ZTC device (W/L = 4.15/12) at about three times its ZTC current (3.1 times at tt by the model bench's fit), where V_GS rises with temperature at the rate of the resistor pair. The long channel puts V_GS about 0.1 V lower than a short one at the same coefficient, which leaves the mirror its headroom at 1.62 V with slow transistors and low resistors. Eleven res_high_po segments set the value and two res_generic_po segments trim the first-order coefficient. Every segment is its own instance at its drawn length, because the heads set part of the coefficient.
 
-The op-amp takes its bias from a fixed pull-up in ztc_core (MBF, 2.9 uA at tt), never from the mirror on PG, because a bias that follows PG both closes a positive-feedback path around the loop and lets a DC solution latch with PG low.
+The op-amp does not drive PG itself. Its second stage drives an nfet_01v8 (MN) that sinks the current of four diode-connected mirror units on PG (the master), so PG sits one unit's gate drive below VDD and no op-amp device shares that small room at 125 C with fast or slow PMOS. The input pair is degenerated with res_high_po, because the loads need more current than the pair's transconductance may have. The op-amp takes its bias from a fixed pull-up in ztc_core (MBF, 2.9 uA at tt), never from the mirror on PG.
 
 ## Blocks and pins
 
 | Cell | Form | Contents |
 |---|---|---|
-| ztc_opamp | xschem, drawn | two-stage Miller op-amp, nfet_01v8_lvt pair, pfet_01v8_lvt loads, MIM Miller capacitor with nulling resistor |
+| ztc_opamp | xschem, drawn | two-stage Miller op-amp, nfet_01v8_lvt pair degenerated with res_high_po, pfet_01v8_lvt loads, MIM Miller capacitor with nulling resistor, output device MN |
 | ztc_res | xschem (written by scripts/gen_ztc_res.py), drawn | resistor pair drawn segment by segment, end dummies |
-| ztc_core | xschem, drawn | ZTC device, pfet_01v8_lvt mirror, start-up, output-leg drop resistor, op-amp bias floor |
+| ztc_core | xschem, drawn | ZTC device, pfet_01v8_lvt mirror with its diode master, start-up, output-leg drop resistor, op-amp bias floor |
 | ztc_bias | xschem (written by scripts/gen_bank.py) | ten-unit reference diode with cascode, NC replica, NB and NC decoupling |
 | ztc_sink | xschem (written by scripts/gen_bank.py) | ten units with cascodes, nine steered between OUT and a dump, range decoder |
 | ztc_ref | spice/ztc_ref.spice | ztc_core, ztc_res, ztc_opamp |
@@ -84,9 +84,9 @@ The nine-unit diode also moves the model: its fitted gain rises from 0.9997 to 1
 
 The reference core is drawn and the output bank stays schematic. layout/ztc_ref.tcl, one Magic script run by `make layout`, draws ztc_core, ztc_res and ztc_opamp with the kit's device generators into build/layout/:
 
-- ztc_core: the sixteen mirror units in one row in a common-centroid order with a dummy at each end, the ZTC device in its own guard ring, the start-up and the four output-leg drop resistors in an array of the same pitch and orientation as ztc_res.
+- ztc_core: the twenty mirror units (the four master units two at each end) in one row in a common-centroid order with a dummy at each end, the ZTC device in its own guard ring, the start-up and the five output-leg drop resistors in an array of the same pitch and orientation as ztc_res.
 - ztc_res: the eleven res_high_po segments and two dummies side by side at a 2.0 um pitch, joined as a serpentine, with the two res_generic_po segments beside them.
-- ztc_opamp: the input pair and its loads as halves in ABBA columns between dummies, the bias devices in one row, the Miller MIM and its nulling resistor, and the latch release.
+- ztc_opamp: the input pair and its loads as halves in ABBA columns between dummies, the four degeneration segments side by side between dummies, the bias devices and MN in one row, and the Miller MIM and its nulling resistor.
 
 signoff/ztccore.toml signs the three cells off with DRC (Magic's full rules and the kit's KLayout deck), LVS and a capacitance-only extraction, and holds the core's phase margin on the drawn cells alone (benches/core_loop.sp, with the bank's reference diode as kit devices). signoff/ztcbias.toml simulates the same extracted cells in every bench. The nets between the three cells carry wire estimates in spice/ztc_ref.spice, taken from the floorplan cell that the script places. The kit's Magic extraction also counts the metal4 over the MIM as a 126 fF capacitor in parallel with the 2.9 pF Miller capacitor, which the extracted figures include.
 

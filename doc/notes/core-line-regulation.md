@@ -12,3 +12,5 @@ We fixed it in two steps:
 Line regulation is then 1.23 %/V at tt, 1.39 %/V at ss_cold and 0.51 %/V at ff_hot. The larger units raised the load on PG to about 1.3 pF (loop bench at tt, from the current into the split), which raised the crossover to 2.5 MHz and took the phase margin down to 59.5 degrees at ff_hot. The op-amp's Miller capacitor was raised from 2.1 pF to 2.9 pF (MIM 38 um x 38 um), which gives 71.5 to 80 degrees at a crossover of 1.8 MHz to 2 MHz.
 
 The drop is now four segments of 18.3 um and the units are W/L = 8/2, after the repair of the core legs' headroom (see that note).
+
+The drop is now five segments of 16.8 um (see the note on the local line slope).

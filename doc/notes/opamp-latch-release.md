@@ -12,3 +12,5 @@ The release bench recovers within 2.4 us to 7.2 us of the release at the five co
 A second review of the change found that the release does not act hot. MDET's trip point is a fixed gate drive against a fixed current, while the pfet_01v8_lvt threshold falls to about 0.1 V at 125 C with fast PMOS: in the held state Z sits 24 mV to 36 mV below the supply and MDET still holds LATCH above 0.86 VDD. At ff and fs, 125 C, 1.62 V, low R the outputs are back only 33 us to 41 us after the release, and at fs, 125 C, 1.98 V about 20 us after it, so the row misses at those crossings (doc/crossings.md). At sf, -40 C, 1.62 V, low R the same fixed trip point leaves MDET only 1.2 times MPD's current in operation, and the core drops out below 1.555 V (below the specification's range). Below the range the release can also take over the regulation and ring. The fix is a trip point that follows the lvt threshold, for example against a matched lvt replica, and a one-shot release; it is listed in signoff/pending.
 
 Four releases that detect the latch by the mirror leaving saturation were tried since (MDET from Z with its gate on PG, with and without a diode under LATCH and a gate device on R, and a diode clamp from Z to PG). The best of them recovered within 17.2 us to 25.0 us at every corner and crossing and passed DRC and LVS drawn, but its detector, which draws current from Z to ground through a node that floats when both of its devices are off, made ngspice lose the operating point at about half of the drift sweep's points at ss_cold, and the whole sign-off run missed drift_1u at tt through a transient fallback. The clamp converged but stalled at the mirror's saturation edge for up to 37 us. The committed release is kept, and the attempts and their figures are in the open item in signoff/pending.
+
+The latch release was removed when the op-amp got its own output node and MN (see the note on the op-amp's room at PG). With Z and R at the supply the starved pair now leaves M5 weaker than M6, so drive falls and PG rises without a detector.

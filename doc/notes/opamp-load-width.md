@@ -9,3 +9,5 @@ We fixed it in three steps:
 - M5 is W=12.5 in five fingers of 2.5 um. Its width splits the room that PG leaves at ff, 125 C between M4, whose V_SD is M5's gate drive, and M5, whose V_SD is the core mirror's gate drive.
 
 The nulling resistor went from 29 kOhm to 43 kOhm (res_high_po L=90) to hold the phase margin at ss, -40 C, 1.62 V with low R and C, which the wider loads had taken to 58 degrees. M4 now reads 167 mV at ff_hot (schematic op-amp).
+
+The loads are now halves of W=3 at 0.8 of IBIAS and M5 is W/L = 2/1 driving the internal node drive, not PG (see the notes on the op-amp's room at PG and on DC sweeps).
