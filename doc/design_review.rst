@@ -247,3 +247,34 @@ extracted core.
      - The bench fails unless every output reaches 1.5 times its DC value
        between 12 us and 15 us of the hold (meas.settle --hold, --rise).
      - release bench; tests/test_settle.py
+   * - Y1
+     - The reviewed snapshot printed line_slope_pct_per_v but had no row
+       for it, so nothing judged the figure the redesign was tuned to
+       (2.50 %/V at ss, -40 C, 1.62 V, low R).
+     - serious
+     - Project row line_slope, at most 3 %/V at every corner, on the line
+       bench's new figure.
+     - line bench (signoff run); crossings run
+   * - Y2
+     - In the reviewed snapshot the release post did not use the new hold
+       check: a copy of the release deck with its hold gate tied to ground,
+       so that PG is never pulled down, passed latch_release at 10.1 us at
+       tt.
+     - serious
+     - The release post passes --hold 12e-6 15e-6 --rise 1.5. The same copy
+       now fails: i0 peaks at 9.88 uA in the hold window against 1.5 times
+       its DC value of 9.88 uA (signoff sim at tt).
+     - release bench (signoff run); tests/test_settle.py
+   * - Y3
+     - signoff/pending still held the two crossing items of the removed
+       latch release and of the old op-amp margins, which hold at every
+       crossing on this design.
+     - minor
+     - Both items removed once the crossings run confirmed it.
+     - crossings run (doc/crossings.md)
+   * - Y4
+     - The README, the datasheet, the latch-release note and
+       doc/crossings.md still described the old design's misses.
+     - note
+     - Regenerated doc/crossings.md and rewrote the affected texts.
+     - none; documents

@@ -45,26 +45,27 @@ Every figure below comes from `make test` on this checkout, that is `signoff run
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lv_low | ss_hot_lv_low |
 |---|---|---|---|---|---|---|
-| Output current over nominal at 0.9 V, both ranges | 0.95 to 1.05 at tt | 0.993 | | | | |
-| Output current at 27 C and 1.8 V, 10 uA range (reported) | none | 9.93 uA | 8.70 uA | 11.81 uA | 12.86 uA | 12.86 uA |
-| Sink error, 0.5 V to VDD | 2% | 0.08% | 0.09% | 0.10% | 0.06% | 0.06% |
-| Drift, 10 uA range (box method) | 400 ppm/C | 92 | 153 | 140 | 236 | 236 |
-| Drift, 1 uA range (box method) | 500 ppm/C | 91 | 152 | 140 | 237 | 237 |
-| Drift stretch row, 10 uA range | 150 ppm/C at tt | 92 | | | | |
-| Line regulation, 1.62 V to 1.98 V | 3 %/V | 0.06 | 0.35 | 0.89 | 0.38 | 1.66 |
-| Supply current, 10 uA range | 120 uA at tt | 43.9 uA | | | | |
-| Mismatch, sigma of deviation from the mean (40 samples) | 1.5% | 0.57% to 0.71% | | | | |
-| Phase margin (Tian's method at PG) | 55 deg | 82.7 | 79.8 | 80.9 | 66.0 | 69.7 |
-| Phase margin of the drawn core alone (signoff/ztccore.toml) | 55 deg | 82.7 | 79.8 | 80.9 | | |
-| Start-up after a 10 us ramp | 20 us | 9.8 us | 11.1 us | 9.0 us | 11.4 us | 10.8 us |
-| Start-up branch current once running (project row) | 50 nA | 0.21 nA | 0.001 nA | 7.5 nA | 0.002 nA | 0.009 nA |
-| Recovery after PG is held low from 10 us to 15 us (project row) | 30 us | 17.4 us | 20.4 us | 22.2 us | 18.8 us | 18.9 us |
-| Op-amp V_DS - V_DSAT, worst device (project row) | 140 mV | 401 mV | 367 mV | 165 mV | 371 mV | 309 mV |
-| Model against circuit, largest difference over -40 C to 125 C | 2% at tt | 0.30% | 0.30% | 0.24% | 0.18% | 0.18% |
+| Output current over nominal at 0.9 V, both ranges | 0.95 to 1.05 at tt | 0.988 | | | | |
+| Output current at 27 C and 1.8 V, 10 uA range (reported) | none | 9.88 uA | 8.65 uA | 11.75 uA | 12.79 uA | 12.79 uA |
+| Sink error, 0.5 V to VDD | 2% | 0.08% | 0.08% | 0.10% | 0.06% | 0.06% |
+| Drift, 10 uA range (box method) | 400 ppm/C | 93 | 152 | 141 | 229 | 229 |
+| Drift, 1 uA range (box method) | 500 ppm/C | 92 | 151 | 141 | 229 | 229 |
+| Drift stretch row, 10 uA range | 150 ppm/C at tt | 93 | | | | |
+| Line regulation, 1.62 V to 1.98 V | 3 %/V | 0.24 | 0.47 | 0.58 | 0.79 | 0.80 |
+| Largest local slope against the supply, 10 mV steps (project row) | 3 %/V | 0.88 | 1.44 | 1.32 | 2.50 | 2.32 |
+| Supply current, 10 uA range | 120 uA at tt | 58.6 uA | | | | |
+| Mismatch, sigma of deviation from the mean (40 samples) | 1.5% | 0.59% to 0.80% | | | | |
+| Phase margin (Tian's method at PG) | 55 deg | 87.1 | 88.1 | 83.8 | 68.5 | 70.2 |
+| Phase margin of the drawn core alone (signoff/ztccore.toml) | 55 deg | 87.1 | 88.1 | 83.8 | | |
+| Start-up after a 10 us ramp | 20 us | 10.1 us | 10.4 us | 10.1 us | 10.2 us | 10.5 us |
+| Start-up branch current once running (project row) | 50 nA | 0.21 nA | 0.003 nA | 7.6 nA | 0.003 nA | 0.011 nA |
+| Recovery after PG is held low from 10 us to 15 us (project row) | 30 us | 17.3 us | 17.9 us | 16.8 us | 18.3 us | 16.8 us |
+| Op-amp V_DS - V_DSAT, worst device (project row) | 140 mV | 321 mV | 259 mV | 246 mV | 187 mV | 164 mV |
+| Model against circuit, largest difference over -40 C to 125 C | 2% at tt | 0.47% | MODEL_SS | MODEL_FF | MODEL_SCL | MODEL_SHL |
 
-The drawn cells pass DRC and LVS, and their areas are 2426 um2 (ztc_core), 838 um2 (ztc_res) and 4451 um2 (ztc_opamp). The loop crosses over at 0.5 MHz (ss_hot_lv_low) to 1.3 MHz (ff_hot). At tt a 2% current step into R overshoots by 0.1%, and a range change of one sink moves the other outputs by at most 0.66%, back within 1% at once (`signoff sim signoff/ztcbias.toml step --corner tt` and `range_step`, extracted core).
+The drawn cells pass DRC and LVS, and their areas are 2794 um2 (ztc_core), 838 um2 (ztc_res) and 5779 um2 (ztc_opamp). The loop crosses over at 0.73 MHz (ss_hot_lv_low) to 1.6 MHz (tt). At tt a 2% current step into R shows no overshoot, and a range change of one sink moves the other outputs by at most 0.67%, back within 1% at once (`signoff sim signoff/ztcbias.toml step --corner tt` and `range_step`, extracted core).
 
-Ten further crossings of the specification's ranges are in doc/crossings.md (`make crossings`). Every specification row holds there. Two project rows miss at hot crossings with fast or slow PMOS, and both are listed in signoff/pending: the op-amp's device margins (down to 70 mV against 140 mV at five crossings), and the recovery after PG is held low (36 us against 30 us at fs, 125 C, 1.98 V, and no recovery within the 40 us record at ff and fs, 125 C, 1.62 V), because the latch release does not act hot.
+Ten further crossings of the specification's ranges are in doc/crossings.md (`make crossings`). Every row that binds every corner holds there too: the op-amp keeps at least 149 mV above V_DSAT, the outputs recover from PG held low within 15.1 us to 17.9 us, and the largest local slope against the supply is at most 2.50 %/V. main_tt and the drift stretch row bind tt only, so the table prints them as missed at crossings away from tt. signoff/pending is empty.
 
 ## Model and planted faults
 
@@ -75,10 +76,10 @@ Three faults are planted by signoff in copies of the project, and each is caught
 | Fault | Slip | Caught by |
 |---|---|---|
 | mirror_unit_on_z (signoff/ztccore.toml) | one mirror unit's drain drawn on the Z track | LVS |
-| bias_diode_nine_units | the reference diode of ztc_bias placed with nine units instead of ten | main_tt (1.103 at tt, every output in both ranges) |
-| sink_cascode_on_nb | the gate of ztc_sink's always-on cascode typed NB instead of NC | sink_error (30.8% to 33.9% in the 1 uA range) |
+| bias_diode_nine_units | the reference diode of ztc_bias placed with nine units instead of ten | main_tt (1.097 at tt, every output in both ranges) |
+| sink_cascode_on_nb | the gate of ztc_sink's always-on cascode typed NB instead of NC | sink_error (30.7% to 33.9% in the 1 uA range) |
 
-The nine-unit diode also moves the model: its fitted gain rises from 0.9997 to 1.1102 and its current at 27 C from 9.954 uA to 11.055 uA, while its difference from the circuit stays at 0.30% (the model bench at tt on a patched copy of the project).
+The nine-unit diode also moves the model: its fitted gain rises from 0.9960 to 1.1061 and its current at 27 C from 9.918 uA to 11.014 uA, while its difference from the circuit stays at 0.46% (the model bench at tt on a patched copy of the project).
 
 ## Layout
 
@@ -88,7 +89,7 @@ The reference core is drawn and the output bank stays schematic. layout/ztc_ref.
 - ztc_res: the eleven res_high_po segments and two dummies side by side at a 2.0 um pitch, joined as a serpentine, with the two res_generic_po segments beside them.
 - ztc_opamp: the input pair and its loads as halves in ABBA columns between dummies, the four degeneration segments side by side between dummies, the bias devices and MN in one row, and the Miller MIM and its nulling resistor.
 
-signoff/ztccore.toml signs the three cells off with DRC (Magic's full rules and the kit's KLayout deck), LVS and a capacitance-only extraction, and holds the core's phase margin on the drawn cells alone (benches/core_loop.sp, with the bank's reference diode as kit devices). signoff/ztcbias.toml simulates the same extracted cells in every bench. The nets between the three cells carry wire estimates in spice/ztc_ref.spice, taken from the floorplan cell that the script places. The kit's Magic extraction also counts the metal4 over the MIM as a 126 fF capacitor in parallel with the 2.9 pF Miller capacitor, which the extracted figures include.
+signoff/ztccore.toml signs the three cells off with DRC (Magic's full rules and the kit's KLayout deck), LVS and a capacitance-only extraction, and holds the core's phase margin on the drawn cells alone (benches/core_loop.sp, with the bank's reference diode as kit devices). signoff/ztcbias.toml simulates the same extracted cells in every bench. The nets between the three cells carry wire estimates in spice/ztc_ref.spice, taken from the floorplan cell that the script places. The kit's Magic extraction also counts the metal4 over the MIM as a 153 fF capacitor in parallel with the 3.5 pF Miller capacitor, which the extracted figures include.
 
 ## Using it
 

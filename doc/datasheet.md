@@ -26,31 +26,32 @@ The benches hold every output at 0.9 V unless they sweep it, and drive the range
 
 ## Figures
 
-Every figure below comes from one `make test` on commit 1376d35, that is `signoff run signoff/ztcbias.toml` and `signoff run signoff/ztccore.toml`, unless its row names another run. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C), ff_hot (ff, 125 C, 1.98 V, low R and C), and two crossings kept as corners, ss_cold_lv_low and ss_hot_lv_low (ss, 1.62 V, low R and C, at -40 C and 125 C). A temperature sweep overrides the corner's own temperature, so the two kept crossings read alike in the drift rows and at 27 C. The last column gives the view.
+Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `signoff run signoff/ztccore.toml` on commit 5eb36c4, unless its row names another run. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C), ff_hot (ff, 125 C, 1.98 V, low R and C), and two crossings kept as corners, ss_cold_lv_low and ss_hot_lv_low (ss, 1.62 V, low R and C, at -40 C and 125 C). A temperature sweep overrides the corner's own temperature, so the two kept crossings read alike in the drift rows and at 27 C. The last column gives the view.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ss_cold_lv_low | ss_hot_lv_low | View |
 |---|---|---|---|---|---|---|---|
-| Output current over nominal at 0.9 V, every output in both ranges | 0.95 to 1.05 at tt | 0.993 | | | | | extracted core |
-| Output current at 27 C and 1.8 V, 10 uA range (reported) | none | 9.93 uA | 8.70 uA | 11.81 uA | 12.86 uA | 12.86 uA | extracted core |
-| Sink error from 0.5 V to VDD | 2% | 0.081% | 0.085% | 0.097% | 0.065% | 0.056% | extracted core |
-| Drift, 10 uA range (box method, -40 C to 125 C) | 400 ppm/C | 92 | 153 | 140 | 236 | 236 | extracted core |
-| Drift, 1 uA range | 500 ppm/C | 91 | 152 | 140 | 237 | 237 | extracted core |
-| Drift, 10 uA range, stretch row | 150 ppm/C at tt | 92 | | | | | extracted core |
-| Line regulation, 1.62 V to 1.98 V | 3 %/V | 0.06 | 0.35 | 0.89 | 0.38 | 1.66 | extracted core |
-| Supply current, 10 uA range, outputs excluded | 120 uA at tt | 43.9 uA | | | | | extracted core |
-| Mismatch, sigma of each output's deviation from the mean (40 samples) | 1.5% | 0.57% to 0.71% | | | | | extracted core |
-| Loop phase margin (Tian's method at PG) | 55 deg | 82.7 | 79.8 | 80.9 | 66.0 | 69.7 | extracted core |
-| Loop phase margin, drawn cells alone (signoff/ztccore.toml) | 55 deg | 82.7 | 79.8 | 80.9 | | | extracted core |
-| Start-up from a 10 us supply ramp | 20 us | 9.8 us | 11.1 us | 9.0 us | 11.4 us | 10.8 us | extracted core |
-| Start-up branch current once running (project row) | 50 nA | 0.21 nA | 0.001 nA | 7.5 nA | 0.002 nA | 0.009 nA | extracted core |
-| Recovery after PG is held low from 10 us to 15 us (project row) | 30 us | 17.4 us | 20.4 us | 22.2 us | 18.8 us | 18.9 us | extracted core |
-| Op-amp V_DS - V_DSAT, worst device (project row) | 140 mV | 401 mV | 367 mV | 165 mV | 371 mV | 309 mV | extracted core |
-| Model against circuit, largest difference over -40 C to 125 C | 2% at tt | 0.30% | 0.30% | 0.24% | 0.18% | 0.18% | model and extracted core |
+| Output current over nominal at 0.9 V, every output in both ranges | 0.95 to 1.05 at tt | 0.988 | | | | | extracted core |
+| Output current at 27 C and 1.8 V, 10 uA range (reported) | none | 9.88 uA | 8.65 uA | 11.75 uA | 12.79 uA | 12.79 uA | extracted core |
+| Sink error from 0.5 V to VDD | 2% | 0.081% | 0.085% | 0.097% | 0.064% | 0.056% | extracted core |
+| Drift, 10 uA range (box method, -40 C to 125 C) | 400 ppm/C | 93 | 152 | 141 | 229 | 229 | extracted core |
+| Drift, 1 uA range | 500 ppm/C | 92 | 151 | 141 | 229 | 229 | extracted core |
+| Drift, 10 uA range, stretch row | 150 ppm/C at tt | 93 | | | | | extracted core |
+| Line regulation, 1.62 V to 1.98 V | 3 %/V | 0.24 | 0.47 | 0.58 | 0.79 | 0.80 | extracted core |
+| Largest local slope against the supply, 10 mV steps (project row) | 3 %/V | 0.88 | 1.44 | 1.32 | 2.50 | 2.32 | extracted core |
+| Supply current, 10 uA range, outputs excluded | 120 uA at tt | 58.6 uA | | | | | extracted core |
+| Mismatch, sigma of each output's deviation from the mean (40 samples) | 1.5% | 0.59% to 0.80% | | | | | extracted core |
+| Loop phase margin (Tian's method at PG) | 55 deg | 87.1 | 88.1 | 83.8 | 68.5 | 70.2 | extracted core |
+| Loop phase margin, drawn cells alone (signoff/ztccore.toml) | 55 deg | 87.1 | 88.1 | 83.8 | | | extracted core |
+| Start-up from a 10 us supply ramp | 20 us | 10.1 us | 10.4 us | 10.1 us | 10.2 us | 10.5 us | extracted core |
+| Start-up branch current once running (project row) | 50 nA | 0.21 nA | 0.003 nA | 7.6 nA | 0.003 nA | 0.011 nA | extracted core |
+| Recovery after PG is held low from 10 us to 15 us (project row) | 30 us | 17.3 us | 17.9 us | 16.8 us | 18.3 us | 16.8 us | extracted core |
+| Op-amp V_DS - V_DSAT, worst device (project row) | 140 mV | 321 mV | 259 mV | 246 mV | 187 mV | 164 mV | extracted core |
+| Model against circuit, largest difference over -40 C to 125 C | 2% at tt | 0.47% | MODEL_SS | MODEL_FF | MODEL_SCL | MODEL_SHL | model and extracted core |
 | Drift, 10 uA range, from the model | none | 98 | 152 | 158 | 240 | 240 | model |
 
 The two model rows come from the runs of `make datasheet` on commit 269a816 (`signoff sim signoff/ztcbias.toml model --corner C`), after the model bench's device fit was made to add the leakage of the off mirror units; the circuits, the other benches and the layout are those of the table's run. `signoff run` binds the model at tt only.
 
-The drawn cells pass DRC and LVS. Their areas are 2426 um2 (ztc_core), 838 um2 (ztc_res) and 4451 um2 (ztc_opamp). Ten further crossings of the specification's ranges are in doc/crossings.md (`make crossings`, extracted core), and every specification row holds there.
+The drawn cells pass DRC and LVS. Their areas are 2794 um2 (ztc_core), 838 um2 (ztc_res) and 5779 um2 (ztc_opamp). Ten further crossings of the specification's ranges are in doc/crossings.md (`make crossings`, extracted core), and every row that binds every corner holds there.
 
 ## Temperature behaviour
 
@@ -60,7 +61,7 @@ The model bench fits both halves of that balance at every corner. At tt (`make d
 
 ## Spread over corners
 
-The untrimmed current at 27 C and 1.8 V follows the resistor's process corner more than the transistors'. At the five corners it runs from 8.70 uA (ss, high R) to 12.86 uA (ss, low R), against 9.93 uA at tt, and at the ten crossings of doc/crossings.md from 8.00 uA (ff, high R) to 12.78 uA (fs, low R). The untrimmed spread is therefore about -20% to +30% of nominal. The model bench shows where it comes from: R0 moves from 87.8 kOhm (low R) to 117.1 kOhm (high R) while V_GSF moves by 31 mV between ss and ff. The later trim must cover this range.
+The untrimmed current at 27 C and 1.8 V follows the resistor's process corner more than the transistors'. At the five corners it runs from 8.65 uA (ss, high R) to 12.79 uA (ss, low R), against 9.88 uA at tt, and at the ten crossings of doc/crossings.md from 7.96 uA (ff, high R) to 12.71 uA (fs, low R). The untrimmed spread is therefore about -20% to +28% of nominal. The model bench shows where it comes from: R0 moves from 87.8 kOhm (low R) to 117.1 kOhm (high R) while V_GSF moves by 31 mV between ss and ff. The later trim must cover this range.
 
 ## Model
 
@@ -78,7 +79,7 @@ The model bench (`signoff sim signoff/ztcbias.toml model --corner C`, part of `s
 
 It then builds the model with OpenVAF, runs it and the whole circuit's drift sweep, and prints the largest difference. At tt the largest difference is 0.30% in every output and range, against the specification's 2%. At the other four corners it is 0.18% to 0.30%. The model reads high by up to 0.30% near 75 C and low by 0.07% at -40 C (model_check.png).
 
-The model's gain comes from the bank's own simulation, so it follows a change in the bank. With the planted fault bias_diode_nine_units (a reference diode of nine units) the model bench at tt read a gain of 1.1102 in place of 0.99966 and a current of 11.055 uA in place of 9.954 uA at 27 C, while its difference from the circuit stayed at 0.30% (a patched copy of the project, `signoff sim signoff/ztcbias.toml model --corner tt`).
+The model's gain comes from the bank's own simulation, so it follows a change in the bank. With the planted fault bias_diode_nine_units (a reference diode of nine units) the model bench at tt read a gain of 1.1061 in place of 0.99598 and a current of 11.014 uA in place of 9.918 uA at 27 C, while its difference from the circuit stayed at 0.46% (a patched copy of the project at commit 5eb36c4, `signoff sim signoff/ztcbias.toml model --corner tt`).
 
 The model omits mismatch, the output's compliance (it is an ideal sink, valid from 0.5 V to the supply), line regulation and every dynamic effect. The records from it below say so.
 
@@ -120,9 +121,6 @@ The drawn core (layout/ztc_ref.tcl):
 
 ## Open items
 
-Two project rows miss at crossings outside the sign-off corners, and both are listed in signoff/pending with their attempts:
-
-- The op-amp's device margins fall to 70 mV to 138 mV against 140 mV at five hot crossings with fast or slow PMOS. No specification row misses there.
-- The recovery after PG is held low takes 35 us to 36 us at fs, 125 C, 1.98 V, and at ff and fs, 125 C, 1.62 V, low R the outputs have not recovered within the 40 us record, because the latch release does not act hot. A start-up from a supply ramp settles within 8.5 us to 11.4 us at every corner and crossing run.
+No row misses at the sign-off corners, and every row that binds every corner also holds at the ten crossings of doc/crossings.md.
 
 Matching in the 1 uA range, where one unit sets each output, is not measured by any bench.

@@ -9,4 +9,4 @@ We fixed it by keeping M5 weaker than a copy of the loads at its current and rec
 - M5 is W/L = 2/1 at three times IBIAS. The weaker M5 needs more gate drive, which pulls stage1 down and took M1 to 76 mV at ss, 125 C, 1.62 V, low R with L=2.
 - L=1 lowers M5's gate drive at the same W/L, and wider loads (halves of W=3) lower the mirror node at ss and hot, where the loads had 386 mV to spare, so M5 can be weaker in proportion.
 
-The line and drift benches then need no source stepping at any of the nine corners and crossings tried, and M1 keeps 164 mV at ss, 125 C, 1.62 V, low R on the extracted core.
+The line and drift benches then need no source stepping at any of the five corners and ten crossings on the extracted core (the run logs of the signoff run on commit 5eb36c4 and of `make crossings`, searched for ngspice's source-stepping note), and M1 keeps 164 mV at ss, 125 C, 1.62 V, low R.

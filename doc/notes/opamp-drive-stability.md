@@ -14,4 +14,4 @@ We fixed it in steps, each checked with the loop bench at eight to fifteen corne
 
 A bias leg from PG into IBIAS, which the new stage would have turned into negative feedback, was tried and set aside: it moved the phase to above 90 degrees at 2.5 MHz to 6 MHz and took the margins of the first stage down to 18 mV.
 
-The extracted core gives 62.7 to 97.9 degrees at every corner and crossing, with the crossover between 0.72 MHz (ss, 125 C, 1.62 V, high R) and 5.4 MHz (ff, -40 C, 1.98 V, high R), and signoff/ztccore.toml gives 83.8 degrees on the drawn core at its corners.
+The extracted core gives 62.7 to 97.9 degrees at every corner and crossing, with the crossover between 0.72 MHz (ss, 125 C, 1.62 V, high R) and 5.4 MHz (ff, -40 C, 1.98 V, high R), and signoff/ztccore.toml gives 83.8 to 88.1 degrees on the drawn core at its three corners (signoff run on commit 5eb36c4 and `make crossings`).

@@ -9,4 +9,4 @@ A regular-VT mirror, one way out, had already given 126 mV and 47 degrees at tt.
 - The loads alone keep the old limit, because a diode's V_SD - V_DSAT grows only with its own current. A characterisation of pfet_01v8_lvt diodes at fs, 125 C gave 135 mV at 0.25 uA and 207 mV at 1 uA for W/L = 2/8, and less for narrow devices at the same current density. The loads now carry 0.8 of IBIAS through the pair (halves W/L = 3/8).
 - That current would have raised gm1 four times, so each side of the pair reaches the tail through 2 x 70 um of res_high_po.
 
-On the extracted core the margins bench reads 149 mV to 321 mV at the five corners and the ten crossings, the worst at ff, -40 C, 1.98 V, high R (the tail device, `signoff sim crossings/ztcbias.toml margins`). The latch release is gone: with Z and R at the supply the starved pair leaves M5 weaker than M6 (see the note on DC sweeps), drive falls, MN turns off and PG rises. The release bench recovers within 15.3 us to 18.8 us of the start of the record at every corner and crossing (schematic op-amp, proto runs before the layout) and on the extracted core in the crossings run.
+On the extracted core the margins bench reads 149 mV to 321 mV as the worst device at the five corners and the ten crossings, the worst at ff, -40 C, 1.98 V, high R (the tail device), against 70 mV before (signoff run on commit 5eb36c4 and `make crossings`). The latch release is gone: with Z and R at the supply the starved pair leaves M5 weaker than M6 (see the note on DC sweeps), drive falls, MN turns off and PG rises. The outputs are back within 5% 15.1 us to 18.3 us after the start of the record at every corner and crossing, where the hot crossings took 35 us or did not recover before.
