@@ -41,7 +41,7 @@ The op-amp does not drive PG itself. Its second stage drives an nfet_01v8 (MN) t
 
 ## Results
 
-Every figure below comes from `make test` on this checkout, that is `signoff run signoff/ztcbias.toml` and `signoff run signoff/ztccore.toml`, except the model's agreement away from tt, which `signoff run` does not bind and which comes from the model bench's runs in `make datasheet`. doc/datasheet.md gives the same figures with their curves. ztc_core, ztc_res and ztc_opamp are simulated from their extracted layouts and ztc_bias and ztc_sink from their schematics with junction areas and estimated wire loads; signoff calls that mixed view "schematic" because the bank is not drawn. The five corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C), ff_hot (ff, 125 C, 1.98 V, low R and C) and two crossings kept as corners: ss_cold_lv_low and ss_hot_lv_low (ss, low R and C, 1.62 V, at -40 C and 125 C).
+Every figure below comes from `make test` on commit 5eb36c4, that is `signoff run signoff/ztcbias.toml` and `signoff run signoff/ztccore.toml`, except the model's agreement away from tt, which `signoff run` does not bind and which comes from the model bench's runs in `make datasheet` on commit 5fbd444. doc/datasheet.md gives the same figures with their curves. ztc_core, ztc_res and ztc_opamp are simulated from their extracted layouts and ztc_bias and ztc_sink from their schematics with junction areas and estimated wire loads; signoff calls that mixed view "schematic" because the bank is not drawn. The five corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C), ff_hot (ff, 125 C, 1.98 V, low R and C) and two crossings kept as corners: ss_cold_lv_low and ss_hot_lv_low (ss, low R and C, 1.62 V, at -40 C and 125 C).
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lv_low | ss_hot_lv_low |
 |---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ Every figure below comes from `make test` on this checkout, that is `signoff run
 | Start-up branch current once running (project row) | 50 nA | 0.21 nA | 0.003 nA | 7.6 nA | 0.003 nA | 0.011 nA |
 | Recovery after PG is held low from 10 us to 15 us (project row) | 30 us | 17.3 us | 17.9 us | 16.8 us | 18.3 us | 16.8 us |
 | Op-amp V_DS - V_DSAT, worst device (project row) | 140 mV | 321 mV | 259 mV | 246 mV | 187 mV | 164 mV |
-| Model against circuit, largest difference over -40 C to 125 C | 2% at tt | 0.47% | MODEL_SS | MODEL_FF | MODEL_SCL | MODEL_SHL |
+| Model against circuit, largest difference over -40 C to 125 C | 2% at tt | 0.47% | 0.45% | 0.44% | 0.32% | 0.32% |
 
 The drawn cells pass DRC and LVS, and their areas are 2794 um2 (ztc_core), 838 um2 (ztc_res) and 5779 um2 (ztc_opamp). The loop crosses over at 0.73 MHz (ss_hot_lv_low) to 1.6 MHz (tt). At tt a 2% current step into R shows no overshoot, and a range change of one sink moves the other outputs by at most 0.67%, back within 1% at once (`signoff sim signoff/ztcbias.toml step --corner tt` and `range_step`, extracted core).
 

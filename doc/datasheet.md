@@ -46,10 +46,10 @@ Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `si
 | Start-up branch current once running (project row) | 50 nA | 0.21 nA | 0.003 nA | 7.6 nA | 0.003 nA | 0.011 nA | extracted core |
 | Recovery after PG is held low from 10 us to 15 us (project row) | 30 us | 17.3 us | 17.9 us | 16.8 us | 18.3 us | 16.8 us | extracted core |
 | Op-amp V_DS - V_DSAT, worst device (project row) | 140 mV | 321 mV | 259 mV | 246 mV | 187 mV | 164 mV | extracted core |
-| Model against circuit, largest difference over -40 C to 125 C | 2% at tt | 0.47% | MODEL_SS | MODEL_FF | MODEL_SCL | MODEL_SHL | model and extracted core |
-| Drift, 10 uA range, from the model | none | 98 | 152 | 158 | 240 | 240 | model |
+| Model against circuit, largest difference over -40 C to 125 C | 2% at tt | 0.47% | 0.45% | 0.44% | 0.32% | 0.32% | model and extracted core |
+| Drift, 10 uA range, from the model | none | 96 | 149 | 161 | 238 | 238 | model |
 
-The two model rows come from the runs of `make datasheet` on commit 269a816 (`signoff sim signoff/ztcbias.toml model --corner C`), after the model bench's device fit was made to add the leakage of the off mirror units; the circuits, the other benches and the layout are those of the table's run. `signoff run` binds the model at tt only.
+The model rows away from tt come from the runs of `make datasheet` on commit 5fbd444 (`signoff sim signoff/ztcbias.toml model --corner C`), whose circuits, benches and layout are those of the table's run. `signoff run` binds the model at tt only.
 
 The drawn cells pass DRC and LVS. Their areas are 2794 um2 (ztc_core), 838 um2 (ztc_res) and 5779 um2 (ztc_opamp). Ten further crossings of the specification's ranges are in doc/crossings.md (`make crossings`, extracted core), and every row that binds every corner holds there.
 
@@ -77,7 +77,7 @@ The model bench (`signoff sim signoff/ztcbias.toml model --corner C`, part of `s
 - R0, tc1 and tc2 from ztc_res carrying 10 uA from -40 C to 125 C.
 - The gains from ztc_core, ztc_bias and the four ztc_sink with Z and R held at the model's V_GS and PG swept, read where the R leg carries the model's core current, at six temperatures in each range.
 
-It then builds the model with OpenVAF, runs it and the whole circuit's drift sweep, and prints the largest difference. At tt the largest difference is 0.30% in every output and range, against the specification's 2%. At the other four corners it is 0.18% to 0.30%. The model reads high by up to 0.30% near 75 C and low by 0.07% at -40 C (model_check.png).
+It then builds the model with OpenVAF, runs it and the whole circuit's drift sweep, and prints the largest difference. At tt the largest difference is 0.47% in every output and range, against the specification's 2%. At the other four corners it is 0.32% to 0.45%. At tt the model reads high over the whole range, by 0.06% at -40 C and by up to 0.46% near 80 C (model_check.png).
 
 The model's gain comes from the bank's own simulation, so it follows a change in the bank. With the planted fault bias_diode_nine_units (a reference diode of nine units) the model bench at tt read a gain of 1.1061 in place of 0.99598 and a current of 11.014 uA in place of 9.918 uA at 27 C, while its difference from the circuit stayed at 0.46% (a patched copy of the project at commit 5eb36c4, `signoff sim signoff/ztcbias.toml model --corner tt`).
 
