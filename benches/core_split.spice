@@ -10,7 +10,7 @@ Iinj 0 PGB dc 0 ac 0
 
 * WIRE ESTIMATES
 * as in ztc_ref
-Cw_pg PGB 0 8f
+Cw_pg PGB 0 6f
 Cw_z Z 0 1f
-Cw_r R 0 12f
-Cw_iamp IAMP 0 6f
+Cw_r R 0 14f
+Cw_iamp IAMP 0 8f

@@ -877,7 +877,7 @@ draw ztc_core {
 
 # Floorplan only, to estimate the nets between the cells. ztc_res continues the
 # drop resistors of ztc_core at their pitch, and ztc_opamp is flipped so that its
-# inputs face the ports at the left end of ztc_core (INN level with Z).
+# inputs face the ports at the left end of ztc_core.
 # At this pitch the two VSS tap rings clash at the shared edge, so ztc_ref is not
 # DRC-clean and an assembled layout must draw one ring there.
 draw ztc_ref {

@@ -5,10 +5,10 @@ xres R VSS VSS ztc_res
 xamp VDD VSS Z R PG IAMP ztc_opamp
 
 * WIRE ESTIMATES
-* metal2 at 0.1 fF/um over the floorplan of layout/ztc_ref.tcl: PG 78 um, Z 4 um,
-* R 117 um (to INN and to ztc_res), IAMP 58 um
-Cw_pg PG VSS 8f
+* metal2 at 0.1 fF/um over the floorplan of layout/ztc_ref.tcl, port to port: PG 63 um,
+* Z 4 um, R 141 um (to INN and to ztc_res), IAMP 78 um
+Cw_pg PG VSS 6f
 Cw_z Z VSS 1f
-Cw_r R VSS 12f
-Cw_iamp IAMP VSS 6f
+Cw_r R VSS 14f
+Cw_iamp IAMP VSS 8f
 .ends

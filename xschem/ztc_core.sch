@@ -14,7 +14,7 @@ C {iopin.sym} -380 -310 0 0 {name=p6 lab=IOUT}
 C {iopin.sym} -380 -280 0 0 {name=p7 lab=IAMP}
 C {iopin.sym} -380 -250 0 0 {name=p8 lab=ICAS}
 T {PMOS MIRROR, UNITS W=8 L=2 NF=2 LVT} 0 -420 0 0 0.3 0.3 {}
-T {W/L = 4 runs the units in moderate inversion (gm/ID 9 to 13 at tt): V_SDSAT is 0.21 V at ss, low R, 125 C, where V_Z reaches 1.20 V and 1.62 V leaves the legs 0.42 V. L=2 keeps the output conductance low, because the output leg's drain departs from V_Z by up to 0.17 V cold. LVT keeps PG at 0.8 V or more (ss_cold), where MN in ztc_opamp sinks the master's current.} 0 -390 0 0 0.2 0.2 {}
+T {W/L = 4 runs the units in moderate inversion (gm/ID 9 to 13 at tt): V_SDSAT is 0.21 V at ss, low R, 125 C, where V_Z reaches 1.20 V and 1.62 V leaves the legs 0.42 V. L=2 keeps the output conductance low, because the output leg's drain departs from V_Z by up to 0.13 V cold. LVT keeps PG at 0.8 V or more (ss_cold), where MN in ztc_opamp sinks the master's current.} 0 -390 0 0 0.2 0.2 {}
 T {Z and R legs share a drain voltage; the output leg is brought close to it by RS1 to RS5} 0 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MPDUM1 L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -148,7 +148,7 @@ C {lab_pin.sym} 2580 -270 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 2580 -300 0 1 {name=l68 lab=VDD}
 T {end dummy} 2550 -250 0 0 0.2 0.2 {}
 T {MIRROR MASTER} 2800 -420 0 0 0.3 0.3 {}
-T {Four diode units on PG. MN in ztc_opamp sinks their current, so PG sits one unit's V_SG below VDD and the op-amp's own devices never share that room. Four units put the pole of PG near 10 MHz (gm about 100 uS against 1.4 pF of unit gates); fewer move it onto the crossover.} 2800 -390 0 0 0.2 0.2 {}
+T {Four diode units on PG. MN in ztc_opamp sinks their current, so PG sits one unit's V_SG below VDD and the op-amp's own devices never share that room. Four units give 89 uS to 147 uS against about 1.3 pF of unit gates (20 units of 58 fF to 75 fF), so the pole of PG sits at 10 MHz to 18 MHz, above the loop's crossover (at most 5.4 MHz).} 2800 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -300 0 0 {name=MPM1 L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -239,7 +239,7 @@ C {lab_pin.sym} 1620 290 0 1 {name=l95 lab=IAMP}
 C {lab_pin.sym} 1620 260 0 1 {name=l96 lab=VDD}
 T {gate at VSS, the op-amp's only bias: 2.9 uA at tt (1.6 uA at ss_cold, 4.3 uA at ff_hot). A bias leg on PG let a DC solution latch with PG low and Z and R at the supply, so none is used.} 1660 300 0 0 0.2 0.2 {}
 T {OUTPUT LEG DROP} 0 380 0 0 0.3 0.3 {}
-T {5 x 16.8 um res_high_po drop 10 uA by about 0.43 V. IOUTD then sits near V_Z at 125 C and 1.62 V, where the legs have least room, and up to 0.17 V above it cold, where they have room to spare. The drop sets the largest local line slope: 4 x 18.3 um gave 7.0 %/V at fs, 125 C, 1.62 V, low R (the output leg had more room than the core legs), 5 x 18.3 um gave 4.1 %/V at ss, -40 C, 1.62 V, low R (less room). RSDUM1 and RSDUM2 end the array.} 0 410 0 0 0.2 0.2 {}
+T {5 x 16.8 um res_high_po drop 0.42 V at tt (0.38 V to 0.49 V over the corners). IOUTD then sits within 36 mV of V_Z at 125 C, where the legs have least room, and up to 0.13 V above it cold, where they have room to spare. The drop sets the largest local line slope: 4 x 18.3 um gave 7.0 %/V at fs, 125 C, 1.62 V, low R (the output leg had more room than the core legs), 5 x 18.3 um gave 4.1 %/V at ss, -40 C, 1.62 V, low R (less room). RSDUM1 and RSDUM2 end the array.} 0 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 500 0 0 {name=RS1 W=0.69 L=16.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 470 0 0 {name=lr0a lab=IOUTD}
 C {lab_pin.sym} 0 530 0 0 {name=lr0b lab=IS1}

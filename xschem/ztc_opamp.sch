@@ -101,9 +101,10 @@ C {sky130_fd_pr/res_high_po.sym} 290 20 0 0 {name=RS2B W=0.69 L=70 model=res_hig
 C {lab_pin.sym} 290 -10 0 1 {name=l242 lab=s2m}
 C {lab_pin.sym} 290 50 0 1 {name=l243 lab=tail}
 C {lab_pin.sym} 270 20 0 0 {name=l244 lab=VSS}
-T {2 x 70 um of res_high_po in each source, about 70 kOhm.
-The loads need more current than the pair's gm may have,
-so gm1 is set near 1/R and moves little with temperature.} -60 70 0 0 0.2 0.2 {}
+T {2 x 70 um of res_high_po in each source, 67 kOhm at tt.
+The loads need more current than the pair's gm may have.
+Degenerated, each side gives 6.6 to 9.3 uS over the corners,
+where the devices alone span 11 to 31 uS.} -60 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 20 0 0 {name=M7 L=1 W=24 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -150,15 +151,18 @@ C {lab_pin.sym} 1220 -400 0 1 {name=l260 lab=VSS}
 T {Sinks the current of the mirror master, four diode units on
 PG in ztc_core, so PG sits one diode drop below VDD and
 no op-amp device stands between VDD and PG. drive sits at
-V_GS of MN, with room for M5 and M6 at every corner.
-W/L = 1 holds gm_N near half the master's gm.} 1140 -345 0 0 0.2 0.2 {}
+V_GS of MN (0.78 V to 0.96 V), with room for M5 and M6.
+gm_N is 0.57 to 0.65 of the master's gm. W/L = 1/2 lowered
+the crossover but raised drive to 1.11 V and left M5 only
+103 mV at fs, 125 C, 1.62 V, low R.} 1140 -345 0 0 0.2 0.2 {}
 T {COMPENSATION} 440 -330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 500 -250 0 0 {name=R1 W=0.69 L=95 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 -280 0 1 {name=l261 lab=stage1}
 C {lab_pin.sym} 500 -220 0 1 {name=l262 lab=zero}
 C {lab_pin.sym} 480 -250 0 0 {name=l263 lab=VSS}
-T {Nulling resistor, 95 um, above 1/gm5 at ss, -40 C,
-so the Miller zero stays in the left half plane.
+T {Nulling resistor, 95 um (about 45 kOhm), above 1/gm5
+(14 kOhm to 35 kOhm over the corners), so the Miller
+zero stays in the left half plane.
 Longer moves the zero under the crossover
 at ff, -40 C, 1.98 V, high R.} 530 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -100 0 0 {name=C1 model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}

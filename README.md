@@ -41,7 +41,7 @@ The op-amp does not drive PG itself. Its second stage drives an nfet_01v8 (MN) t
 
 ## Results
 
-Every figure below comes from `make test` on commit 5eb36c4, that is `signoff run signoff/ztcbias.toml` and `signoff run signoff/ztccore.toml`, except the model's agreement away from tt, which `signoff run` does not bind and which comes from the model bench's runs in `make datasheet` on commit 5fbd444. doc/datasheet.md gives the same figures with their curves. ztc_core, ztc_res and ztc_opamp are simulated from their extracted layouts and ztc_bias and ztc_sink from their schematics with junction areas and estimated wire loads; signoff calls that mixed view "schematic" because the bank is not drawn. The five corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C), ff_hot (ff, 125 C, 1.98 V, low R and C) and two crossings kept as corners: ss_cold_lv_low and ss_hot_lv_low (ss, low R and C, 1.62 V, at -40 C and 125 C).
+Every figure below comes from `make test` on commit 5eb36c4, that is `signoff run signoff/ztcbias.toml` and `signoff run signoff/ztccore.toml`, except the model's agreement away from tt, which `signoff run` does not bind and which comes from the model bench's runs in `make datasheet` on commit 5fbd444. The phase margins come from the `.ci/run` of the commit that re-derived the wire estimates of spice/ztc_ref.spice from the new floorplan (PG 6 fF, R 14 fF, IAMP 8 fF), which moved them by at most 0.2 degrees and left every other figure unchanged. doc/datasheet.md gives the same figures with their curves. ztc_core, ztc_res and ztc_opamp are simulated from their extracted layouts and ztc_bias and ztc_sink from their schematics with junction areas and estimated wire loads; signoff calls that mixed view "schematic" because the bank is not drawn. The five corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C), ff_hot (ff, 125 C, 1.98 V, low R and C) and two crossings kept as corners: ss_cold_lv_low and ss_hot_lv_low (ss, low R and C, 1.62 V, at -40 C and 125 C).
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lv_low | ss_hot_lv_low |
 |---|---|---|---|---|---|---|
@@ -55,8 +55,8 @@ Every figure below comes from `make test` on commit 5eb36c4, that is `signoff ru
 | Largest local slope against the supply, 10 mV steps (project row) | 3 %/V | 0.88 | 1.44 | 1.32 | 2.50 | 2.32 |
 | Supply current, 10 uA range | 120 uA at tt | 58.6 uA | | | | |
 | Mismatch, sigma of deviation from the mean (40 samples) | 1.5% | 0.59% to 0.80% | | | | |
-| Phase margin (Tian's method at PG) | 55 deg | 87.1 | 88.1 | 83.8 | 68.5 | 70.2 |
-| Phase margin of the drawn core alone (signoff/ztccore.toml) | 55 deg | 87.1 | 88.1 | 83.8 | | |
+| Phase margin (Tian's method at PG) | 55 deg | 87.0 | 88.0 | 83.6 | 68.4 | 70.2 |
+| Phase margin of the drawn core alone (signoff/ztccore.toml) | 55 deg | 87.0 | 88.0 | 83.6 | | |
 | Start-up after a 10 us ramp | 20 us | 10.1 us | 10.4 us | 10.1 us | 10.2 us | 10.5 us |
 | Start-up branch current once running (project row) | 50 nA | 0.21 nA | 0.003 nA | 7.6 nA | 0.003 nA | 0.011 nA |
 | Recovery after PG is held low from 10 us to 15 us (project row) | 30 us | 17.3 us | 17.9 us | 16.8 us | 18.3 us | 16.8 us |

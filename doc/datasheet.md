@@ -26,7 +26,7 @@ The benches hold every output at 0.9 V unless they sweep it, and drive the range
 
 ## Figures
 
-Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `signoff run signoff/ztccore.toml` on commit 5eb36c4, unless its row names another run. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C), ff_hot (ff, 125 C, 1.98 V, low R and C), and two crossings kept as corners, ss_cold_lv_low and ss_hot_lv_low (ss, 1.62 V, low R and C, at -40 C and 125 C). A temperature sweep overrides the corner's own temperature, so the two kept crossings read alike in the drift rows and at 27 C. The last column gives the view.
+Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `signoff run signoff/ztccore.toml` on commit 5eb36c4, unless its row names another run. The phase margins come from the `.ci/run` of the commit that re-derived the wire estimates of spice/ztc_ref.spice from the new floorplan (PG 6 fF, R 14 fF, IAMP 8 fF), which moved them by at most 0.2 degrees and left every other figure unchanged. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C), ff_hot (ff, 125 C, 1.98 V, low R and C), and two crossings kept as corners, ss_cold_lv_low and ss_hot_lv_low (ss, 1.62 V, low R and C, at -40 C and 125 C). A temperature sweep overrides the corner's own temperature, so the two kept crossings read alike in the drift rows and at 27 C. The last column gives the view.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ss_cold_lv_low | ss_hot_lv_low | View |
 |---|---|---|---|---|---|---|---|
@@ -40,8 +40,8 @@ Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `si
 | Largest local slope against the supply, 10 mV steps (project row) | 3 %/V | 0.88 | 1.44 | 1.32 | 2.50 | 2.32 | extracted core |
 | Supply current, 10 uA range, outputs excluded | 120 uA at tt | 58.6 uA | | | | | extracted core |
 | Mismatch, sigma of each output's deviation from the mean (40 samples) | 1.5% | 0.59% to 0.80% | | | | | extracted core |
-| Loop phase margin (Tian's method at PG) | 55 deg | 87.1 | 88.1 | 83.8 | 68.5 | 70.2 | extracted core |
-| Loop phase margin, drawn cells alone (signoff/ztccore.toml) | 55 deg | 87.1 | 88.1 | 83.8 | | | extracted core |
+| Loop phase margin (Tian's method at PG) | 55 deg | 87.0 | 88.0 | 83.6 | 68.4 | 70.2 | extracted core |
+| Loop phase margin, drawn cells alone (signoff/ztccore.toml) | 55 deg | 87.0 | 88.0 | 83.6 | | | extracted core |
 | Start-up from a 10 us supply ramp | 20 us | 10.1 us | 10.4 us | 10.1 us | 10.2 us | 10.5 us | extracted core |
 | Start-up branch current once running (project row) | 50 nA | 0.21 nA | 0.003 nA | 7.6 nA | 0.003 nA | 0.011 nA | extracted core |
 | Recovery after PG is held low from 10 us to 15 us (project row) | 30 us | 17.3 us | 17.9 us | 16.8 us | 18.3 us | 16.8 us | extracted core |

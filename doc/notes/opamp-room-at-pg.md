@@ -4,7 +4,7 @@ The op-amp's second stage drove PG itself. PG sits one mirror gate drive below V
 
 A regular-VT mirror, one way out, had already given 126 mV and 47 degrees at tt. We took the other way, a level shift between the op-amp and PG, made as a current:
 
-- The second stage drives an internal node, drive. An nfet_01v8 MN (W/L = 1/1) on drive sinks the current of four diode-connected mirror units on PG (the master). PG is then set by the master and no op-amp device stands between VDD and PG. drive sits at V_GS of MN (0.76 V to 0.96 V), where M5 and M6 both have room.
+- The second stage drives an internal node, drive. An nfet_01v8 MN (W/L = 1/1) on drive sinks the current of four diode-connected mirror units on PG (the master). PG is then set by the master and no op-amp device stands between VDD and PG. drive sits at V_GS of MN (0.78 V to 0.96 V), where M5 and M6 both have room.
 - MN inverts once more, so INP is now Z and INN is R.
 - The loads alone keep the old limit, because a diode's V_SD - V_DSAT grows only with its own current. A characterisation of pfet_01v8_lvt diodes at fs, 125 C gave 135 mV at 0.25 uA and 207 mV at 1 uA for W/L = 2/8, and less for narrow devices at the same current density. The loads now carry 0.8 of IBIAS through the pair (halves W/L = 3/8).
 - That current would have raised gm1 four times, so each side of the pair reaches the tail through 2 x 70 um of res_high_po.
