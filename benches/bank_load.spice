@@ -1,5 +1,5 @@
 * output bank of ztcbias on IOUT and ICAS, every output held at 0.9 V in the 10 uA range
-xbias VDD 0 IOUT ICAS NB NC ztc_bias
+xbias VDD 0 IOUT ICAS SU NB NC ztc_bias
 xsink0 VDD 0 NB NC RANGE0 OUT0 ztc_sink
 xsink1 VDD 0 NB NC RANGE1 OUT1 ztc_sink
 xsink2 VDD 0 NB NC RANGE2 OUT2 ztc_sink
@@ -8,6 +8,7 @@ Cw_iout IOUT 0 10f
 Cw_icas ICAS 0 10f
 Cw_nb NB 0 30f
 Cw_nc NC 0 30f
+Cw_su SU 0 10f
 Rrg0 VDD RANGE0 1k
 Rrg1 VDD RANGE1 1k
 Rrg2 VDD RANGE2 1k

@@ -8,8 +8,8 @@ Vpg PG 0 {vdd}
 Vz Z 0 1.1
 Vr R 0 1.1
 Vamp IAMP 0 0
-xcore VDD 0 PG Z R IOUT IAMP ICAS ztc_core
-xbias VDD 0 IOUT ICAS NB NC ztc_bias
+xcore VDD 0 PG Z R IOUT IAMP ICAS SU ztc_core
+xbias VDD 0 IOUT ICAS SU NB NC ztc_bias
 xsink0 VDD 0 NB NC RANGE0 OUT0 ztc_sink
 xsink1 VDD 0 NB NC RANGE1 OUT1 ztc_sink
 xsink2 VDD 0 NB NC RANGE2 OUT2 ztc_sink

@@ -7,7 +7,7 @@
 * pull-down MST are copied with their terminals held at the real devices' node voltages.
 Ez c_z 0 xdut.xref.z 0 1
 Esum c_sum 0 xdut.xref.xcore.sum 0 1
-Esu c_su 0 xdut.xref.xcore.su 0 1
+Esu c_su 0 xdut.su 0 1
 Epg c_pg 0 xdut.xref.pg 0 1
 Esupply c_vdd 0 VDD 0 1
 XRSU1 c_sum c_z c_vdd c_vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16

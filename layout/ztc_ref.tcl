@@ -849,7 +849,7 @@ proc core_tracks {} {
     }
 }
 
-# Z, R and ICAS on their tracks at the left end
+# Z, R and ICAS on their tracks at the left end, SU at the left end of its own
 proc core_ports {} {
     global core
     set pin_x [expr {$core(track_x1) + 0.5}]
@@ -861,6 +861,7 @@ proc core_ports {} {
     pin IOUT m1 {*}$core(iout)
     pin IAMP m1 {*}$core(iamp)
     pin ICAS m3 $pin_x $core(track,C)
+    pin SU m3 [expr {[tcl::mathfunc::min {*}$core(reach,SU)] + 0.3}] $core(track,SU)
 }
 
 draw ztc_core {

@@ -7,7 +7,12 @@ P = dict(
     wu=1.5, lu=3,          # mirror unit
     wc=2, lc=0.5,          # cascode unit
     wb=2, lb=3, nb=2,      # replica triode stack, nb in series
-    cnc=4, cnb=4,          # decoupling MIM (pF)
+    cu=4,                  # MIM unit (pF)
+    cnb=3, cnc=1,          # filter MIM units on NB and NC
+    wf=0.35, lf=200,       # filter res_high_po segment
+    nfb=6, nfc=18,         # filter segments in series on NB and NC
+    nd=18, cd=4,           # delay segments (as the filter's) and MIM units
+    wbn=1, wbp=1,          # bypass transmission gates
     rsw=50, wsw=0.35,      # res_high_po feeding the gate-line switches
     wl=0.42, ll=2,         # fall limiter of the gate lines
 )
@@ -114,41 +119,95 @@ def pins(s, spec):
 
 def bias():
     s = Sch()
-    pins(s, [('iopin', 'VDD'), ('iopin', 'VSS'), ('ipin', 'IOUT'), ('ipin', 'ICAS'), ('opin', 'NB'), ('opin', 'NC')])
-    s.text('VDD has no device in this cell.', -700, -540, 0.15)
+    pins(s, [('iopin', 'VDD'), ('iopin', 'VSS'), ('ipin', 'IOUT'), ('ipin', 'ICAS'), ('ipin', 'SU'),
+             ('opin', 'NB'), ('opin', 'NC')])
     wu, lu, wc, lc = P['wu'], P['lu'], P['wc'], P['lc']
 
     s.text('REFERENCE DIODE', 0, -800, 0.4)
     for i in range(10):
         x = 400 * i
-        s.fet('MRC%d' % i, 'nfet_01v8', x, -650, wc, lc, 'IOUT', 'NC', 'DREF', 'VSS',
+        s.fet('MRC%d' % i, 'nfet_01v8', x, -650, wc, lc, 'IOUT', 'NCD', 'DREF', 'VSS',
               'cascode unit, as in the sink' if i == 0 else 'cascode unit')
-        s.fet('MR%d' % i, 'nfet_01v8', x, -400, wu, lu, 'DREF', 'NB', 'VSS', 'VSS',
+        s.fet('MR%d' % i, 'nfet_01v8', x, -400, wu, lu, 'DREF', 'NBD', 'VSS', 'VSS',
               '1 uA unit, 4.5 um2 for 2.5% spread' if i == 0 else '1 uA unit')
-    s.res_m1('RNB', 4000, -650, 'IOUT', 'NB', 'metal tie, diode gate line')
+    s.res_m1('RNB', 4000, -650, 'IOUT', 'NBD', 'metal tie, diode gate line')
 
     s.text('CASCODE GATE REPLICA', 0, -200, 0.4)
     for i in range(5):
-        s.fet('MCC%d' % i, 'nfet_01v8', 400 * i, -50, wc, lc, 'ICAS', 'NC', 'YCAS', 'VSS',
+        s.fet('MCC%d' % i, 'nfet_01v8', 400 * i, -50, wc, lc, 'ICAS', 'NCD', 'YCAS', 'VSS',
               'cascode unit at 1 uA from ICAS' if i == 0 else 'cascode unit')
     nodes = ['YCAS'] + ['YCAS%d' % k for k in range(1, P['nb'])] + ['VSS']
     for k in range(P['nb']):
-        s.fet('MCB%d' % k, 'nfet_01v8', 400 * k, 200, P['wb'], P['lb'], nodes[k], 'NC', nodes[k + 1], 'VSS',
+        s.fet('MCB%d' % k, 'nfet_01v8', 400 * k, 200, P['wb'], P['lb'], nodes[k], 'NCD', nodes[k + 1], 'VSS',
               'triode, unit V_DS tracks V_DSAT' if k == 0 else 'triode, second of the pair')
-    s.res_m1('RNC', 2000, -50, 'ICAS', 'NC', 'metal tie, cascode gate line')
+    s.res_m1('RNC', 2000, -50, 'ICAS', 'NCD', 'metal tie, cascode gate line')
 
-    s.text('DECOUPLING', 0, 400, 0.4)
-    s.mim('CNB', 0, 550, 'NB', 'VSS', P['cnb'], 'holds NB during a range change')
-    s.mim('CNC', 400, 550, 'NC', 'VSS', P['cnc'], 'absorbs the gate-line charge')
+    s.text('NB AND NC FILTERS', 0, 400, 0.4)
+    s.text('Both corners sit near 10 kHz at tt. Between the loop gain corner and the crossover the unfiltered '
+           'supply rejection rises as fast as a first-order filter falls, so the filtered peak stays near the '
+           'unfiltered rejection at the filter corner. NB carries three MIM units for their kT/C at the outputs. '
+           'NC carries one and three times the resistance, because ICAS charges it at 1 uA during start-up.',
+           0, 440, 0.2)
+    row = 600
+    for net, name in (('NB', 'B'), ('NC', 'C')):
+        count = P['nf' + name.lower()]
+        taps = [net + 'D'] + ['%sF%d' % (net, k) for k in range(1, count)] + [net]
+        for k in range(count):
+            s.res_hpo('RF%s%d' % (name, k), 400 * k, row, taps[k], taps[k + 1], P['wf'], P['lf'],
+                      'filter segment, 190 kOhm at tt' if k == 0 else 'filter segment')
+        for k in range(P['c' + net.lower()]):
+            s.mim('CF%s%d' % (name, k), 400 * (count + k), row, net, 'VSS', P['cu'],
+                  'filter MIM unit, to VSS only' if k == 0 else 'filter MIM unit')
+        row += 250
+    for net, name in (('NB', 'B'), ('NC', 'C')):
+        x = 0 if net == 'NB' else 800
+        s.fet('MB%sN' % name, 'nfet_01v8_lvt', x, row, P['wbn'], 0.15, net + 'D', 'BYP', net, 'VSS',
+              'bypass, LVT for the body effect at NB' if net == 'NB' else 'bypass, off at ss, -40 C, 1.62 V')
+        s.fet('MB%sP' % name, 'pfet_01v8_lvt', x + 400, row, P['wbp'], 0.35, net, 'BYPB', net + 'D', 'VDD',
+              'bypass, weak at ss, -40 C, 1.62 V' if net == 'NB' else 'bypass, carries NC at ss, -40 C, 1.62 V')
+    s.text('The bypass gates are the only diffusion on NB and NC, so no leakage flows through the filter '
+           'resistors. Once open they sit at zero V_DS.', 0, row + 90, 0.2)
 
-    s.text('WIRE LOADS', 0, 750, 0.4)
-    s.wire_cap('DREF', 0, 900, 6, 'ten drains, 60 um')
-    s.wire_cap('YCAS', 400, 900, 3, '30 um')
-    for k in range(1, P['nb']):
-        s.wire_cap('YCAS%d' % k, 400 + 400 * k, 900, 1, 'abutted')
+    s.text('BYPASS RELEASE DELAY', 0, row + 200, 0.4)
+    s.text('DLY charges from VDD through segments and MIM units of the filter kinds, so the delay tracks the '
+           'filter over corners. The bypass opens when DLY passes the threshold of MIP2 and MIN2. SU rises only a '
+           'few hundred millivolts during a supply ramp, so the delay runs from the start of the ramp, and MDR '
+           'restarts it whenever SU goes high at full supply. MDP completes the edge and holds DLY at VDD, so that '
+           'neither the delay resistor nor MIP2 and MIN2 carry current once the bypass is open. The delay must outlast the recovery of the core '
+           'from PG held low during start-up, not only its settling.',
+           0, row + 240, 0.2)
+    row += 400
+    taps = ['VDD'] + ['DLY%d' % k for k in range(1, P['nd'])] + ['DLY']
+    for k in range(P['nd']):
+        s.res_hpo('RD%d' % k, 400 * k, row, taps[k], taps[k + 1], P['wf'], P['lf'],
+                  'delay segment, as RFB0' if k == 0 else 'delay segment')
+    row += 250
+    for k in range(P['cd']):
+        s.mim('CD%d' % k, 400 * k, row, 'DLY', 'VSS', P['cu'], 'delay MIM unit')
+    s.fet('MDR', 'nfet_01v8', 400 * P['cd'], row, 0.42, 0.5, 'DLY', 'SU', 'VSS', 'VSS',
+          'restart, the only load on SU')
+    s.fet('MDP', 'pfet_01v8', 400 * P['cd'] + 400, row, 0.42, 4, 'DLY', 'BYP', 'VDD', 'VDD',
+          'latches DLY at VDD once open, weaker than MDR')
+    row += 250
+    s.fet('MIP2', 'pfet_01v8', 0, row, 0.42, 1, 'BYP', 'DLY', 'VDD', 'VDD', 'L=1 limits the current while DLY crosses')
+    s.fet('MIN2', 'nfet_01v8', 400, row, 0.42, 1, 'BYP', 'DLY', 'VSS', 'VSS', 'L=1 limits the current while DLY crosses')
+    s.fet('MIP3', 'pfet_01v8', 800, row, 0.42, 0.15, 'BYPB', 'BYP', 'VDD', 'VDD', 'inverter, minimum L')
+    s.fet('MIN3', 'nfet_01v8', 1200, row, 0.42, 0.15, 'BYPB', 'BYP', 'VSS', 'VSS', 'inverter, minimum L')
+
+    s.text('WIRE LOADS', 0, row + 200, 0.4)
+    row += 350
+    loads = [('DREF', 6, 'ten drains, 60 um'), ('YCAS', 3, '30 um'), ('NBD', 3, '30 um'), ('NCD', 3, '30 um'),
+             ('SU', 1, 'MDR gate, 10 um'), ('DLY', 2, '20 um'), ('BYP', 3, 'three gates, 30 um'),
+             ('BYPB', 3, 'three gates, 30 um')]
+    loads += [('YCAS%d' % k, 1, 'abutted') for k in range(1, P['nb'])]
+    loads += [('NBF%d' % k, 1, 'abutted') for k in range(1, P['nfb'])]
+    loads += [('NCF%d' % k, 1, 'abutted') for k in range(1, P['nfc'])]
+    loads += [('DLY%d' % k, 1, 'abutted') for k in range(1, P['nd'])]
+    for i, (net, ff, why) in enumerate(loads):
+        s.wire_cap(net, 400 * (i % 10), row + 250 * (i // 10), ff, why)
     s.write(os.path.join(OUT, 'ztc_bias.sch'))
     symbol(os.path.join(OUT, 'ztc_bias.sym'),
-           [('VDD', 'inout'), ('VSS', 'inout'), ('IOUT', 'in'), ('ICAS', 'in')],
+           [('VDD', 'inout'), ('VSS', 'inout'), ('IOUT', 'in'), ('ICAS', 'in'), ('SU', 'in')],
            [('NB', 'out'), ('NC', 'out')])
 
 

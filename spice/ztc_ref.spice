@@ -1,6 +1,6 @@
 * ztc_ref: ZTC reference core, resistor pair and op-amp
-.subckt ztc_ref VDD VSS IOUT ICAS
-xcore VDD VSS PG Z R IOUT IAMP ICAS ztc_core
+.subckt ztc_ref VDD VSS IOUT ICAS SU
+xcore VDD VSS PG Z R IOUT IAMP ICAS SU ztc_core
 xres R VSS VSS ztc_res
 xamp VDD VSS Z R PG IAMP ztc_opamp
 

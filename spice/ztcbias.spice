@@ -1,7 +1,7 @@
 * ztcbias: reference, cascode bias and four range-selectable sinks
 .subckt ztcbias VDD VSS OUT0 OUT1 OUT2 OUT3 RANGE0 RANGE1 RANGE2 RANGE3
-xref VDD VSS IOUT ICAS ztc_ref
-xbias VDD VSS IOUT ICAS NB NC ztc_bias
+xref VDD VSS IOUT ICAS SU ztc_ref
+xbias VDD VSS IOUT ICAS SU NB NC ztc_bias
 xsink0 VDD VSS NB NC RANGE0 OUT0 ztc_sink
 xsink1 VDD VSS NB NC RANGE1 OUT1 ztc_sink
 xsink2 VDD VSS NB NC RANGE2 OUT2 ztc_sink
@@ -13,4 +13,6 @@ Cw_iout IOUT VSS 10f
 Cw_icas ICAS VSS 10f
 Cw_nb NB VSS 30f
 Cw_nc NC VSS 30f
+* SU from the start-up of ztc_core to the release delay of ztc_bias, about 100 um
+Cw_su SU VSS 10f
 .ends

@@ -13,6 +13,7 @@ C {iopin.sym} -380 -340 0 0 {name=p5 lab=R}
 C {iopin.sym} -380 -310 0 0 {name=p6 lab=IOUT}
 C {iopin.sym} -380 -280 0 0 {name=p7 lab=IAMP}
 C {iopin.sym} -380 -250 0 0 {name=p8 lab=ICAS}
+C {iopin.sym} -380 -220 0 0 {name=p9 lab=SU}
 T {PMOS MIRROR, UNITS W=8 L=2 NF=2 LVT} 0 -420 0 0 0.3 0.3 {}
 T {W/L = 4 runs the units in moderate inversion (gm/ID 9 to 13 at tt): V_SDSAT is 0.21 V at ss, low R, 125 C, where V_Z reaches 1.20 V and 1.62 V leaves the legs 0.42 V. L=2 keeps the output conductance low, because the output leg's drain departs from V_Z by up to 0.13 V cold. LVT keeps PG at 0.8 V or more (ss_cold), where MN in ztc_opamp sinks the master's current.} 0 -390 0 0 0.2 0.2 {}
 T {Z and R legs share a drain voltage; the output leg is brought close to it by RS1 to RS5} 0 -370 0 0 0.2 0.2 {}

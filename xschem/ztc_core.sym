@@ -31,9 +31,12 @@ T {IAMP} 95 4 0 1 0.2 0.2 {}
 B 5 117.5 27.5 122.5 32.5 {name=ICAS dir=inout}
 L 4 120 30 100 30 {}
 T {ICAS} 95 24 0 1 0.2 0.2 {}
+B 5 -122.5 47.5 -117.5 52.5 {name=SU dir=inout}
+L 4 -120 50 -100 50 {}
+T {SU} -95 44 0 0 0.2 0.2 {}
 L 4 -100 -50 100 -50 {}
-L 4 -100 50 100 50 {}
-L 4 -100 -50 -100 50 {}
-L 4 100 -50 100 50 {}
-T {@symname} -40 55 0 0 0.25 0.25 {}
+L 4 -100 70 100 70 {}
+L 4 -100 -50 -100 70 {}
+L 4 100 -50 100 70 {}
+T {@symname} -40 75 0 0 0.25 0.25 {}
 T {@name} -40 -75 0 0 0.25 0.25 {}
