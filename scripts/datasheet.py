@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from meas import MeasurementError, read  # noqa: E402
 from meas.loop import load_run, loop_gain, phase_margin  # noqa: E402
+from meas.spectrum import band_power  # noqa: E402
 
 CONFIG = "signoff/ztcbias.toml"
 RUNS = Path("build/datasheet")
@@ -33,6 +34,14 @@ RECORD = 40e-6  # transient of benches/startup.sp
 MODEL_FINE = tuple(f"i{k}_{r}" for r in RANGES for k in range(4))
 MODEL_CHECK = tuple(f"{kind}{k}_{r}" for r in RANGES for k in range(4)
                     for kind in ("circuit", "model"))
+PSRR_BAND = (10.0, 10e6)  # Hz, benches/psrr.sp
+PSRR_COLUMNS = tuple(f"psrr{k}" for k in range(4))
+NOISE_BAND = (1e3, 10e6)  # Hz, benches/noise.sp
+NOISE_COLUMNS = tuple(f"{kind}{k}" for kind in ("noise", "rel", "units") for k in range(4))
+BRANCH_FIGURES = ("total_ua", "pins_ua", "master_ua", "core_rest_ua", "r_leg_ua",
+                  "output_leg_ua", "cascode_leg_ua", "opamp_ua", "bias_floor_ua", "bias_ua",
+                  "sinks_ua", "startup_na", "bypass_gate")
+PINS_AGREE = 1e-3  # relative, sum of the VDD pins against the supply source
 
 PLOT_CORNERS = {
     "drift": CORNERS,
@@ -43,6 +52,9 @@ PLOT_CORNERS = {
     "layout": (),
     "model": CORNERS,
     "model_check": ("tt",),
+    "psrr": CORNERS,
+    "noise": CORNERS,
+    "branches": ("tt",),
 }
 PLOT_BENCH = {"model_check": "model"}  # plots named after their bench otherwise
 
@@ -114,6 +126,51 @@ def read_model_fine(path):
 def read_model_check(path):
     """model_check.txt of the model bench: circuit and model currents on the drift grid."""
     return read_sweep(path, "temp", -40, 125, MODEL_CHECK)
+
+
+def read_spectrum(path, low, high, columns):
+    """A frequency record of positive magnitudes from low to high."""
+    sweep = read_sweep(path, "frequency", low, high, columns)
+    for name in columns:
+        if np.any(sweep.currents[name] <= 0):
+            raise DatasheetError(f"{path}: column {name!r} is not positive where a magnitude "
+                                 "is expected")
+    return sweep
+
+
+def read_psrr(path):
+    """psrr10.txt or psrr1.txt of the psrr bench: |dI/I|/dV of every output in %/V."""
+    return read_spectrum(path, *PSRR_BAND, PSRR_COLUMNS)
+
+
+def read_noise(path):
+    """noise10.txt or noise1.txt of the noise bench: densities of every output in A/sqrt(Hz)
+    (noiseK), over the DC current (relK) and from the output's own units (unitsK)."""
+    return read_spectrum(path, *NOISE_BAND, NOISE_COLUMNS)
+
+
+def read_figures(path, names):
+    """Figures that a deck echoed as "name = number", each exactly once."""
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        raise DatasheetError(f"{path}: no log of the run") from None
+    found = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", text, re.M):
+        if name in names:
+            found.setdefault(name, []).append(value)
+    figures = {}
+    for name in names:
+        values = found.get(name, [])
+        if len(values) != 1:
+            raise DatasheetError(f"{path}: {name} printed {len(values)} times, expected once")
+        try:
+            figures[name] = float(values[0])
+        except ValueError:
+            raise DatasheetError(f"{path}: {name} = {values[0]!r} is not a number") from None
+        if not np.isfinite(figures[name]):
+            raise DatasheetError(f"{path}: {name} is {values[0]}")
+    return figures
 
 
 def read_row_statuses(path):
@@ -650,14 +707,175 @@ def model_check_plot(config, plots, path=None):
     save(figure, "model_check", source, plots)
 
 
+# SUPPLY REJECTION AND NOISE
+
+def tick_text(value, minor):
+    """Plain numbers on a log axis, with the minor ticks at 2 and 5 labelled where asked."""
+    mantissa = round(value / 10 ** np.floor(np.log10(value)))
+    return f"{value:g}" if not minor or mantissa in (2, 5) else ""
+
+
+def spectrum_grid(title, ylabel, entries, minor_labels=False):
+    """Two ranges side by side on log scales."""
+    plt = pyplot()
+    from matplotlib.ticker import FuncFormatter, NullFormatter
+    height = 4.8
+    bottom = (1.0 + 0.17 * ((entries + 1) // 2)) / height  # axis label, legend and caption
+    figure, axes = plt.subplots(1, 2, figsize=(8, height), sharey=True)
+    figure.subplots_adjust(left=0.09, right=0.98, top=0.88, bottom=bottom, wspace=0.08)
+    figure.suptitle(title, fontsize=10)
+    for axis, name in zip(axes, ("10 µA range", "1 µA range")):
+        axis.set_title(name)
+        axis.set_xscale("log")
+        axis.set_yscale("log")
+        axis.yaxis.set_major_formatter(FuncFormatter(lambda value, _: tick_text(value, False)))
+        axis.yaxis.set_minor_formatter(FuncFormatter(lambda value, _: tick_text(value, True))
+                                       if minor_labels else NullFormatter())
+        axis.set_xlabel("frequency (Hz)")
+        axis.grid(True, which="minor", linewidth=0.25, color="0.92")
+    axes[0].set_ylabel(ylabel)
+    return figure, axes
+
+
+def spectrum_legend(figure, axes):
+    handles, labels = axes[0].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="lower center", ncol=2,
+                  bbox_to_anchor=(0.5, 0.5 / figure.get_figheight()), frameon=False)
+
+
+def row_limit(config, name):
+    for row in config["spec"]:
+        if row["name"] == name:
+            return row.get("max")
+    return None
+
+
+def psrr_plot(config, plots):
+    corners = {corner["name"]: corner for corner in config["corner"]}
+    runs = runs_of("psrr")
+    view = common_view(runs, config["cells"])
+    figure, axes = spectrum_grid("Supply rejection of OUT0, output at 0.9 V",
+                                 "|ΔI/I| / ΔVDD (%/V)", len(runs))
+    for run in runs:
+        for axis, suffix in zip(axes, RANGES):
+            sweep = read_psrr(run.folder / f"psrr{suffix}.txt")
+            axis.plot(sweep.scale, sweep.currents["psrr0"], color=COLOURS[run.corner],
+                      label=corner_label(corners[run.corner]))
+
+    limit = row_limit(config, "psrr")
+    for axis in axes:
+        axis.set_xlim(*PSRR_BAND)
+        if limit:
+            axis.set_ylim(top=max(axis.get_ylim()[1], limit * 3))
+            axis.axhline(limit, color="0.3", linewidth=0.8, linestyle="--")
+            axis.text(PSRR_BAND[0] * 1.5, limit * 1.12, f"row psrr, {limit:g} %/V", fontsize=7,
+                      color="0.3")
+    spectrum_legend(figure, axes)
+    save(figure, "psrr", caption(runs, ["psrr10.txt", "psrr1.txt", "psrr0"], view), plots)
+
+
+def rms_ppm(sweep, column):
+    return float(np.sqrt(band_power(sweep.scale, sweep.currents[column], *NOISE_BAND))) * 1e6
+
+
+def noise_plot(config, plots):
+    corners = {corner["name"]: corner for corner in config["corner"]}
+    runs = runs_of("noise")
+    view = common_view(runs, config["cells"])
+    figure, axes = spectrum_grid("Current noise of OUT0 over its DC current, output at 0.9 V",
+                                 "noise density (ppm/√Hz)", len(runs) + 1, minor_labels=True)
+    for run in runs:
+        for axis, suffix in zip(axes, RANGES):
+            sweep = read_noise(run.folder / f"noise{suffix}.txt")
+            label = corner_label(corners[run.corner])
+            rms = rms_ppm(sweep, "rel0")
+            axis.plot(sweep.scale, sweep.currents["rel0"] * 1e6, color=COLOURS[run.corner],
+                      label=label)
+            axis.text(0.98, 0.9 - 0.055 * runs.index(run), f"{rms:.0f} ppm",
+                      transform=axis.transAxes, ha="right", va="top", fontsize=6.5,
+                      color=COLOURS[run.corner])
+
+            # the units' own share, the floor that no filter on NB lowers, at tt alone
+            if run.corner == "tt":
+                current = sweep.currents["noise0"] / sweep.currents["rel0"]
+                axis.plot(sweep.scale, sweep.currents["units0"] / current * 1e6,
+                          color=COLOURS["tt"], linestyle=":",
+                          label="tt, the output's own selected units alone" if suffix == "10"
+                          else None)
+    for axis in axes:
+        axis.set_xlim(*NOISE_BAND)
+        axis.text(0.98, 0.96, "rms, 1 kHz to 10 MHz", transform=axis.transAxes, ha="right",
+                  va="top", fontsize=6.5, color="0.3")
+    spectrum_legend(figure, axes)
+    save(figure, "noise", caption(runs, ["noise10.txt", "noise1.txt", "rel0", "units0"],
+                                  view + "; .noise estimate, because ngspice's devices make no "
+                                  "noise in a transient"), plots)
+
+
+# SUPPLY CURRENT BY BRANCH
+
+BRANCH_ROWS = (
+    ("Master on PG, sunk by MN", "PG, ztc_core to ztc_opamp's OUT", "master_ua", 1),
+    ("Z leg, with the start-up and leakage (remainder)",
+     "ztc_core's VDD less its five outputs", "core_rest_ua", 1),
+    ("R leg", "R, ztc_core to ztc_res", "r_leg_ua", 1),
+    ("Output leg", "IOUT, ztc_core to ztc_bias", "output_leg_ua", 1),
+    ("Cascode bias leg", "ICAS, ztc_core to ztc_bias", "cascode_leg_ua", 1),
+    ("Op-amp stages", "ztc_opamp's VDD", "opamp_ua", 1),
+    ("Op-amp bias floor", "IAMP, ztc_core to ztc_opamp", "bias_floor_ua", 1),
+    ("Start-up, included in the remainder above", "copies of its two devices", "startup_na",
+     1e-3),
+    ("Filters' bypass and its release delay", "ztc_bias's VDD", "bias_ua", 1),
+    ("Four sinks (range decoders, dumps)", "the sinks' VDD", "sinks_ua", 1),
+)
+
+
+def branch_table(figures):
+    """Markdown rows of the supply current by branch in uA, checked against the total."""
+    total = figures["total_ua"]
+    if figures["bypass_gate"] >= 0.5:
+        raise DatasheetError(f"the filters' bypass gate sits at {figures['bypass_gate']:g} of the "
+                             "supply, so the bypass still conducts where the currents are read")
+    if total <= 0:
+        raise DatasheetError(f"the supply current reads {total:g} uA")
+    if abs(figures["pins_ua"] - total) > PINS_AGREE * total:
+        raise DatasheetError(f"the VDD pins carry {figures['pins_ua']:g} uA and the supply "
+                             f"{total:g} uA, so a path to VDD misses every ammeter")
+    branches = sum(figures[key] * scale for _, _, key, scale in BRANCH_ROWS
+                   if key != "startup_na")
+    if abs(branches - total) > PINS_AGREE * total:
+        raise DatasheetError(f"the branches add up to {branches:g} uA and the supply to "
+                             f"{total:g} uA")
+    lines = ["| Branch | Ammeter | Current at tt (uA) | Share |", "|---|---|---|---|"]
+    for name, ammeter, key, scale in BRANCH_ROWS:
+        value = figures[key] * scale
+        lines.append(f"| {name} | {ammeter} | {value:.4g} | {value / total * 100:.1f}% |")
+    lines.append(f"| Total | the supply source | {total:.4g} | 100% |")
+    return lines
+
+
+def branches_table(config, plots):
+    run, = runs_of("branches")
+    view = common_view([run], config["cells"])
+    figures = read_figures(run.folder / "run.log", BRANCH_FIGURES)
+    text = "\n".join(
+        [f"Generated by scripts/datasheet.py from {caption([run], ['run.log'], view)}.", ""]
+        + branch_table(figures)) + "\n"
+    path = RUNS / "branches.md"
+    path.write_text(text)
+    print(f"wrote {path}\n{text}")
+
+
 # MAIN
 
 PLOTTERS = {"drift": drift_plot, "line": line_plot, "outputs": outputs_plot,
             "startup": startup_plot, "loop": loop_plot, "layout": layout_plot,
-            "model": model_plot, "model_check": model_check_plot}
+            "model": model_plot, "model_check": model_check_plot, "psrr": psrr_plot,
+            "noise": noise_plot, "branches": branches_table}
 
 
 def main(argv=None):
+    global RUNS
     parser = argparse.ArgumentParser(
         description=f"Datasheet plots in {PLOTS} from the benches of {CONFIG}")
     parser.add_argument("--only", help="these plots, with commas between them: "
@@ -668,8 +886,11 @@ def main(argv=None):
     parser.add_argument("--reuse", action="store_true",
                         help="plot the runs already in build/datasheet, without simulating")
     parser.add_argument("--plots", type=Path, default=PLOTS, help="output folder")
+    parser.add_argument("--runs", type=Path, default=RUNS,
+                        help=f"folder of the signoff sim runs (default {RUNS})")
     arguments = parser.parse_args(argv)
     os.chdir(ROOT)
+    RUNS = arguments.runs  # Run and caption read the folder from here
 
     names = list(PLOTTERS)
     if arguments.only:

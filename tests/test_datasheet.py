@@ -195,3 +195,105 @@ def test_sweep_points_are_strictly_rising(tmp_path):
     path.write_text(header + rows)
     with pytest.raises(datasheet.DatasheetError, match="repeats a point"):
         datasheet.read_sweep(path, "v-sweep", 1.62, 1.98)
+
+
+# SUPPLY REJECTION AND NOISE
+
+def test_psrr_record():
+    sweep = datasheet.read_psrr(CASES / "datasheet_psrr10.txt")
+    assert sweep.scale[0] == 10 and sweep.scale[-1] == 1e7
+    assert sweep.at(1e5, "psrr0") == 5.1
+    assert sweep.at(1e5, "psrr3") == 5.13
+
+
+def test_psrr_short_band_fails(tmp_path):
+    lines = (CASES / "datasheet_psrr10.txt").read_text().splitlines()
+    path = tmp_path / "psrr10.txt"
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="expected 10 to 1e\\+07"):
+        datasheet.read_psrr(path)
+
+
+def test_psrr_zero_magnitude_fails(tmp_path):
+    path = tmp_path / "psrr10.txt"
+    path.write_text((CASES / "datasheet_psrr10.txt").read_text().replace(
+        "5.12000000e+00", "0.00000000e+00"))
+    with pytest.raises(datasheet.DatasheetError, match="'psrr2' is not positive"):
+        datasheet.read_psrr(path)
+
+
+def test_psrr_missing_output_fails(tmp_path):
+    path = copy_without_column(tmp_path, "datasheet_psrr10.txt", "psrr1")
+    with pytest.raises(datasheet.DatasheetError, match="no column 'psrr1'"):
+        datasheet.read_psrr(path)
+
+
+# A white density of 0.1 ppm/sqrt(Hz) over 1 kHz to 10 MHz is 0.1 sqrt(1e7 - 1e3) ppm rms.
+def test_noise_record_and_rms():
+    sweep = datasheet.read_noise(CASES / "datasheet_noise10.txt")
+    assert datasheet.rms_ppm(sweep, "rel0") == pytest.approx(316.21, rel=1e-4)
+    assert datasheet.rms_ppm(sweep, "rel3") == pytest.approx(411.07, rel=1e-4)
+    assert sweep.at(1e4, "units2") == 6.2e-13
+
+
+def test_noise_missing_units_fails(tmp_path):
+    path = copy_without_column(tmp_path, "datasheet_noise10.txt", "units0")
+    with pytest.raises(datasheet.DatasheetError, match="no column 'units0'"):
+        datasheet.read_noise(path)
+
+
+def test_noise_nan_fails(tmp_path):
+    path = tmp_path / "noise10.txt"
+    path.write_text((CASES / "datasheet_noise10.txt").read_text().replace(
+        "1.10000000e-07", "nan", 1))
+    with pytest.raises(datasheet.DatasheetError, match="NaN or infinite"):
+        datasheet.read_noise(path)
+
+
+# SUPPLY CURRENT BY BRANCH
+
+def test_branch_figures_from_the_log():
+    figures = datasheet.read_figures(CASES / "datasheet_branches.log", datasheet.BRANCH_FIGURES)
+    assert figures["total_ua"] == 58.5 and figures["startup_na"] == 0.2
+    lines = datasheet.branch_table(figures)
+    assert lines[2] == "| Master on PG, sunk by MN | PG, ztc_core to ztc_opamp's OUT | 10 | 17.1% |"
+    assert lines[9].startswith("| Start-up, included in the remainder above | copies of its two "
+                               "devices | 0.0002 |")
+    assert lines[-1] == "| Total | the supply source | 58.5 | 100% |"
+
+
+def test_meas_lines_are_not_figures():
+    with pytest.raises(datasheet.DatasheetError, match="idd printed 0 times"):
+        datasheet.read_figures(CASES / "datasheet_branches.log", ("idd",))
+
+
+@pytest.mark.parametrize("change, message", [
+    (("master_ua = 10\n", ""), "master_ua printed 0 times"),
+    (("bias_ua = 0\n", "bias_ua = 0\nbias_ua = 0\n"), "bias_ua printed 2 times"),
+    (("sinks_ua = 0.001", "sinks_ua = nan"), "sinks_ua is nan"),
+    (("r_leg_ua = 10", "r_leg_ua = ten"), "'ten' is not a number"),
+])
+def test_garbled_branch_log_fails(tmp_path, change, message):
+    path = tmp_path / "run.log"
+    path.write_text((CASES / "datasheet_branches.log").read_text().replace(*change))
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_figures(path, datasheet.BRANCH_FIGURES)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("pins_ua", 57.0, "misses every ammeter"),
+    ("r_leg_ua", -10.0, "add up to 38.5"),
+])
+def test_branches_that_do_not_add_up_fail(key, value, message):
+    figures = datasheet.read_figures(CASES / "datasheet_branches.log", datasheet.BRANCH_FIGURES)
+    figures[key] = value
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.branch_table(figures)
+
+
+def test_branches_with_the_bypass_closed_fail():
+    figures = datasheet.read_figures(CASES / "datasheet_branches.log", datasheet.BRANCH_FIGURES)
+    assert figures["bypass_gate"] == 1.6e-8
+    figures["bypass_gate"] = 0.98
+    with pytest.raises(datasheet.DatasheetError, match="bypass still conducts"):
+        datasheet.branch_table(figures)

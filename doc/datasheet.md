@@ -63,6 +63,41 @@ The model bench fits both halves of that balance at every corner. At tt (`make d
 
 The untrimmed current at 27 C and 1.8 V follows the resistor's process corner more than the transistors'. At the five corners it runs from 8.65 uA (ss, high R) to 12.79 uA (ss, low R), against 9.88 uA at tt, and at the ten crossings of doc/crossings.md from 7.96 uA (ff, high R) to 12.71 uA (fs, low R). The untrimmed spread is therefore about -20% to +28% of nominal. The model bench shows where it comes from: R0 moves from 87.8 kOhm (low R) to 117.1 kOhm (high R) while V_GSF moves by 31 mV between ss and ff. The later trim must cover this range.
 
+## Supply current by branch
+
+The supply row takes everything that VDD delivers in the 10 uA range with every output held at 0.9 V. The output currents come from the outputs' own sources, so they are not part of it. The branches bench (benches/branches.sp) splits that current. It builds ztcbias from its cells as spice/ztc_ref.spice and spice/ztcbias.spice do, with the same wire estimates, and puts a zero-volt ammeter in every cell's VDD pin and in every net that leaves ztc_core for another cell. Each ammeter is averaged from 190 us to 200 us of a transient that starts with the 10 us supply ramp, long after the filters' bypass has opened and the release delay has charged.
+
+The extraction renumbers the core's devices, so no leg inside ztc_core can be probed by name. The Z leg is therefore the remainder: ztc_core's VDD current less the five nets that leave the cell (PG, R, IOUT, IAMP, ICAS). That line also carries the start-up and the core's leakage. The start-up's own current comes from copies of its pull-up and PG pull-down held at the real devices' node voltages, as in the supply bench.
+
+| Branch | Ammeter | Current at tt (uA) | Share |
+|---|---|---|---|
+| Master on PG, sunk by MN | PG, ztc_core to ztc_opamp's OUT | | |
+| Z leg, with the start-up and leakage (remainder) | ztc_core's VDD less its five outputs | | |
+| R leg | R, ztc_core to ztc_res | | |
+| Output leg | IOUT, ztc_core to ztc_bias | | |
+| Cascode bias leg | ICAS, ztc_core to ztc_bias | | |
+| Op-amp stages | ztc_opamp's VDD | | |
+| Op-amp bias floor | IAMP, ztc_core to ztc_opamp | | |
+| Start-up, included in the remainder above | copies of its two devices | | |
+| Filters' bypass and its release delay | ztc_bias's VDD | | |
+| Four sinks (range decoders, dumps) | the sinks' VDD | | |
+| Total | the supply source | | 100% |
+
+The total is compared with the supply row, which averages from 50 us to 60 us of the supply bench. The filters, the bypass and its delay must add no static current, and a new static branch gets its own line here.
+
+The bench carries no row, so `signoff run` does not run it. `make datasheet` runs it at tt, checks that the VDD pins and the branches each add up to the supply current within 0.1% and that the bypass is open in the averaging window, and writes the table to build/datasheet/branches.md with the command that made it.
+
+## Supply rejection and noise
+
+The outputs bias pixel columns and a column ADC, so ripple and noise on an output are common to every column that it feeds. Two benches measure them on every output in both ranges, with the outputs held at 0.9 V:
+
+- psrr: an AC source of 1 V on VDD from 10 Hz to 10 MHz, giving |dI/I|/dV of each output in %/V. The project row psrr holds the peak over that band at 10 %/V at every corner.
+- noise: a .noise run of each output current from 1 kHz to 10 MHz. The project rows noise_10u and noise_1u hold the rms noise over that band, relative to the output's DC current, at 1000 ppm and 2500 ppm. ngspice's devices make no noise in a transient, so these figures are estimates from .noise.
+
+At low frequency the loop holds the rejection to a few %/V. Above the loop's crossover the op-amp's output node follows VDD, and MN turns it into a change of PG against VDD (design review, Z1). The RC filters between the reference diode and the sinks' gates (NB and NC) cut that part above their corner. Between the filters' corner and the loop's crossover the rising rejection and the falling filter leave a plateau, which sets the psrr row's figure.
+
+The output's own selected units set a noise floor that no filter on NB lowers (design review, X3). The noise plot draws that share at tt as a dotted line. In the 1 uA range one unit carries the whole output, so the floor is most of the output's noise.
+
 ## Model
 
 model/ztc_ref.va is a Verilog-A model of one output's current against temperature, compiled with OpenVAF. It solves the loop's equation with V_GS in the form of Filanovsky and Najafizadeh ("Zeroing in On a Zero-Temperature Coefficient Point", Section II, equation 6),
@@ -110,6 +145,14 @@ Output current against output voltage from 0.5 V to the supply in both ranges, e
 Start-up after a 10 us supply ramp, extracted core:
 
 ![Start-up](plots/startup.png)
+
+Supply rejection of OUT0 at the five corners in both ranges, with the psrr row's limit, extracted core:
+
+![Supply rejection](plots/psrr.png)
+
+Current noise density of OUT0 over its DC current at the five corners in both ranges, with the rms over 1 kHz to 10 MHz and the share of the output's own units at tt (.noise estimate, extracted core):
+
+![Current noise](plots/noise.png)
 
 Loop gain and phase by Tian's method at PG, tt, extracted core:
 
