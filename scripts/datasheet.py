@@ -30,7 +30,7 @@ JOBS = 2
 DPI = 110
 TOLERANCE = 1e-6  # relative, for sweep points
 RAMP = 10e-6  # supply ramp of benches/fixture.spice
-RECORD = 40e-6  # transient of benches/startup.sp
+RECORD = 60e-6  # transient of benches/startup.sp
 MODEL_FINE = tuple(f"i{k}_{r}" for r in RANGES for k in range(4))
 MODEL_CHECK = tuple(f"{kind}{k}_{r}" for r in RANGES for k in range(4)
                     for kind in ("circuit", "model"))
