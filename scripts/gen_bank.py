@@ -3,14 +3,17 @@
 import os, sys
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', 'xschem')
+# NB is also the core's IOUT, whose drain drop is set against V_Z. The unit is wide
+# enough that its lower V_GS gives back the source drop, so NB stays where it was.
 P = dict(
-    wu=1.5, lu=3,          # mirror unit
+    wu=3, lu=3,            # mirror unit
     wc=2, lc=0.5,          # cascode unit
-    wb=2, lb=3, nb=2,      # replica triode stack, nb in series
+    ws=0.35, ls=42,        # res_high_po source degeneration of every unit
+    wb=3, lb=3, nb=2,      # replica triode stack, nb in series
     cu=4,                  # MIM unit (pF)
-    cnb=3, cnc=1,          # filter MIM units on NB and NC
+    cnb=3, cnc=2,          # filter MIM units on NB and NC
     wf=0.35, lf=200,       # filter res_high_po segment
-    nfb=6, nfc=18,         # filter segments in series on NB and NC
+    nfb=6, nfc=9,          # filter segments in series on NB and NC
     nd=18, cd=4,           # delay segments (as the filter's) and MIM units
     wbn=1, wbp=1,          # bypass transmission gates
     rsw=50, wsw=0.35,      # res_high_po feeding the gate-line switches
@@ -121,32 +124,40 @@ def bias():
     s = Sch()
     pins(s, [('iopin', 'VDD'), ('iopin', 'VSS'), ('ipin', 'IOUT'), ('ipin', 'ICAS'), ('ipin', 'SU'),
              ('opin', 'NB'), ('opin', 'NC')])
-    wu, lu, wc, lc = P['wu'], P['lu'], P['wc'], P['lc']
+    wu, lu, wc, lc, ws, ls = P['wu'], P['lu'], P['wc'], P['lc'], P['ws'], P['ls']
 
     s.text('REFERENCE DIODE', 0, -800, 0.4)
     for i in range(10):
         x = 400 * i
         s.fet('MRC%d' % i, 'nfet_01v8', x, -650, wc, lc, 'IOUT', 'NCD', 'DREF', 'VSS',
               'cascode unit, as in the sink' if i == 0 else 'cascode unit')
-        s.fet('MR%d' % i, 'nfet_01v8', x, -400, wu, lu, 'DREF', 'NBD', 'VSS', 'VSS',
-              '1 uA unit, 4.5 um2 for 2.5% spread' if i == 0 else '1 uA unit')
+        s.fet('MR%d' % i, 'nfet_01v8', x, -400, wu, lu, 'DREF', 'NBD', 'SR%d' % i, 'VSS',
+              '1 uA unit, V_GS and source drop keep IOUT in place' if i == 0 else '1 uA unit')
+        s.res_hpo('RSR%d' % i, x + 200, -400, 'SR%d' % i, 'VSS', ws, ls,
+                  'degeneration, as in the sink' if i == 0 else 'degeneration')
     s.res_m1('RNB', 4000, -650, 'IOUT', 'NBD', 'metal tie, diode gate line')
 
     s.text('CASCODE GATE REPLICA', 0, -200, 0.4)
     for i in range(5):
         s.fet('MCC%d' % i, 'nfet_01v8', 400 * i, -50, wc, lc, 'ICAS', 'NCD', 'YCAS', 'VSS',
               'cascode unit at 1 uA from ICAS' if i == 0 else 'cascode unit')
-    nodes = ['YCAS'] + ['YCAS%d' % k for k in range(1, P['nb'])] + ['VSS']
+    nodes = ['YCAS'] + ['YCAS%d' % k for k in range(1, P['nb'])] + ['YCASR']
     for k in range(P['nb']):
         s.fet('MCB%d' % k, 'nfet_01v8', 400 * k, 200, P['wb'], P['lb'], nodes[k], 'NCD', nodes[k + 1], 'VSS',
               'triode, unit V_DS tracks V_DSAT' if k == 0 else 'triode, second of the pair')
+    for k in range(5):
+        s.res_hpo('RSC%d' % k, 400 * (P['nb'] + k), 200, 'YCASR', 'VSS', ws, ls,
+                  'one unit degeneration for each cascode unit' if k == 0 else 'degeneration')
+    s.text('The five degeneration segments under the triode pair carry the five cascode units\' current, so YCAS '
+           'rises by the units\' source drop.', 0, 330, 0.2)
     s.res_m1('RNC', 2000, -50, 'ICAS', 'NCD', 'metal tie, cascode gate line')
 
     s.text('NB AND NC FILTERS', 0, 400, 0.4)
     s.text('Both corners sit near 10 kHz at tt. Between the loop gain corner and the crossover the unfiltered '
            'supply rejection rises as fast as a first-order filter falls, so the filtered peak stays near the '
            'unfiltered rejection at the filter corner. NB carries three MIM units for their kT/C at the outputs. '
-           'NC carries one and three times the resistance, because ICAS charges it at 1 uA during start-up.',
+           'NC carries two and 1.5 times the resistance. ICAS charges NC at 1 uA during start-up, and a range change '
+           'draws the cascode gate charge of nine units from it.',
            0, 440, 0.2)
     row = 600
     for net, name in (('NB', 'B'), ('NC', 'C')):
@@ -200,6 +211,7 @@ def bias():
              ('SU', 1, 'MDR gate, 10 um'), ('DLY', 2, '20 um'), ('BYP', 3, 'three gates, 30 um'),
              ('BYPB', 3, 'three gates, 30 um')]
     loads += [('YCAS%d' % k, 1, 'abutted') for k in range(1, P['nb'])]
+    loads += [('YCASR', 2, 'five heads, 20 um')] + [('SR%d' % k, 1, 'abutted') for k in range(10)]
     loads += [('NBF%d' % k, 1, 'abutted') for k in range(1, P['nfb'])]
     loads += [('NCF%d' % k, 1, 'abutted') for k in range(1, P['nfc'])]
     loads += [('DLY%d' % k, 1, 'abutted') for k in range(1, P['nd'])]
@@ -214,19 +226,21 @@ def bias():
 def sink():
     s = Sch()
     pins(s, [('iopin', 'VDD'), ('iopin', 'VSS'), ('ipin', 'NB'), ('ipin', 'NC'), ('ipin', 'RANGE'), ('iopin', 'OUT')])
-    wu, lu, wc, lc = P['wu'], P['lu'], P['wc'], P['lc']
+    wu, lu, wc, lc, ws, ls = P['wu'], P['lu'], P['wc'], P['lc'], P['ws'], P['ls']
 
     s.text('UNITS', 0, -900, 0.4)
     s.fet('MC0', 'nfet_01v8', 0, -500, wc, lc, 'OUT', 'NC', 'D0', 'VSS', 'cascode unit, always on, V_DSAT 0.08 V at 125 C')
-    s.fet('MU0', 'nfet_01v8', 0, -250, wu, lu, 'D0', 'NB', 'VSS', 'VSS', '1 uA unit, 4.5 um2 for 2.5% spread')
+    s.fet('MU0', 'nfet_01v8', 0, -250, wu, lu, 'D0', 'NB', 'S0', 'VSS', '1 uA unit, as the diode\'s')
+    s.res_hpo('RS0', 200, -250, 'S0', 'VSS', ws, ls, 'degeneration, cuts the unit\'s channel noise')
     for i in range(1, 10):
         x = 400 * i
         s.fet('MD%d' % i, 'nfet_01v8', x, -750, wc, lc, 'VDD', 'GOFF', 'D%d' % i, 'VSS',
               'dump cascode unit')
         s.fet('MO%d' % i, 'nfet_01v8', x, -500, wc, lc, 'OUT', 'GON', 'D%d' % i, 'VSS',
               'output cascode unit')
-        s.fet('MU%d' % i, 'nfet_01v8', x, -250, wu, lu, 'D%d' % i, 'NB', 'VSS', 'VSS',
+        s.fet('MU%d' % i, 'nfet_01v8', x, -250, wu, lu, 'D%d' % i, 'NB', 'S%d' % i, 'VSS',
               '1 uA unit, gate always on NB')
+        s.res_hpo('RS%d' % i, x + 200, -250, 'S%d' % i, 'VSS', ws, ls, 'degeneration')
 
     s.text('RANGE DECODE', 0, -50, 0.4)
     s.fet('MIP', 'pfet_01v8', 0, 100, 1, 0.15, 'RANGEB', 'RANGE', 'VDD', 'VDD', 'inverter, minimum L')
@@ -253,6 +267,7 @@ def sink():
         s.wire_cap(net, 400 * i, 700, ff, why)
     for i in range(10):
         s.wire_cap('D%d' % i, 400 * i, 950, 1, 'local drain')
+        s.wire_cap('S%d' % i, 400 * i, 1200, 1, 'local source')
     s.write(os.path.join(OUT, 'ztc_sink.sch'))
     symbol(os.path.join(OUT, 'ztc_sink.sym'),
            [('VDD', 'inout'), ('VSS', 'inout'), ('NB', 'in'), ('NC', 'in'), ('RANGE', 'in')],
