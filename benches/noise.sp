@@ -11,7 +11,8 @@ Hnz3 NZ3 0 Vam3 1
 * The figures are .noise estimates, because ngspice's devices make no noise in a transient.
 * noiseK is the current noise density of output K in A/sqrt(Hz), relK the same over its
 * DC current, and unitsK the part of noiseK that comes from the output's own selected
-* units (all ten in the 10 uA range, unit 0 alone in the 1 uA range). bypass_gate is the
+* units with their source resistors (all ten in the 10 uA range, unit 0 alone in the 1 uA
+* range). bypass_gate is the
 * gate of the NB and NC filters' bypass over the supply at the operating point, near 0 while
 * the filters are in.
 .control
@@ -23,10 +24,14 @@ set wr_vecnames
 set model = .msky130_fd_pr__nfet_01v8
 set spectrum = .onoise_spectrum
 set own = .own
+set unit = .xmu
+set resistor = .xrs
+set head = .rhead
+set body = .rbody
 set outputs = ( 0 1 2 3 )
 
 * 10 UA RANGE
-set units = ( .xmu0 .xmu1 .xmu2 .xmu3 .xmu4 .xmu5 .xmu6 .xmu7 .xmu8 .xmu9 )
+set units = ( 0 1 2 3 4 5 6 7 8 9 )
 op
 let bypass_gate = v(xdut.xbias.byp) / supply
 print bypass_gate
@@ -44,8 +49,9 @@ foreach out $outputs
   setplot previous
   set here = $curplot
   let own = 0
-  foreach unit $units
-    let own = own + onoise.m.xdut.xsink$out$unit$model ^ 2
+  foreach k $units
+    let own = own + onoise.m.xdut.xsink$out$unit$k$model ^ 2
+    let own = own + onoise_r.xdut.xsink$out$resistor$k$head ^ 2 + onoise_r.xdut.xsink$out$resistor$k$body ^ 2
   end
   let own = sqrt(own)
   if $out = 0
@@ -62,7 +68,7 @@ wrdata noise10.txt noise0 noise1 noise2 noise3 rel0 rel1 rel2 rel3 units0 units1
 * 1 UA RANGE
 alterparam range_level=0
 reset
-set units = ( .xmu0 )
+set units = ( 0 )
 op
 let bypass_gate = v(xdut.xbias.byp) / supply
 print bypass_gate
@@ -76,8 +82,9 @@ foreach out $outputs
   setplot previous
   set here = $curplot
   let own = 0
-  foreach unit $units
-    let own = own + onoise.m.xdut.xsink$out$unit$model ^ 2
+  foreach k $units
+    let own = own + onoise.m.xdut.xsink$out$unit$k$model ^ 2
+    let own = own + onoise_r.xdut.xsink$out$resistor$k$head ^ 2 + onoise_r.xdut.xsink$out$resistor$k$body ^ 2
   end
   let own = sqrt(own)
   if $out = 0
