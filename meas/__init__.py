@@ -1,5 +1,6 @@
 import argparse
 import math
+import re
 import sys
 
 import numpy as np
@@ -33,6 +34,13 @@ def positive_float(text):
     if not (math.isfinite(value) and value > 0):
         raise argparse.ArgumentTypeError(f"{text!r} must be a positive number")
     return value
+
+
+
+def figure_name(text):
+    if not re.fullmatch(r"[A-Za-z_]\w*", text):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a figure name")
+    return text
 
 
 # SWEEP CHECKS

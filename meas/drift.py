@@ -1,8 +1,7 @@
 import argparse
-import re
 import sys
 
-from . import read, relative_spreads, run
+from . import figure_name, read, relative_spreads, run
 
 COLD, HOT, ROOM = -40.0, 125.0, 27.0
 TOLERANCE = 1e-3  # C
@@ -17,12 +16,6 @@ def box_drift(record):
 def measure(arguments):
     record = read(arguments.file)
     return [(arguments.figure, drift) for drift in box_drift(record)]
-
-
-def figure_name(text):
-    if not re.fullmatch(r"[A-Za-z_]\w*", text):
-        raise argparse.ArgumentTypeError(f"{text!r} is not a figure name")
-    return text
 
 
 def main(argv=None):

@@ -1,11 +1,10 @@
 import argparse
 import math
-import re
 import sys
 
 import numpy as np
 
-from . import MeasurementError, read, run
+from . import MeasurementError, figure_name, read, run
 from .spectrum import band_check, band_power
 
 OUTPUTS = 4
@@ -62,12 +61,6 @@ def measure(arguments):
             + [(f"{arguments.name}_units_pct", share) for _, share in figures])
 
 
-def figure_stem(text):
-    if not re.fullmatch(r"[A-Za-z_]\w*", text):
-        raise argparse.ArgumentTypeError(f"{text!r} is not a figure name")
-    return text
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m meas.noise",
@@ -75,7 +68,7 @@ def main(argv=None):
                     "current, and the share of the output's own units, from .noise densities.")
     parser.add_argument("file", help="wrdata file: frequency, noise0 to noise3 in A/sqrt(Hz), "
                                      "rel0 to rel3 over the DC current, units0 to units3")
-    parser.add_argument("--name", required=True, type=figure_stem,
+    parser.add_argument("--name", required=True, type=figure_name,
                         help="stem of the printed figures, e.g. noise10 for noise10_ppm and "
                              "noise10_units_pct")
     return run(parser, measure, argv)
