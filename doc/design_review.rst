@@ -12,7 +12,13 @@ second such review of the latch release on the extracted core. R7 and R8 come
 from a review of the drawn core at its own crossings and are closed by the
 redesign of the op-amp's output. The findings Y1 onwards come from a review of
 that redesign by a reviewer who had no part in it, with its own decks on the
-extracted core.
+extracted core. R5, R6, R9 and X1 to X5 come from a review of the drawn core and
+of the plan for the column side, power-down and the trim, with AC and .noise
+runs on the extracted core. Z1 to Z5 and P1 to P5 come from a review of the same
+plan after the redesign, with AC and .noise runs and ideal-filter probes at the
+corners and hot crossings. Below are the findings that the NB and NC filters
+answer; X5 and P1 to P4 belong to power-down and the trim, which are not built
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +46,8 @@ extracted core.
        the crossover for any Miller capacitor, leaving 10 to 40 degrees.
      - serious
      - res_high_po in series with the MIM Miller capacitor of ztc_opamp.
-     - loop bench at every corner (phase_margin); step bench (overshoot
-       against margin)
+     - loop bench at every corner (phase_margin); step bench at every
+       corner (row step_overshoot, see R9)
    * - L2
      - The op-amp's bias is a mirror leg on PG, a positive-feedback path
        with a return ratio of 0.4 to 0.9 that can cost the loop its margin.
@@ -93,7 +99,8 @@ extracted core.
      - minor
      - The nine switchable units keep their gates on NB and steer their
        current to OUT or to a dump at VDD through cascodes.
-     - range_step bench (peak deviation and 1% settling of outputs 1 to 3)
+     - range_step bench at every corner (rows range_peak and range_settle,
+       see R9)
    * - L8
      - The 5 C sweep from -40 C has no 27 C point, which the box method
        divides by.
@@ -278,3 +285,124 @@ extracted core.
      - note
      - Regenerated doc/crossings.md and rewrote the affected texts.
      - none; documents
+   * - R5
+     - Supply ripple above the loop's crossover reached every output, with
+       peaks of 111 to 231 %/V near 2 MHz before the op-amp's redesign (AC
+       on VDD, outputs at 0.9 V). 10 mV of ripple from the digital core
+       moved every column's bias by 1% to 2%.
+     - serious
+     - RC low-passes of res_high_po and MIM to VSS on NB (1.13 MOhm, 12 pF)
+       and NC (1.7 MOhm, 8 pF) in ztc_bias, each with a bypass for the
+       start-up. PG is not decoupled (Z4). The peak is now 2.8 to 4.3 %/V.
+     - psrr bench at every corner in both ranges (row psrr, 10 %/V over
+       10 Hz to 10 MHz); crossings run
+   * - R6
+     - Output noise over 1 kHz to 10 MHz was 1370 to 1640 ppm at 10 uA and
+       2540 to 2750 ppm at 1 uA, common to every column that an output
+       feeds. Most of it came from the op-amp and arrived on NB.
+     - serious
+     - The NB filter, with its 12 pF sized for its kT/C, and source
+       resistors in the units (see X3). The 10 uA range now reads
+       437 to 535 ppm and the 1 uA range 1289 to 1610 ppm.
+     - noise bench at every corner (rows noise_10u, 1000 ppm, and
+       noise_1u, 2500 ppm, estimates from .noise); crossings run
+   * - R9
+     - The step and range_step benches had no row, so CI never ran them and
+       the range disturbance of L7 went unchecked.
+     - minor
+     - Rows step_overshoot (13%, the overshoot of a pole pair with 55
+       degrees), range_peak (1%) and range_settle (back within 0.5% in
+       1 us). The range_step event moved to 100 us, after the bypass has
+       opened, and the measurement fails if it has not.
+     - step and range_step benches at every corner (signoff run);
+       tests/test_disturb.py
+   * - X1
+     - A filter of several microseconds charged from a discharged NB, or
+       bypassed only until SU falls, misses the 20 us start-up row at
+       ss_cold.
+     - serious
+     - A transmission gate of LVT devices across each filter's resistor,
+       closed from the start of the supply ramp and opened by a delay. The
+       delay restarts whenever SU goes high at full supply. Start-up reads
+       10.2 us to 11.9 us, and the bypass opens at 25 us to 39 us.
+     - startup bench at every corner (row startup, and the printed NB and
+       NC errors at 20 us and bypass opening time); crossings run
+   * - X2
+     - A 50 kHz corner leaves about 17 %/V at ss_hot_lv_low and 23 %/V with
+       low R and C, because the rejection starts to rise near 17 kHz where
+       the loop gain is low.
+     - serious
+     - The corner is set from the rejection curve, near 10 kHz at tt by
+       estimate from R and C. ss_hot_lv_low reads 4.29 %/V, ss_hot_lv_high
+       3.59 %/V and fs_hot_lv_low 3.65 %/V.
+     - psrr at ss_hot_lv_low in both ranges (signoff run); psrr at
+       ss_hot_lv_high and fs_hot_lv_low (crossings run)
+   * - X3
+     - A sink's own channel noise is not removed by any filter, so one
+       noise limit for both ranges cannot hold. The units alone give about
+       730 ppm at 10 uA and 2300 ppm at 1 uA.
+     - serious
+     - Rows per range above those floors (1000 and 2500 ppm). With the
+       filters in, the units alone still gave 2736 to 2897 ppm at three hot
+       crossings with high R, where the untrimmed current is 7.7 to 8.4 uA,
+       so every unit was widened to W/L = 3/3 with a 43 kOhm res_high_po
+       in its source, which about halves its channel noise power. The noise
+       bench prints the selected units' share (transistors and source
+       resistors) of each output's noise power.
+     - noise bench at every corner in both ranges; crossings run
+   * - X4
+     - A capacitance C from OUT to VDD adds 2 pi f C per volt, 63 %/V per fF
+       at 100 MHz in the 1 uA range, and the schematic bank, whose wire
+       estimates all go to VSS, cannot show it.
+     - serious
+     - The psrr row runs to 10 MHz. The shielded OUT straps and the
+       extracted OUT-to-VDD capacitances come with the drawn bank, which
+       is not drawn yet.
+     - not covered yet: needs psrr on the fully extracted IP
+   * - Z1
+     - The op-amp's redesign doubled the rejection's peak, to 263 to 410 %/V
+       near 4 MHz, because the op-amp's output node follows VDD above the
+       crossover. A 30 kHz filter would leave 8 to 10.5 %/V.
+     - serious
+     - NB and NC filters near 10 kHz at tt. Peak 2.8 to 4.3 %/V at the
+       corners and 2.2 to 3.6 %/V at the crossings.
+     - psrr row at every corner in both ranges; psrr at every crossing
+       (doc/crossings.md)
+   * - Z2
+     - The supply current rose from 43.9 to 58.6 uA at tt, and new parts
+       could add static branches unnoticed.
+     - minor
+     - The datasheet's table of supply current by branch at tt, from a
+       transient. The filters, bypass and delay draw 10 pA once the bypass
+       is open, and the total stays 58.6 uA.
+     - supply row; branches bench (make datasheet)
+   * - Z3
+     - doc/crossings.md predated the last change of the wire estimates.
+     - minor
+     - Regenerated with `make crossings` on the filtered design.
+     - crossings run
+   * - Z4
+     - PG decoupling to VDD lowers the master's pole (10 to 18 MHz) below the
+       5.4 MHz crossover at ff_cold_hv_high, where the margin is 62.7
+       degrees.
+     - serious
+     - PG is not decoupled, so the loop is unchanged (68.4 to 88.0 degrees
+       at the corners).
+     - loop row at every corner; loop at every crossing
+   * - Z5
+     - With NB alone filtered, NC's ripple through the cascodes left 6.2 to
+       11 %/V at 1 MHz, over the row at ss_cold.
+     - serious
+     - NC is filtered too, with 8 pF and 1.5 times the resistance of NB.
+       ICAS charges it at 1 uA during the start-up, and a range change
+       draws nine cascode gates' charge from it.
+     - psrr bench, which prints the ripple of NB and NC at the peak
+   * - P5
+     - A bypass released by a detector of the output-leg current trips too
+       early at some corner or never at another, because the final current
+       spreads by 20% to 30% over the corners.
+     - minor
+     - The bypass is released by a delay only, a res_high_po and MIM RC of
+       the filter's kinds restarted by SU, so it tracks the filter.
+     - startup bench (bypass opening time); psrr and noise benches print
+       the bypass gate at the operating point

@@ -5,11 +5,13 @@ adabias is the bias current reference of an image-sensor chip. A diode-connected
 ```
  VDD --+------------+------------+------------+------------+-------------
    ztc_core: PMOS mirror on PG (master, Z, R, output, cascode bias), start-up, bias floor
-       | Z          | R          | IOUT       | IAMP       | ICAS
-   ZTC diode    ztc_res        ztc_bias     ztc_opamp    ztc_bias
-   nfet_01v8    high_po +      NMOS diode   bias diode   cascode bias
-                generic_po     (10 units)                   |
-       +-- INP - ztc_opamp - INN --+                        | NB, NC
+       | Z          | R          | IOUT       | IAMP       | ICAS         SU
+   ZTC diode    ztc_res        ztc_bias     ztc_opamp    ztc_bias         |
+   nfet_01v8    high_po +      NMOS diode   bias diode   cascode bias     |
+                generic_po     (10 units)                   |            |
+       +-- INP - ztc_opamp - INN --+  |                      |            |
+                    |                 +- RC filter, bypass --+- release delay
+                    |                         | NB, NC
                     | OUT: MN sinks the master on PG   4 x ztc_sink (OUTk, RANGEk)
 ```
 
@@ -21,15 +23,17 @@ The textbook form holds the device at its ZTC current and cancels the resistor p
 
 The op-amp does not drive PG itself. Its second stage drives an nfet_01v8 (MN) that sinks the current of four diode-connected mirror units on PG (the master), so PG sits one unit's gate drive below VDD and no op-amp device shares that small room at 125 C with fast or slow PMOS. The input pair is degenerated with res_high_po, because the loads need more current than the pair's transconductance may have. The op-amp takes its bias from a fixed pull-up in ztc_core (MBF, 2.9 uA at tt), never from the mirror on PG.
 
+Above the loop's crossover the op-amp's output node follows VDD, so the core's output leg carries supply ripple, and the op-amp's noise near the crossover arrives with it. Both reach the outputs through the sinks' gate lines. ztc_bias therefore feeds NB and NC through RC low-passes of res_high_po and MIM to VSS (1.13 MOhm and 12 pF of MIM on NB, 1.7 MOhm and 8 pF on NC, each near 10 kHz at tt with the sinks' gates by estimate from R and C), with the corner set from the rejection curve: between the loop's gain corner and its crossover the unfiltered rejection rises as fast as a first-order filter falls, so the filtered peak stays near the unfiltered value at the filter's corner. The capacitor on NB is sized for its kT/C. What remains of an output's noise is its own selected units' channel noise, which no filter removes. Each 1 uA unit (nfet_01v8, W/L = 3/3) therefore carries a res_high_po of about 43 kOhm in its source, which about halves its channel noise power at the hot crossings with high R, where the untrimmed units run at 0.77 uA. The unit is wide enough that its lower V_GS gives the source drop back, so NB, which is also the core's IOUT, stays where the core's output leg needs it. A transmission gate across each filter's resistor keeps the filters out of the start-up. It opens after a delay built from the filter's own kinds of resistor and capacitor, so that it tracks the filters over corners, and the delay restarts whenever the start-up sense SU of ztc_core goes high at full supply. Nothing but the bypass touches a filtered node, so no leakage flows through the filter's resistor.
+
 ## Blocks and pins
 
 | Cell | Form | Contents |
 |---|---|---|
 | ztc_opamp | xschem, drawn | two-stage Miller op-amp, nfet_01v8_lvt pair degenerated with res_high_po, pfet_01v8_lvt loads, MIM Miller capacitor with nulling resistor, output device MN |
 | ztc_res | xschem (written by scripts/gen_ztc_res.py), drawn | resistor pair drawn segment by segment, end dummies |
-| ztc_core | xschem, drawn | ZTC device, pfet_01v8_lvt mirror with its diode master, start-up, output-leg drop resistor, op-amp bias floor |
-| ztc_bias | xschem (written by scripts/gen_bank.py) | ten-unit reference diode with cascode, NC replica, NB and NC decoupling |
-| ztc_sink | xschem (written by scripts/gen_bank.py) | ten units with cascodes, nine steered between OUT and a dump, range decoder |
+| ztc_core | xschem, drawn | ZTC device, pfet_01v8_lvt mirror with its diode master, start-up with its sense SU brought out, output-leg drop resistor, op-amp bias floor |
+| ztc_bias | xschem (written by scripts/gen_bank.py) | ten-unit reference diode with cascode, NC replica, RC filters on NB and NC with their bypass and its release delay |
+| ztc_sink | xschem (written by scripts/gen_bank.py) | ten source-degenerated units with cascodes, nine steered between OUT and a dump, range decoder |
 | ztc_ref | spice/ztc_ref.spice | ztc_core, ztc_res, ztc_opamp |
 | ztcbias | spice/ztcbias.spice | ztc_ref, ztc_bias, four ztc_sink (top level) |
 
@@ -41,31 +45,39 @@ The op-amp does not drive PG itself. Its second stage drives an nfet_01v8 (MN) t
 
 ## Results
 
-Every figure below comes from `make test` on commit 5eb36c4, that is `signoff run signoff/ztcbias.toml` and `signoff run signoff/ztccore.toml`, except the model's agreement away from tt, which `signoff run` does not bind and which comes from the model bench's runs in `make datasheet` on commit 5fbd444. The phase margins come from the `.ci/run` of the commit that re-derived the wire estimates of spice/ztc_ref.spice from the new floorplan (PG 6 fF, R 14 fF, IAMP 8 fF), which moved them by at most 0.2 degrees and left every other figure unchanged. doc/datasheet.md gives the same figures with their curves. ztc_core, ztc_res and ztc_opamp are simulated from their extracted layouts and ztc_bias and ztc_sink from their schematics with junction areas and estimated wire loads; signoff calls that mixed view "schematic" because the bank is not drawn. The five corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C), ff_hot (ff, 125 C, 1.98 V, low R and C) and two crossings kept as corners: ss_cold_lv_low and ss_hot_lv_low (ss, low R and C, 1.62 V, at -40 C and 125 C).
+Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `signoff run signoff/ztccore.toml` on commit 923e4ee, except the model's agreement away from tt, which `signoff run` does not bind and which comes from the model bench's runs in `make datasheet` on the same commit. doc/datasheet.md gives the same figures with their curves. ztc_core, ztc_res and ztc_opamp are simulated from their extracted layouts and ztc_bias and ztc_sink from their schematics with junction areas and estimated wire loads; signoff calls that mixed view "schematic" because the bank is not drawn. The five corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C), ff_hot (ff, 125 C, 1.98 V, low R and C) and two crossings kept as corners: ss_cold_lv_low and ss_hot_lv_low (ss, low R and C, 1.62 V, at -40 C and 125 C).
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lv_low | ss_hot_lv_low |
 |---|---|---|---|---|---|---|
 | Output current over nominal at 0.9 V, both ranges | 0.95 to 1.05 at tt | 0.988 | | | | |
-| Output current at 27 C and 1.8 V, 10 uA range (reported) | none | 9.88 uA | 8.65 uA | 11.75 uA | 12.79 uA | 12.79 uA |
-| Sink error, 0.5 V to VDD | 2% | 0.08% | 0.08% | 0.10% | 0.06% | 0.06% |
-| Drift, 10 uA range (box method) | 400 ppm/C | 93 | 152 | 141 | 229 | 229 |
-| Drift, 1 uA range (box method) | 500 ppm/C | 92 | 151 | 141 | 229 | 229 |
-| Drift stretch row, 10 uA range | 150 ppm/C at tt | 93 | | | | |
-| Line regulation, 1.62 V to 1.98 V | 3 %/V | 0.24 | 0.47 | 0.58 | 0.79 | 0.80 |
-| Largest local slope against the supply, 10 mV steps (project row) | 3 %/V | 0.88 | 1.44 | 1.32 | 2.50 | 2.32 |
+| Output current at 27 C and 1.8 V, 10 uA range (reported) | none | 9.88 uA | 8.65 uA | 11.74 uA | 12.79 uA | 12.79 uA |
+| Sink error, 0.5 V to VDD | 2% | 0.06% | 0.06% | 0.08% | 0.05% | 0.05% |
+| Drift, 10 uA range (box method) | 400 ppm/C | 92 | 149 | 144 | 234 | 234 |
+| Drift, 1 uA range (box method) | 500 ppm/C | 91 | 148 | 144 | 235 | 235 |
+| Drift stretch row, 10 uA range | 150 ppm/C at tt | 92 | | | | |
+| Line regulation, 1.62 V to 1.98 V | 3 %/V | 0.26 | 0.50 | 0.57 | 0.82 | 0.90 |
+| Largest local slope against the supply, 10 mV steps (project row) | 3 %/V | 0.95 | 1.52 | 1.29 | 2.60 | 2.63 |
 | Supply current, 10 uA range | 120 uA at tt | 58.6 uA | | | | |
-| Mismatch, sigma of deviation from the mean (40 samples) | 1.5% | 0.59% to 0.80% | | | | |
+| Mismatch, sigma of deviation from the mean (40 samples) | 1.5% | 0.26% to 0.34% | | | | |
 | Phase margin (Tian's method at PG) | 55 deg | 87.0 | 88.0 | 83.6 | 68.4 | 70.2 |
 | Phase margin of the drawn core alone (signoff/ztccore.toml) | 55 deg | 87.0 | 88.0 | 83.6 | | |
-| Start-up after a 10 us ramp | 20 us | 10.1 us | 10.4 us | 10.1 us | 10.2 us | 10.5 us |
+| Start-up after a 10 us ramp | 20 us | 10.2 us | 11.9 us | 10.2 us | 10.9 us | 10.7 us |
 | Start-up branch current once running (project row) | 50 nA | 0.21 nA | 0.003 nA | 7.6 nA | 0.003 nA | 0.011 nA |
-| Recovery after PG is held low from 10 us to 15 us (project row) | 30 us | 17.3 us | 17.9 us | 16.8 us | 18.3 us | 16.8 us |
+| Recovery after PG is held low from 10 us to 15 us (project row) | 30 us | 17.9 us | 18.5 us | 17.0 us | 18.5 us | 17.0 us |
 | Op-amp V_DS - V_DSAT, worst device (project row) | 140 mV | 321 mV | 259 mV | 246 mV | 187 mV | 164 mV |
-| Model against circuit, largest difference over -40 C to 125 C | 2% at tt | 0.47% | 0.45% | 0.44% | 0.32% | 0.32% |
+| Supply rejection, peak of abs(dI/I)/dV over 10 Hz to 10 MHz, both ranges (project row) | 10 %/V | 2.79 | 3.11 | 2.77 | 3.41 | 4.29 |
+| Output noise over 1 kHz to 10 MHz, 10 uA range, estimate from .noise (project row) | 1000 ppm | 535 | 522 | 535 | 437 | 508 |
+| The same, 1 uA range (project row) | 2500 ppm | 1610 | 1573 | 1608 | 1289 | 1522 |
+| Overshoot after a 2% current step into R (project row) | 13% | 0 | 0.001% | 0 | 2.1% | 1.0% |
+| Peak disturbance of the other outputs when RANGE0 toggles (project row) | 1% | 0.52% | 0.54% | 0.44% | 0.55% | 0.42% |
+| Time until the other outputs are back within 0.5% (project row) | 1 us | 5 ns | 8 ns | 0 | 6 ns | 0 |
+| Model against circuit, largest difference over -40 C to 125 C | 2% at tt | 0.46% | 0.44% | 0.43% | 0.32% | 0.32% |
 
-The drawn cells pass DRC and LVS, and their areas are 2794 um2 (ztc_core), 838 um2 (ztc_res) and 5779 um2 (ztc_opamp). The loop crosses over at 0.73 MHz (ss_hot_lv_low) to 1.6 MHz (tt). At tt a 2% current step into R shows no overshoot, and a range change of one sink moves the other outputs by at most 0.67%, back within 1% at once (`signoff sim signoff/ztcbias.toml step --corner tt` and `range_step`, extracted core).
+The drawn cells pass DRC and LVS, and their areas are 2794 um2 (ztc_core), 838 um2 (ztc_res) and 5779 um2 (ztc_opamp). The loop crosses over at 0.73 MHz (ss_hot_lv_low) to 1.6 MHz (tt).
 
-Ten further crossings of the specification's ranges are in doc/crossings.md (`make crossings`). Every row that binds every corner holds there too: the op-amp keeps at least 149 mV above V_DSAT, the outputs recover from PG held low within 15.1 us to 17.9 us, and the largest local slope against the supply is at most 2.50 %/V. main_tt and the drift stretch row bind tt only, so the table prints them as missed at crossings away from tt. signoff/pending is empty.
+The supply rejection peaks between 89 kHz and 0.35 MHz, where NB carries 2.9 to 5.7 mV and NC 6.8 to 18 mV per volt of ripple on VDD. Without the filters the same benches read 262 to 437 %/V near 3 MHz and 1512 to 1656 ppm of noise at 10 uA (doc/notes/bank-supply-ripple-and-noise.md). An output's own selected units, with their source resistors, now make 86% to 90% of its noise power in the 10 uA range and about 99% in the 1 uA range. The bypass of the filters opens 25 us to 39 us after the start of the supply ramp, once the outputs have settled, and at 20 us, with the bypass still closed, NB and NC sit within 4 uV of their sources (startup bench). The filters, the bypass and its delay draw no current once the bypass is open. A range change leaves a tail of a few tenths of a percent on the other outputs that decays with the filter's time constant.
+
+Ten further crossings of the specification's ranges are in doc/crossings.md (`make crossings` on commit 923e4ee). Every row that binds every corner holds there too. The supply rejection reads 2.2 to 3.6 %/V, the noise 453 to 665 ppm in the 10 uA range and 1342 to 2036 ppm in the 1 uA range (the highest at ff_hot_hv_high, where the untrimmed outputs carry 7.7 uA), the largest local slope against the supply 2.77 %/V, start-up 10.0 us to 11.6 us, and the bypass opens 26 us to 49 us after the start of the ramp. main_tt and the drift stretch row bind tt only, so the table prints them as missed at crossings away from tt. signoff/pending is empty.
 
 ## Model and planted faults
 
@@ -77,9 +89,9 @@ Three faults are planted by signoff in copies of the project, and each is caught
 |---|---|---|
 | mirror_unit_on_z (signoff/ztccore.toml) | one mirror unit's drain drawn on the Z track | LVS |
 | bias_diode_nine_units | the reference diode of ztc_bias placed with nine units instead of ten | main_tt (1.097 at tt, every output in both ranges) |
-| sink_cascode_on_nb | the gate of ztc_sink's always-on cascode typed NB instead of NC | sink_error (30.7% to 33.9% in the 1 uA range) |
+| sink_cascode_on_nb | the gate of ztc_sink's always-on cascode typed NB instead of NC | sink_error (up to 33.1% in the 1 uA range) |
 
-The nine-unit diode also moves the model: its fitted gain rises from 0.9960 to 1.1061 and its current at 27 C from 9.918 uA to 11.014 uA, while its difference from the circuit stays at 0.46% (the model bench at tt on a patched copy of the project).
+The nine-unit diode also moves the model: its fitted gain rises from 0.9957 to 1.1053 and its current at 27 C from 9.915 uA to 11.006 uA (the model bench at tt on commit 923e4ee and on a patched copy of it). In that copy the operating point of the whole circuit's temperature sweep inside the model bench failed gmin stepping and settled by source stepping in the zero-current state, so the bench reported a difference of 5.3e6 % there and would fail its row as well.
 
 ## Layout
 
@@ -98,7 +110,7 @@ Four commands do all the set-up and work:
 - `make` netlists the schematics with xschem, draws the core and runs every testbench at the typical corner, printing its figures.
 - `make test` is what CI runs: it netlists and draws everything, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and runs the tests of the measurements (`pytest`).
 - `make datasheet` runs the benches behind the datasheet's plots and the model bench at the five corners, and writes doc/plots/. It installs matplotlib first and takes about 15 minutes on 8 cores.
-- `make crossings` runs the shortest benches at the crossings of the specification's ranges that the sign-off corners leave out, through crossings/ztcbias.toml, and writes doc/crossings.md. It takes about 14 minutes on 8 cores and is not part of CI.
+- `make crossings` runs the shortest benches at the crossings of the specification's ranges that the sign-off corners leave out, through crossings/ztcbias.toml, and writes doc/crossings.md. It takes about 20 minutes on 8 cores and is not part of CI.
 
 The project needs these tools on the machine: ngspice, xschem, Magic, OpenVAF, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pytest (`.ci/run` installs the last two, and `make datasheet` installs matplotlib), and `signoff`, the sign-off command, which brings its own runs of Netgen and KLayout. `signoff` runs our testbenches at every corner with fixed mismatch seeds and holds each figure to the locked limits in signoff/ztcbias.limits.toml and signoff/ztccore.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
@@ -108,7 +120,7 @@ The project needs these tools on the machine: ngspice, xschem, Magic, OpenVAF, t
 | spice/ | the levels above the leaves |
 | layout/ | the Magic script of the reference core |
 | benches/ | ngspice testbenches, one per figure group |
-| meas/ | measurements that the testbenches call (box drift, line regulation, Tian's method, settling, matching, sink error, step and disturbance) |
+| meas/ | measurements that the testbenches call (box drift, line regulation, Tian's method, settling, matching, sink error, step and disturbance, supply rejection, noise) |
 | model/ | the Verilog-A model and the model bench that fits it |
 | scripts/ | generators of the regular schematics, the crossings run and the datasheet's plots |
 | tests/ | tests of the measurements, the model's fit, the crossings table and the datasheet's readers, with their inputs in tests/cases/ and the planted faults in tests/faults/ |

@@ -26,32 +26,41 @@ The benches hold every output at 0.9 V unless they sweep it, and drive the range
 
 ## Figures
 
-Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `signoff run signoff/ztccore.toml` on commit 5eb36c4, unless its row names another run. The phase margins come from the `.ci/run` of the commit that re-derived the wire estimates of spice/ztc_ref.spice from the new floorplan (PG 6 fF, R 14 fF, IAMP 8 fF), which moved them by at most 0.2 degrees and left every other figure unchanged. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C), ff_hot (ff, 125 C, 1.98 V, low R and C), and two crossings kept as corners, ss_cold_lv_low and ss_hot_lv_low (ss, 1.62 V, low R and C, at -40 C and 125 C). A temperature sweep overrides the corner's own temperature, so the two kept crossings read alike in the drift rows and at 27 C. The last column gives the view.
+Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `signoff run signoff/ztccore.toml` on commit 923e4ee, unless its row names another run. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C), ff_hot (ff, 125 C, 1.98 V, low R and C), and two crossings kept as corners, ss_cold_lv_low and ss_hot_lv_low (ss, 1.62 V, low R and C, at -40 C and 125 C). A temperature sweep overrides the corner's own temperature, so the two kept crossings read alike in the drift rows and at 27 C. The last column gives the view.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ss_cold_lv_low | ss_hot_lv_low | View |
 |---|---|---|---|---|---|---|---|
 | Output current over nominal at 0.9 V, every output in both ranges | 0.95 to 1.05 at tt | 0.988 | | | | | extracted core |
-| Output current at 27 C and 1.8 V, 10 uA range (reported) | none | 9.88 uA | 8.65 uA | 11.75 uA | 12.79 uA | 12.79 uA | extracted core |
-| Sink error from 0.5 V to VDD | 2% | 0.081% | 0.085% | 0.097% | 0.064% | 0.056% | extracted core |
-| Drift, 10 uA range (box method, -40 C to 125 C) | 400 ppm/C | 93 | 152 | 141 | 229 | 229 | extracted core |
-| Drift, 1 uA range | 500 ppm/C | 92 | 151 | 141 | 229 | 229 | extracted core |
-| Drift, 10 uA range, stretch row | 150 ppm/C at tt | 93 | | | | | extracted core |
-| Line regulation, 1.62 V to 1.98 V | 3 %/V | 0.24 | 0.47 | 0.58 | 0.79 | 0.80 | extracted core |
-| Largest local slope against the supply, 10 mV steps (project row) | 3 %/V | 0.88 | 1.44 | 1.32 | 2.50 | 2.32 | extracted core |
+| Output current at 27 C and 1.8 V, 10 uA range (reported) | none | 9.88 uA | 8.65 uA | 11.74 uA | 12.79 uA | 12.79 uA | extracted core |
+| Sink error from 0.5 V to VDD | 2% | 0.063% | 0.063% | 0.083% | 0.048% | 0.046% | extracted core |
+| Drift, 10 uA range (box method, -40 C to 125 C) | 400 ppm/C | 92 | 149 | 144 | 234 | 234 | extracted core |
+| Drift, 1 uA range | 500 ppm/C | 91 | 148 | 144 | 235 | 235 | extracted core |
+| Drift, 10 uA range, stretch row | 150 ppm/C at tt | 92 | | | | | extracted core |
+| Line regulation, 1.62 V to 1.98 V | 3 %/V | 0.26 | 0.50 | 0.57 | 0.82 | 0.90 | extracted core |
+| Largest local slope against the supply, 10 mV steps (project row) | 3 %/V | 0.95 | 1.52 | 1.29 | 2.60 | 2.63 | extracted core |
 | Supply current, 10 uA range, outputs excluded | 120 uA at tt | 58.6 uA | | | | | extracted core |
-| Mismatch, sigma of each output's deviation from the mean (40 samples) | 1.5% | 0.59% to 0.80% | | | | | extracted core |
+| Mismatch, sigma of each output's deviation from the mean (40 samples) | 1.5% | 0.26% to 0.34% | | | | | extracted core |
 | Loop phase margin (Tian's method at PG) | 55 deg | 87.0 | 88.0 | 83.6 | 68.4 | 70.2 | extracted core |
 | Loop phase margin, drawn cells alone (signoff/ztccore.toml) | 55 deg | 87.0 | 88.0 | 83.6 | | | extracted core |
-| Start-up from a 10 us supply ramp | 20 us | 10.1 us | 10.4 us | 10.1 us | 10.2 us | 10.5 us | extracted core |
+| Start-up from a 10 us supply ramp | 20 us | 10.2 us | 11.9 us | 10.2 us | 10.9 us | 10.7 us | extracted core |
+| Opening of the filters' bypass after the start of the ramp (printed, no row) | none | 33.7 us | 38.8 us | 29.2 us | 25.2 us | 28.6 us | extracted core |
 | Start-up branch current once running (project row) | 50 nA | 0.21 nA | 0.003 nA | 7.6 nA | 0.003 nA | 0.011 nA | extracted core |
-| Recovery after PG is held low from 10 us to 15 us (project row) | 30 us | 17.3 us | 17.9 us | 16.8 us | 18.3 us | 16.8 us | extracted core |
+| Recovery after PG is held low from 10 us to 15 us (project row) | 30 us | 17.9 us | 18.5 us | 17.0 us | 18.5 us | 17.0 us | extracted core |
 | Op-amp V_DS - V_DSAT, worst device (project row) | 140 mV | 321 mV | 259 mV | 246 mV | 187 mV | 164 mV | extracted core |
-| Model against circuit, largest difference over -40 C to 125 C | 2% at tt | 0.47% | 0.45% | 0.44% | 0.32% | 0.32% | model and extracted core |
-| Drift, 10 uA range, from the model | none | 96 | 149 | 161 | 238 | 238 | model |
+| Supply rejection, peak of abs(dI/I)/dV over 10 Hz to 10 MHz, both ranges (project row) | 10 %/V | 2.79 | 3.11 | 2.77 | 3.41 | 4.29 | extracted core |
+| Frequency of that peak | none | 106 kHz | 89 kHz | 126 kHz | 0.32 to 0.35 MHz | 133 kHz | extracted core |
+| Output noise over 1 kHz to 10 MHz, 10 uA range (project row) | 1000 ppm | 535 | 522 | 535 | 437 | 508 | .noise, extracted core |
+| The same, 1 uA range (project row) | 2500 ppm | 1610 | 1573 | 1608 | 1289 | 1522 | .noise, extracted core |
+| Share of the selected units and their source resistors in that noise power, 10 uA and 1 uA ranges | none | 90%, 99% | 90%, 99% | 90%, 99% | 86%, 98% | 89%, 99% | .noise, extracted core |
+| Overshoot after a 2% current step into R (project row) | 13% | 0 | 0.001% | 0 | 2.1% | 1.0% | extracted core |
+| Peak disturbance of the other outputs when RANGE0 toggles (project row) | 1% | 0.52% | 0.54% | 0.44% | 0.55% | 0.42% | extracted core |
+| Time until the other outputs are back within 0.5% (project row) | 1 us | 5 ns | 8 ns | 0 | 6 ns | 0 | extracted core |
+| Model against circuit, largest difference over -40 C to 125 C | 2% at tt | 0.46% | 0.44% | 0.43% | 0.32% | 0.32% | model and extracted core |
+| Drift, 10 uA range, from the model | none | 95 | 146 | 163 | 243 | 243 | model |
 
-The model rows away from tt come from the runs of `make datasheet` on commit 5fbd444 (`signoff sim signoff/ztcbias.toml model --corner C`), whose circuits, benches and layout are those of the table's run. `signoff run` binds the model at tt only.
+The model rows away from tt come from the runs of `make datasheet` on commit 923e4ee (`signoff sim signoff/ztcbias.toml model --corner C`). `signoff run` binds the model at tt only. The noise figures are estimates from .noise, because ngspice's devices make no noise in a transient.
 
-The drawn cells pass DRC and LVS. Their areas are 2794 um2 (ztc_core), 838 um2 (ztc_res) and 5779 um2 (ztc_opamp). Ten further crossings of the specification's ranges are in doc/crossings.md (`make crossings`, extracted core), and every row that binds every corner holds there.
+The drawn cells pass DRC and LVS. Their areas are 2794 um2 (ztc_core), 838 um2 (ztc_res) and 5779 um2 (ztc_opamp). Ten further crossings of the specification's ranges are in doc/crossings.md (`make crossings`, extracted core). Every row that binds every corner holds there.
 
 ## Temperature behaviour
 
@@ -71,19 +80,19 @@ The extraction renumbers the core's devices, so no leg inside ztc_core can be pr
 
 | Branch | Ammeter | Current at tt (uA) | Share |
 |---|---|---|---|
-| Master on PG, sunk by MN | PG, ztc_core to ztc_opamp's OUT | | |
-| Z leg, with the start-up and leakage (remainder) | ztc_core's VDD less its five outputs | | |
-| R leg | R, ztc_core to ztc_res | | |
-| Output leg | IOUT, ztc_core to ztc_bias | | |
-| Cascode bias leg | ICAS, ztc_core to ztc_bias | | |
-| Op-amp stages | ztc_opamp's VDD | | |
-| Op-amp bias floor | IAMP, ztc_core to ztc_opamp | | |
-| Start-up, included in the remainder above | copies of its two devices | | |
-| Filters' bypass and its release delay | ztc_bias's VDD | | |
-| Four sinks (range decoders, dumps) | the sinks' VDD | | |
-| Total | the supply source | | 100% |
+| Master on PG, sunk by MN | PG, ztc_core to ztc_opamp's OUT | 9.81 | 16.7% |
+| Z leg, with the start-up and leakage (remainder) | ztc_core's VDD less its five outputs | 9.92 | 16.9% |
+| R leg | R, ztc_core to ztc_res | 9.92 | 16.9% |
+| Output leg | IOUT, ztc_core to ztc_bias | 9.88 | 16.9% |
+| Cascode bias leg | ICAS, ztc_core to ztc_bias | 5.00 | 8.5% |
+| Op-amp stages | ztc_opamp's VDD | 11.21 | 19.1% |
+| Op-amp bias floor | IAMP, ztc_core to ztc_opamp | 2.85 | 4.9% |
+| Start-up, included in the remainder above | copies of its two devices | 0.0002 | 0.0% |
+| Filters' bypass and its release delay | ztc_bias's VDD | 0.00001 | 0.0% |
+| Four sinks (range decoders, dumps) | the sinks' VDD | 0.0014 | 0.0% |
+| Total | the supply source | 58.58 | 100% |
 
-The total is compared with the supply row, which averages from 50 us to 60 us of the supply bench. The filters, the bypass and its delay must add no static current, and a new static branch gets its own line here.
+The figures come from the branches bench at tt in `make datasheet` on commit 923e4ee (`signoff sim signoff/ztcbias.toml branches --corner tt`). The total is compared with the supply row, which averages from 50 us to 60 us of the supply bench and reads 58.58 uA too. The filters, the bypass and its delay must add no static current, and a new static branch gets its own line here.
 
 The bench carries no row, so `signoff run` does not run it. `make datasheet` runs it at tt, checks that the VDD pins and the branches each add up to the supply current within 0.1% and that the bypass is open in the averaging window, and writes the table to build/datasheet/branches.md with the command that made it.
 
@@ -96,7 +105,9 @@ The outputs bias pixel columns and a column ADC, so ripple and noise on an outpu
 
 At low frequency the loop holds the rejection to a few %/V. Above the loop's crossover the op-amp's output node follows VDD, and MN turns it into a change of PG against VDD (design review, Z1). The RC filters between the reference diode and the sinks' gates (NB and NC) cut that part above their corner. Between the filters' corner and the loop's crossover the rising rejection and the falling filter leave a plateau, which sets the psrr row's figure.
 
-The output's own selected units set a noise floor that no filter on NB lowers (design review, X3). The noise plot draws that share at tt as a dotted line. In the 1 uA range one unit carries the whole output, so the floor is most of the output's noise.
+The filter on NB is six res_high_po segments (1.13 MOhm at tt) into three 4 pF MIM units, sized for its kT/C, and the filter on NC is nine segments into two units, each near 10 kHz at tt with the sinks' gates (an estimate from R and C). A transmission gate of LVT devices across each filter's resistor keeps the filters out of the start-up. It opens when a delay of the same kinds of parts (3.4 MOhm into 16 pF from VDD) has run, 25 us to 39 us after the start of the supply ramp at the five corners and 26 us to 49 us at the crossings, and the start-up sense SU restarts the delay whenever it goes high at full supply. Nothing but the bypass touches a filtered node, so no leakage flows through a filter's resistor, and none of these parts draws current once the bypass is open.
+
+The output's own selected units set a noise floor that no filter on NB lowers (design review, X3). Each unit (nfet_01v8, W/L = 3/3) therefore carries a res_high_po of about 43 kOhm in its source, which about halves its channel noise power, so that the 1 uA range meets its row even at the hot crossings with high R, where the untrimmed units run at 0.77 uA. The noise plot draws that share at tt as a dotted line. In the 1 uA range one unit carries the whole output, so the floor is most of the output's noise.
 
 ## Model
 
@@ -112,9 +123,9 @@ The model bench (`signoff sim signoff/ztcbias.toml model --corner C`, part of `s
 - R0, tc1 and tc2 from ztc_res carrying 10 uA from -40 C to 125 C.
 - The gains from ztc_core, ztc_bias and the four ztc_sink with Z and R held at the model's V_GS and PG swept, read where the R leg carries the model's core current, at six temperatures in each range.
 
-It then builds the model with OpenVAF, runs it and the whole circuit's drift sweep, and prints the largest difference. At tt the largest difference is 0.47% in every output and range, against the specification's 2%. At the other four corners it is 0.32% to 0.45%. At tt the model reads high over the whole range, by 0.06% at -40 C and by up to 0.46% near 80 C (model_check.png).
+It then builds the model with OpenVAF, runs it and the whole circuit's drift sweep, and prints the largest difference. At tt the largest difference is 0.46% in every output and range, against the specification's 2%. At the other four corners it is 0.32% to 0.44%. At tt the model reads high over the whole range, by 0.06% at -40 C and by up to 0.46% near 80 C (model_check.png).
 
-The model's gain comes from the bank's own simulation, so it follows a change in the bank. With the planted fault bias_diode_nine_units (a reference diode of nine units) the model bench at tt read a gain of 1.1061 in place of 0.99598 and a current of 11.014 uA in place of 9.918 uA at 27 C, while its difference from the circuit stayed at 0.46% (a patched copy of the project at commit 5eb36c4, `signoff sim signoff/ztcbias.toml model --corner tt`).
+The model's gain comes from the bank's own simulation, so it follows a change in the bank. With the planted fault bias_diode_nine_units (a reference diode of nine units) the model bench at tt read a gain of 1.1053 in place of 0.9957 and a current of 11.006 uA in place of 9.915 uA at 27 C (`signoff sim signoff/ztcbias.toml model --corner tt` on commit 923e4ee and on a copy of it with the fault's patch applied). In the patched copy the whole circuit's temperature sweep settled in the zero-current state after its operating point failed gmin stepping, so the difference from the model read 5.3e6 % there.
 
 The model omits mismatch, the output's compliance (it is an ideal sink, valid from 0.5 V to the supply), line regulation and every dynamic effect. The records from it below say so.
 
@@ -166,4 +177,4 @@ The drawn core (layout/ztc_ref.tcl):
 
 No row misses at the sign-off corners, and every row that binds every corner also holds at the ten crossings of doc/crossings.md.
 
-Matching in the 1 uA range, where one unit sets each output, is not measured by any bench.
+Matching in the 1 uA range, where one unit sets each output, is not measured by any bench. The OUT-to-VDD capacitance of a drawn bank, which sets the supply rejection above 10 MHz, cannot be seen on the schematic bank.
