@@ -800,7 +800,7 @@ def noise_plot(config, plots):
                 current = sweep.currents["noise0"] / sweep.currents["rel0"]
                 axis.plot(sweep.scale, sweep.currents["units0"] / current * 1e6,
                           color=COLOURS["tt"], linestyle=":",
-                          label="tt, the output's own selected units alone" if suffix == "10"
+                          label="tt, the output's own selected units with their source resistors" if suffix == "10"
                           else None)
     for axis in axes:
         axis.set_xlim(*NOISE_BAND)

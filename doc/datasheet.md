@@ -161,7 +161,7 @@ Supply rejection of OUT0 at the five corners in both ranges, with the psrr row's
 
 ![Supply rejection](plots/psrr.png)
 
-Current noise density of OUT0 over its DC current at the five corners in both ranges, with the rms over 1 kHz to 10 MHz and the share of the output's own units at tt (.noise estimate, extracted core):
+Current noise density of OUT0 over its DC current at the five corners in both ranges, with the rms over 1 kHz to 10 MHz and the part from the output's own units with their source resistors at tt (.noise estimate, extracted core):
 
 ![Current noise](plots/noise.png)
 
