@@ -4,13 +4,14 @@ CONFIG := signoff/ztcbias.toml
 PYTHON ?= python3
 BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+TRIM_VIEW := $(BUILD)/logic/ztc_trim.spice
 
-.PHONY: all netlists generated typical test pytest clean
+.PHONY: all netlists generated typical test pytest clean trim
 
 all: netlists typical
 
 # NETLISTS
-netlists: generated $(NETLISTS)
+netlists: generated $(NETLISTS) $(TRIM_VIEW)
 
 $(BUILD)/xschem/xschemrc:
 	mkdir -p $(BUILD)/xschem "$(HOME)/.xschem"
@@ -31,6 +32,13 @@ generated:
 	$(PYTHON) scripts/gen_bank.py $(BUILD)/generated
 	for file in ztc_res.sch ztc_bias.sch ztc_bias.sym ztc_sink.sch ztc_sink.sym; do \
 	  cmp $(BUILD)/generated/$$file xschem/$$file || exit 1; done
+
+# TRIM REGISTER
+# ngspice view of the synthesised register, every cell an XSPICE model
+trim: $(TRIM_VIEW)
+
+$(TRIM_VIEW): rtl/ztc_trim.sv spice/ztc_trim_cells.spice scripts/gen_trim_spice.py
+	$(PYTHON) scripts/gen_trim_spice.py $@
 
 # TYPICAL CORNER
 typical: netlists layout
