@@ -1,11 +1,15 @@
 * ztcbias: reference, cascode bias and four range-selectable sinks
-.subckt ztcbias VDD VSS OUT0 OUT1 OUT2 OUT3 RANGE0 RANGE1 RANGE2 RANGE3
+.subckt ztcbias VDD VSS OUT0 OUT1 OUT2 OUT3 RANGE0 RANGE1 RANGE2 RANGE3 RSTN SCK SDI SLD SDO
 xref VDD VSS IOUT ICAS SU ztc_ref
 xbias VDD VSS IOUT ICAS SU NB NC ztc_bias
 xsink0 VDD VSS NB NC RANGE0 OUT0 ztc_sink
 xsink1 VDD VSS NB NC RANGE1 OUT1 ztc_sink
 xsink2 VDD VSS NB NC RANGE2 OUT2 ztc_sink
 xsink3 VDD VSS NB NC RANGE3 OUT3 ztc_sink
+
+* TRIM REGISTER
+* T0 to T6 are left for the trim switches of ztc_res
+xtrim VDD VSS RSTN SCK SDI SLD SDO T0 T1 T2 T3 T4 T5 T6 ztc_trim
 
 * WIRE ESTIMATES
 * NB and NC run the length of the four sinks, about 300 um each

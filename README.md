@@ -35,13 +35,17 @@ Above the loop's crossover the op-amp's output node follows VDD, so the core's o
 | ztc_bias | xschem (written by scripts/gen_bank.py) | ten-unit reference diode with cascode, NC replica, RC filters on NB and NC with their bypass and its release delay |
 | ztc_sink | xschem (written by scripts/gen_bank.py) | ten source-degenerated units with cascodes, nine steered between OUT and a dump, range decoder |
 | ztc_ref | spice/ztc_ref.spice | ztc_core, ztc_res, ztc_opamp |
-| ztcbias | spice/ztcbias.spice | ztc_ref, ztc_bias, four ztc_sink (top level) |
+| ztc_trim | rtl/ztc_trim.sv, synthesised | seven-bit serial trim register |
+| ztcbias | spice/ztcbias.spice | ztc_ref, ztc_bias, four ztc_sink, ztc_trim (top level) |
 
 | Pin | Function |
 |---|---|
 | VDD, VSS | 1.62 V to 1.98 V supply and ground |
 | OUT0 to OUT3 | sink outputs, hold their current from 0.5 V to VDD |
 | RANGE0 to RANGE3 | CMOS level, 1 selects 10 uA, 0 selects 1 uA |
+| RSTN | active low, asynchronous reset of the trim register to code 71 |
+| SCK, SDI, SLD | serial write of the trim register |
+| SDO | serial output of the trim register, for read-back and chaining |
 
 ## Results
 
@@ -83,15 +87,42 @@ Ten further crossings of the specification's ranges are in doc/crossings.md (`ma
 
 model/ztc_ref.va is a Verilog-A model of each output's current against temperature, compiled with OpenVAF. It solves I R(T) = V_GS(I, T) with V_GS in the form of equation 6 of Filanovsky and Najafizadeh (Section II) and scales the result by the gain from the core to each output in each range. The model bench (model/bench.py, bench model in signoff/ztcbias.toml) fits every parameter to block simulations of the extracted core and the schematic bank at the same corner, builds the model into the run's folder under build/, and compares it with the whole circuit's drift sweep. doc/datasheet.md gives the fitted parameters and uses the model for the records over a fine temperature grid.
 
-Three faults are planted by signoff in copies of the project, and each is caught:
+Four faults are planted by signoff in copies of the project, and each is caught:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | mirror_unit_on_z (signoff/ztccore.toml) | one mirror unit's drain drawn on the Z track | LVS |
 | bias_diode_nine_units | the reference diode of ztc_bias placed with nine units instead of ten | main_tt (1.097 at tt, every output in both ranges) |
 | sink_cascode_on_nb | the gate of ztc_sink's always-on cascode typed NB instead of NC | sink_error (up to 33.1% in the 1 uA range) |
+| trim_sdo_rising | the SDO flop of ztc_trim clocked on the rising edge of SCK | logic_failures (11814 mismatches) |
 
 The nine-unit diode also moves the model: its fitted gain rises from 0.9957 to 1.1053 and its current at 27 C from 9.915 uA to 11.006 uA (the model bench at tt on commit 923e4ee and on a patched copy of it). In that copy the operating point of the whole circuit's temperature sweep inside the model bench failed gmin stepping and settled by source stepping in the zero-current state, so the bench reported a difference of 5.3e6 % there and would fail its row as well.
+
+## Trim register
+
+ztc_trim holds the seven bits that will drive the trim switches of ztc_res. SDI is shifted in MSB first on the rising edge of SCK, and SLD high at a rising edge loads the shifted code into TRIM while the shift register holds. RSTN loads code 71 (1000111), the code of the nominal resistor, and clears the shift register. SDO is the shift register's last bit, launched on the falling edge of SCK, so that the next register of a chain still samples the old bit when its SCK arrives up to half a period late. The switches themselves are not built yet, so T0 to T6 of ztcbias go nowhere, and every bench ties RSTN, SCK, SDI and SLD to VSS and runs at the reset code.
+
+| Register | Width | Reset | Clocked on |
+|---|---|---|---|
+| shift register | 7 | 0 | rising SCK, SLD low |
+| TRIM | 7 | 71 | rising SCK, SLD high |
+| SDO flop | 1 | 0 | falling SCK |
+
+The logic bench (scripts/logic_bench.py) runs two Icarus testbenches against a reference model of the register: corner and random writes with read-back through SDO, random SDI, SLD and resets, two registers in a chain with SCK 1 ns late at the second, and a reset test with RSTN low from time 0 and unknown inputs that counts every X or Z on an output. The flow bench (scripts/flow.py) runs the kit's stock OpenROAD flow with flow/config.mk and flow/ztc_trim.sdc (SCK at 50 MHz, slow and fast corners) into build/, then judges the routed design with a 5% derate at each Liberty corner loaded alone. The figures below come from `signoff sim signoff/ztcbias.toml logic` and `... flow` at tt.
+
+| Figure | Value |
+|---|---|
+| Mismatches and unknown outputs (logic bench) | 0 and 0 |
+| Worst setup slack at 50 MHz (ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95, ff_100C_1v95) | 4.61 ns |
+| Worst hold slack | 0.25 ns |
+| Routing DRC and antenna violations | 0 |
+| Cells before the flow's port and clock buffers | 29 |
+| Leakage of the routed cells from report_power, ss and ff at -40 C | 0.06 nW and 0.66 nW |
+| The same at 100 C, the Liberty's hottest | 517 nW (ss) and 987 nW (ff) |
+
+In ngspice the register is its synthesised netlist (scripts/gen_trim_spice.py, `make trim`, also run by `make netlists`): an XSPICE model of each cell from spice/ztc_trim_cells.spice between input and output bridges, and a transistor-level copy of the kit's sky130_fd_sc_hd__buf_2 on every output. XSPICE evaluates the flops' set and reset at the operating point, so .op and .dc sweeps read the reset code with RSTN low. benches/trim_shift.sp shows it at tt: code 71 at the operating point and over -40 C to 125 C, code 42 shifted in at 50 MHz, and edges of 166 ps (rise) and 82 ps (fall) at the switch gates with 20 fF each.
+
+The register in ztcbias changed no figure of the outputs, drift and noise benches at tt by more than 3e-7 of its value. It made the DC sweeps faster: with the event-driven instances in the circuit, fewer sweep points fell back to gmin stepping (6 against 262 in the outputs bench, 7 against 70 in the drift bench), and the benches took 12 s and 12 s against 250 s and 65 s without it. The noise bench took 16 s against 13 s, and the startup bench, a transient in which ngspice lowers trtol to 1 for the XSPICE instances, 16.5 s against 14.2 s with the same figures.
 
 ## Layout
 
@@ -112,17 +143,19 @@ Four commands do all the set-up and work:
 - `make datasheet` runs the benches behind the datasheet's plots and the model bench at the five corners, and writes doc/plots/. It installs matplotlib first and takes about 15 minutes on 8 cores.
 - `make crossings` runs the shortest benches at the crossings of the specification's ranges that the sign-off corners leave out, through crossings/ztcbias.toml, and writes doc/crossings.md. It takes about 20 minutes on 8 cores and is not part of CI.
 
-The project needs these tools on the machine: ngspice, xschem, Magic, OpenVAF, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pytest (`.ci/run` installs the last two, and `make datasheet` installs matplotlib), and `signoff`, the sign-off command, which brings its own runs of Netgen and KLayout. `signoff` runs our testbenches at every corner with fixed mismatch seeds and holds each figure to the locked limits in signoff/ztcbias.limits.toml and signoff/ztccore.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs these tools on the machine: ngspice, xschem, Magic, OpenVAF, Icarus Verilog, Yosys with read_slang, OpenROAD with its stock flow under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pytest (`.ci/run` installs the last two, and `make datasheet` installs matplotlib), and `signoff`, the sign-off command, which brings its own runs of Netgen and KLayout. `signoff` runs our testbenches at every corner with fixed mismatch seeds and holds each figure to the locked limits in signoff/ztcbias.limits.toml and signoff/ztccore.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics and symbols |
+| rtl/ | the trim register in SystemVerilog |
+| flow/ | the trim register's flow configuration, SDC and timing script |
 | spice/ | the levels above the leaves |
 | layout/ | the Magic script of the reference core |
-| benches/ | ngspice testbenches, one per figure group |
+| benches/ | ngspice testbenches, one per figure group, and the trim register's Icarus testbenches in benches/logic/ |
 | meas/ | measurements that the testbenches call (box drift, line regulation, Tian's method, settling, matching, sink error, step and disturbance, supply rejection, noise) |
 | model/ | the Verilog-A model and the model bench that fits it |
-| scripts/ | generators of the regular schematics, the crossings run and the datasheet's plots |
+| scripts/ | generators of the regular schematics and of the trim register's ngspice view, the logic and flow benches, the crossings run and the datasheet's plots |
 | tests/ | tests of the measurements, the model's fit, the crossings table and the datasheet's readers, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, locked limits and open items |
 | crossings/ | the configuration of the crossings run, outside CI |

@@ -12,6 +12,10 @@ These notes give the figures that the sign-off runs measured, the curves behind 
 | VSS | supply | ground |
 | OUT0 to OUT3 | current sink | output current, into the pin |
 | RANGE0 to RANGE3 | CMOS input | 1 selects the 10 uA range (ten units), 0 selects the 1 uA range (one unit) |
+| RSTN | CMOS input | active low, resets the trim register to code 71, the nominal resistor |
+| SCK | CMOS input | serial clock of the trim register, up to 50 MHz |
+| SDI, SLD | CMOS input | serial data, shifted on the rising edge of SCK, and load of the shifted code into the trim register |
+| SDO | CMOS output | last bit of the shift register, launched on the falling edge of SCK |
 
 ## Operating conditions
 
