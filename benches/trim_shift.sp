@@ -5,14 +5,14 @@ Vdd VDD 0 dc {vdd} ac 1
 xtrim VDD 0 RSTN SCK SDI SLD SDO T0 T1 T2 T3 T4 T5 T6 ztc_trim
 
 * TRIM SWITCH GATES
-* about the gate of a 20 Ohm nfet_01v8 switch with its wire
-C0 T0 0 20f
-C1 T1 0 20f
-C2 T2 0 20f
-C3 T3 0 20f
-C4 T4 0 20f
-C5 T5 0 20f
-C6 T6 0 20f
+* about the gate of a 20 Ohm nfet_01v8 switch (W near 20 um, L = 0.15 um) with its wire
+C0 T0 0 40f
+C1 T1 0 40f
+C2 T2 0 40f
+C3 T3 0 40f
+C4 T4 0 40f
+C5 T5 0 40f
+C6 T6 0 40f
 Csdo SDO 0 20f
 
 * SERIAL WRITE OF CODE 42
