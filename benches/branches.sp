@@ -13,7 +13,7 @@ Vsink1 VDD VDD_SINK1 0
 Vsink2 VDD VDD_SINK2 0
 Vsink3 VDD VDD_SINK3 0
 xcore VDD_CORE 0 PG_CORE Z R_CORE IOUT_CORE IAMP_CORE ICAS_CORE SU ztc_core
-xres R 0 0 ztc_res
+xres R 0 0 VDD VDD VDD 0 0 0 VDD ztc_res
 xamp VDD_AMP 0 Z R PG IAMP ztc_opamp
 Vpg PG_CORE PG 0
 Vr R_CORE R 0

@@ -3,7 +3,7 @@
 .csparam supply={vdd}
 Vdd VDD 0 dc {vdd} pwl(0 0 10u {vdd})
 xcore VDD 0 PGB Z R IOUT IAMP ICAS SU ztc_core
-xres R 0 0 ztc_res
+xres R 0 0 VDD VDD VDD 0 0 0 VDD ztc_res
 xamp VDD 0 Z R PGA IAMP ztc_opamp
 Vinj PGB PGA dc 0 ac 0
 Iinj 0 PGB dc 0 ac 0

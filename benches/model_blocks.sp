@@ -16,7 +16,7 @@ xcore VDD 0 PG Z R IOUT IAMP ICAS SU ztc_core
 
 * RESISTOR PAIR
 Ires 0 TOP dc 10u
-xres TOP 0 0 ztc_res
+xres TOP 0 0 VDD VDD VDD 0 0 0 VDD ztc_res
 
 .control
 set num_threads=1

@@ -171,73 +171,230 @@ proc draw {cell body} {
 # ZTC_RES
 
 # The array pitch is 2.0 um, the same as the drop resistors of ztc_core beside it.
+# The trim pieces continue the array after the generic pair, and the switch row
+# stands under them inside the same ring, one switch below each bit's pieces.
 array set res {
     pitch 2.0
-    length 18.3
-    head 10.15
+    length 17.73
     ring_y 12.13
+    tap_y -12.13
+    generic_x 20.5
+    trim_x 25.0
+    switch_x 24.4
+    switch_pitch 4.6
+    switch_y -18.6
+    upper_y -13.0
+    lower_y -25.0
+    ring_y1 -26.2
+    port_y -27.0
+}
+
+# Trim pieces in array order: name, bit, length
+set res(trim) {
+    RT6A 6 11.40  RT6B 6 11.40  RT6C 6 11.40  RT6D 6 11.40
+    RT5A 5 11.40  RT5B 5 11.40  RT4 4 11.40  RT3 3 5.15  RT2 2 2.02
+    RT1A 1 2.05  RT1B 1 2.05  RT0A 0 1.29  RT0B 0 1.29  RT0C 0 1.29
+}
+
+# Head centre of a res_high_po cell, from its xpc extent
+proc res_head {cell} {
+    return [expr {[lindex $::terminal($cell,head) 3] - 1.08}]
+}
+
+proc res_piece_cell {length} {
+    return ztc_res_t[string map {. p} $length]
 }
 
 proc res_devices {} {
     global res
     device ztc_res_high res_high_po_0p69 l $res(length) guard 0
     device ztc_res_generic res_generic_po w 0.33 l 10 guard 0
+    foreach length [lsort -unique [lmap {name bit length} $res(trim) {set length}]] {
+        device [res_piece_cell $length] res_high_po_0p69 l $length guard 0
+    }
+    device ztc_res_switch nfet_01v8 w 10 l 0.15 nf 6 guard 0 viagate 0 ;# W = 60 in six fingers
     cellname create ztc_res
     load ztc_res
 
     # Every segment and both dummies in one orientation, so that each sees the same heads and neighbours
-    set names {RDUM1 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 RDUM2}
+    set names {RDUM1 R1 R2 R3 R4 R5 R6 R7 R8 R9}
     for {set index 0} {$index < [llength $names]} {incr index} {
         place ztc_res_high [lindex $names $index] [expr {$index * $res(pitch)}] 0
     }
-    place ztc_res_generic R12 26.5 -3.0
-    place ztc_res_generic R13 28.5 -3.0
+    place ztc_res_generic R10 $res(generic_x) -3.0
+    place ztc_res_generic R11 [expr {$res(generic_x) + $res(pitch)}] -3.0
+    set x $res(trim_x)
+    foreach {name bit length} $res(trim) {
+        place [res_piece_cell $length] $name $x 0
+        set res(x,$name) $x
+        set x [expr {$x + $res(pitch)}]
+    }
+    set res(dummy2_x) $x
+    place ztc_res_high RDUM2 $x 0
+    set res(ring_x2) [expr {$x + 1.8}]
+
+    for {set bit 6} {$bit >= 0} {incr bit -1} {
+        set res(switch,$bit) [expr {$res(switch_x) + (6 - $bit) * $res(switch_pitch)}]
+        place ztc_res_switch MT$bit $res(switch,$bit) $res(switch_y)
+    }
 }
 
 proc res_serpentine {} {
     global res
+    set head [res_head ztc_res_high]
 
     # Joins between neighbouring heads, alternating bottom and top
-    for {set node 1} {$node <= 10} {incr node} {
+    for {set node 1} {$node <= 8} {incr node} {
         set x [expr {$node * $res(pitch)}]
-        set y [expr {$node % 2 ? -$res(head) : $res(head)}]
+        set y [expr {$node % 2 ? -$head : $head}]
         segment m1 $x $y [expr {$x + $res(pitch)}] $y 0.6
         pin N$node m1 [expr {$x + $res(pitch) / 2.0}] $y 0
     }
 
-    # R11 to the generic pair on metal2, over the dummy's tie
-    via 22.0 -9.6 m1 m2
-    via 26.5 -9.6 m1 m2
-    segment m2 22.0 -9.6 26.5 -9.6 0.36
-    pin N11 m2 24.0 -9.6 0
-    segment m1 26.5 3.0 28.5 3.0 0.6
-    pin N12 m1 27.5 3.0 0
+    # R9 to the generic pair and the pair to the first trim piece
+    set g1 $res(generic_x)
+    set g2 [expr {$g1 + $res(pitch)}]
+    segment m1 18.0 -$head $g1 -$head 0.6
+    segment m1 $g1 -$head $g1 -9.6 0.3
+    pin N9 m1 19.0 -$head 0
+    segment m1 $g1 3.0 $g2 3.0 0.6
+    pin N10 m1 [expr {$g1 + 1.0}] 3.0 0
 
-    # Dummy heads tied to the ring
-    foreach x [list 0.0 [expr {12 * $res(pitch)}]] {
+    # Trim pieces: series pieces alternate bottom and top, parallel pieces share both heads
+    set t6 $res(x,RT6A)
+    segment m1 $g2 -9.6 $t6 -9.6 0.6
+    segment m1 $t6 -9.6 $t6 [expr {-[res_head [res_piece_cell 11.40]]}] 0.3
+    set big [res_head [res_piece_cell 11.40]]
+    foreach {left right y node} [list RT6A RT6B $big B6A  RT6B RT6C -$big B6B  RT6C RT6D $big B6C \
+                                     RT6D RT5A -$big B5  RT5A RT5B $big B5A  RT5B RT4 -$big B4] {
+        segment m1 $res(x,$left) $y $res(x,$right) $y 0.6
+        pin $node m1 [expr {($res(x,$left) + $res(x,$right)) / 2.0}] $y 0
+    }
+
+    # Shorter pieces: the wire runs at the longer piece's head and drops onto the shorter one outside its body
+    set h3 [res_head [res_piece_cell 5.15]]
+    set h2 [res_head [res_piece_cell 2.02]]
+    set h1 [res_head [res_piece_cell 2.05]]
+    set h0 [res_head [res_piece_cell 1.29]]
+    segment m1 $res(x,RT4) $big $res(x,RT3) $big 0.6
+    segment m1 $res(x,RT3) $big $res(x,RT3) $h3 0.3
+    segment m1 $res(x,RT3) -$h3 $res(x,RT2) -$h3 0.6
+    segment m1 $res(x,RT2) -$h3 $res(x,RT2) -$h2 0.3
+    segment m1 $res(x,RT2) $h1 $res(x,RT1B) $h1 0.6
+    segment m1 $res(x,RT1A) -$h1 $res(x,RT0A) -$h1 0.6
+    segment m1 $res(x,RT0A) -$h1 $res(x,RT0A) -$h0 0.3
+    segment m1 $res(x,RT0A) -$h0 $res(x,RT0C) -$h0 0.6
+    segment m1 $res(x,RT0A) $h0 52.0 $h0 0.6
+    foreach {node x y} [list B3 [expr {$res(x,RT4) + 1.0}] $big  B2 [expr {$res(x,RT3) + 1.0}] -$h3 \
+                            B1 [expr {$res(x,RT1A) + 1.0}] $h1  B0 [expr {$res(x,RT1B) + 1.0}] -$h1] {
+        pin $node m1 $x $y 0
+    }
+
+    # Dummy heads tied to the ring and the tap bar
+    foreach x [list 0.0 $res(dummy2_x)] {
         foreach side {1 -1} {
-            segment m1 $x [expr {$side * 10.5}] $x [expr {$side * 11.95}] 0.59
+            segment m1 $x [expr {$side * $head}] $x [expr {$side * 11.95}] 0.59
         }
+    }
+
+    # Drops on metal3 from each trim node to its switch bar: node, x, y on the array, bar
+    set res(drops) [list \
+        B6 $t6 -9.6 upper \
+        B5 30.4 -$big lower \
+        B4 $res(x,RT5B) -$big upper \
+        B3 38.5 $big lower \
+        B2 40.0 -$h3 upper \
+        B1 44.0 $h1 lower \
+        B0 46.0 -$h1 upper \
+        BOT 52.0 $h0 lower]
+    segment m1 30.4 -$big $res(x,RT6D) -$big 0.6
+}
+
+# Seven switches in a row under the trim pieces. Each switch's odd strips go up to
+# an upper bar and its even strips down to a lower bar, and neighbouring switches
+# share a bar: upper B6, B4 B4, B2 B2, B0 B0 and lower B5 B5, B3 B3, B1 B1, BOT.
+proc res_switches {} {
+    global res
+    set cell ztc_res_switch
+    lassign [levels $cell $res(switch_y)] bottom middle top
+    set gate_y [expr {$bottom - 0.18}]
+    set fingers $::terminal($cell,fingers)
+    lassign $::terminal($cell,gate) gate_x1 gate_y1 gate_x2 gate_y2
+
+    set upper {6 B6 5 B4 4 B4 3 B2 2 B2 1 B0 0 B0}
+    set lower {6 B5 5 B5 4 B3 3 B3 2 B1 1 B1 0 BOT}
+    for {set bit 6} {$bit >= 0} {incr bit -1} {
+        set x $res(switch,$bit)
+        for {set k 0} {$k <= $fingers} {incr k} {
+            set stripe [strip $cell $x $k]
+            if {$k % 2} {
+                segment m1 $stripe $top $stripe $res(upper_y) 0.23
+                via $stripe $res(upper_y) m1 m2
+                lappend res(reach,[dict get $upper $bit]) $stripe
+            } else {
+                segment m1 $stripe $bottom $stripe $res(lower_y) 0.23
+                via $stripe $res(lower_y) m1 m2
+                lappend res(reach,[dict get $lower $bit]) $stripe
+            }
+        }
+
+        # At L = 0.15 the kit's generator contacts the fingers at the top and the
+        # bottom in turn. Poly bars clear of the diffusion join every finger at both
+        # ends, and one poly contact left of the device takes the gate down to its via.
+        set gate_x [expr {$x - 1.9}]
+        set via_y [expr {$gate_y - 0.5}]
+        foreach {y1 y2} [list [expr {$top + 0.1}] [expr {$top + 0.44}] [expr {$bottom - 0.44}] [expr {$bottom - 0.1}]] {
+            rect poly [expr {$x + $gate_x1}] $y1 [expr {$x + $gate_x2}] $y2
+        }
+        rect poly [expr {$gate_x - 0.165}] [expr {$gate_y - 0.165}] [expr {$x + $gate_x1}] [expr {$bottom - 0.1}]
+        rect poly [expr {$gate_x - 0.165}] [expr {$gate_y - 0.165}] [expr {$gate_x + 0.165}] [expr {$gate_y + 0.165}]
+        rect pc [expr {$gate_x - 0.085}] [expr {$gate_y - 0.085}] [expr {$gate_x + 0.085}] [expr {$gate_y + 0.085}]
+        rect li [expr {$gate_x - 0.085}] [expr {$gate_y - 0.165}] [expr {$gate_x + 0.085}] [expr {$gate_y + 0.165}]
+        segment li $gate_x $gate_y $gate_x $via_y 0.17
+        via $gate_x $via_y li m3
+        segment m3 $gate_x $via_y $gate_x $res(port_y) 0.3
+        pin T$bit m3 $gate_x $res(port_y)
+    }
+
+    # Node drops land on their bars, which stretch to reach them
+    foreach {node x y bar} $res(drops) {
+        lappend res(reach,$node) $x
+        via $x $y m1 m3
+        segment m3 $x $y $x $res(${bar}_y) 0.3
+        via $x $res(${bar}_y) m2 m3
+    }
+    foreach {node bar} {B6 upper B4 upper B2 upper B0 upper B5 lower B3 lower B1 lower BOT lower} {
+        set reach $res(reach,$node)
+        segment m2 [tcl::mathfunc::min {*}$reach] $res(${bar}_y) [tcl::mathfunc::max {*}$reach] $res(${bar}_y) 0.36
     }
 }
 
 proc res_ports {} {
     global res
-    guard_ring p -1.3 -$res(ring_y) 29.6 $res(ring_y)
+    set head [res_head ztc_res_high]
+    guard_ring p -1.3 $res(ring_y1) $res(ring_x2) $res(ring_y)
 
-    # TOP and BOT leave the ring on metal2
-    via 2.0 $res(head) m1 m2
-    segment m2 2.0 $res(head) 2.0 13.2 0.36
+    # Tap bar between the array and the switch row, joined to the ring on metal1
+    segment m1 -1.3 $res(tap_y) $res(ring_x2) $res(tap_y) 0.23
+    set_box 0.6 [expr {$res(tap_y) - 0.085}] [expr {$res(ring_x2) - 0.6}] [expr {$res(tap_y) + 0.085}]
+    sky130::subconn_draw
+    set_box 0.8 [expr {$res(tap_y) - 0.085}] [expr {$res(ring_x2) - 0.8}] [expr {$res(tap_y) + 0.085}]
+    sky130::mcon_draw
+
+    # TOP leaves the ring on metal2 at the top, BOT at the bottom
+    via 2.0 $head m1 m2
+    segment m2 2.0 $head 2.0 13.2 0.36
     pin TOP m2 2.0 13.2
-    via 28.5 -9.0 m1 m2
-    segment m2 28.5 -9.0 28.5 -13.2 0.36
-    pin BOT m2 28.5 -13.2
+    set bot_x [tcl::mathfunc::max {*}$res(reach,BOT)]
+    segment m2 $bot_x $res(lower_y) $bot_x $res(port_y) 0.36
+    pin BOT m2 $bot_x $res(port_y)
     pin VSS m1 -1.3 0.0
 }
 
 draw ztc_res {
     res_devices
     res_serpentine
+    res_switches
     res_ports
 }
 

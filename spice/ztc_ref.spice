@@ -1,7 +1,7 @@
 * ztc_ref: ZTC reference core, resistor pair and op-amp
-.subckt ztc_ref VDD VSS IOUT ICAS SU
+.subckt ztc_ref VDD VSS IOUT ICAS SU T0 T1 T2 T3 T4 T5 T6
 xcore VDD VSS PG Z R IOUT IAMP ICAS SU ztc_core
-xres R VSS VSS ztc_res
+xres R VSS VSS T0 T1 T2 T3 T4 T5 T6 ztc_res
 xamp VDD VSS Z R PG IAMP ztc_opamp
 
 * WIRE ESTIMATES

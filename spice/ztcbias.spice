@@ -1,6 +1,6 @@
 * ztcbias: reference, cascode bias and four range-selectable sinks
-.subckt ztcbias VDD VSS OUT0 OUT1 OUT2 OUT3 RANGE0 RANGE1 RANGE2 RANGE3
-xref VDD VSS IOUT ICAS SU ztc_ref
+.subckt ztcbias VDD VSS OUT0 OUT1 OUT2 OUT3 RANGE0 RANGE1 RANGE2 RANGE3 T0 T1 T2 T3 T4 T5 T6
+xref VDD VSS IOUT ICAS SU T0 T1 T2 T3 T4 T5 T6 ztc_ref
 xbias VDD VSS IOUT ICAS SU NB NC ztc_bias
 xsink0 VDD VSS NB NC RANGE0 OUT0 ztc_sink
 xsink1 VDD VSS NB NC RANGE1 OUT1 ztc_sink

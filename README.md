@@ -30,7 +30,7 @@ Above the loop's crossover the op-amp's output node follows VDD, so the core's o
 | Cell | Form | Contents |
 |---|---|---|
 | ztc_opamp | xschem, drawn | two-stage Miller op-amp, nfet_01v8_lvt pair degenerated with res_high_po, pfet_01v8_lvt loads, MIM Miller capacitor with nulling resistor, output device MN |
-| ztc_res | xschem (written by scripts/gen_ztc_res.py), drawn | resistor pair drawn segment by segment, end dummies |
+| ztc_res | xschem (written by scripts/gen_ztc_res.py), drawn | resistor pair drawn segment by segment, seven-bit trim of res_high_po segments at the VSS end with an nfet_01v8 switch across each, end dummies |
 | ztc_core | xschem, drawn | ZTC device, pfet_01v8_lvt mirror with its diode master, start-up with its sense SU brought out, output-leg drop resistor, op-amp bias floor |
 | ztc_bias | xschem (written by scripts/gen_bank.py) | ten-unit reference diode with cascode, NC replica, RC filters on NB and NC with their bypass and its release delay |
 | ztc_sink | xschem (written by scripts/gen_bank.py) | ten source-degenerated units with cascodes, nine steered between OUT and a dump, range decoder |
@@ -42,6 +42,7 @@ Above the loop's crossover the op-amp's output node follows VDD, so the core's o
 | VDD, VSS | 1.62 V to 1.98 V supply and ground |
 | OUT0 to OUT3 | sink outputs, hold their current from 0.5 V to VDD |
 | RANGE0 to RANGE3 | CMOS level, 1 selects 10 uA, 0 selects 1 uA |
+| T0 to T6 | trim code, CMOS level, T0 is the LSB; a rising code lowers the resistor, and code 71 gives the nominal one. The benches drive code 71 |
 
 ## Results
 
@@ -98,7 +99,7 @@ The nine-unit diode also moves the model: its fitted gain rises from 0.9957 to 1
 The reference core is drawn and the output bank stays schematic. layout/ztc_ref.tcl, one Magic script run by `make layout`, draws ztc_core, ztc_res and ztc_opamp with the kit's device generators into build/layout/:
 
 - ztc_core: the twenty mirror units (the four master units two at each end) in one row in a common-centroid order with a dummy at each end, the ZTC device in its own guard ring, the start-up and the five output-leg drop resistors in an array of the same pitch and orientation as ztc_res.
-- ztc_res: the eleven res_high_po segments and two dummies side by side at a 2.0 um pitch, joined as a serpentine, with the two res_generic_po segments beside them.
+- ztc_res: the nine res_high_po segments of the body, the two res_generic_po segments and the fourteen trim pieces with two dummies side by side at a 2.0 um pitch, joined as a serpentine, and the seven trim switches in a row under the trim pieces inside the same ring, each bar shared by two neighbouring switches.
 - ztc_opamp: the input pair and its loads as halves in ABBA columns between dummies, the four degeneration segments side by side between dummies, the bias devices and MN in one row, and the Miller MIM and its nulling resistor.
 
 signoff/ztccore.toml signs the three cells off with DRC (Magic's full rules and the kit's KLayout deck), LVS and a capacitance-only extraction, and holds the core's phase margin on the drawn cells alone (benches/core_loop.sp, with the bank's reference diode as kit devices). signoff/ztcbias.toml simulates the same extracted cells in every bench. The nets between the three cells carry wire estimates in spice/ztc_ref.spice, taken from the floorplan cell that the script places. The kit's Magic extraction also counts the metal4 over the MIM as a 153 fF capacitor in parallel with the 3.5 pF Miller capacitor, which the extracted figures include.
