@@ -119,6 +119,8 @@ def code_sweep(folder, env):
 
 
 def checks(folder, env, code):
+    # Every analysis starts from a reset, as a plain deck does, so that no sweep
+    # inherits the solution of the one before it.
     products = []
     analyses = []
 
@@ -129,25 +131,24 @@ def checks(folder, env, code):
 
     # SWITCHES
     nodes = " ".join(f"v(xres.{node})" for node in NODES)
-    analyses += at_corner(env, 1)
     for end in ENDS:
-        analyses += one_point(end, f"switches{end}.txt", f"i(vres) {nodes}") + ["unset appendwrite"]
+        analyses += at_corner(env, 1) + one_point(end, f"switches{end}.txt", f"i(vres) {nodes}")
+        analyses.append("unset appendwrite")
         products.append(f"switches{end}.txt")
 
     # LINE
     for name, level, _ in RANGES:
-        analyses += at_corner(env, level)
         for line_code in (*ENDS, code):
-            analyses += alter_code(line_code) + [f"dc vdd {SUPPLY_SWEEP}", f"wrdata line{line_code}_{name}.txt {CURRENTS}"]
+            analyses += at_corner(env, level) + alter_code(line_code)
+            analyses += [f"dc vdd {SUPPLY_SWEEP}", f"wrdata line{line_code}_{name}.txt {CURRENTS}"]
             products.append(f"line{line_code}_{name}.txt")
 
     # DRIFT, 10 UA RANGE
     # the 5 C grid misses 27 C, which the box method divides by
-    analyses += at_corner(env, 1)
     for drift_code in (code, RESET_CODE):
-        analyses += alter_code(drift_code) + [f"dc temp {TEMP_SWEEP}", f"wrdata drift{drift_code}.txt {CURRENTS}",
-                                              "set appendwrite", "dc temp 27 27 1",
-                                              f"wrdata drift{drift_code}.txt {CURRENTS}", "unset appendwrite"]
+        analyses += at_corner(env, 1) + alter_code(drift_code)
+        analyses += [f"dc temp {TEMP_SWEEP}", f"wrdata drift{drift_code}.txt {CURRENTS}", "set appendwrite",
+                     "dc temp 27 27 1", f"wrdata drift{drift_code}.txt {CURRENTS}", "unset appendwrite"]
         products.append(f"drift{drift_code}.txt")
 
     simulate(folder, "trim_checks", deck(env, code, analyses), sorted(set(products)))
