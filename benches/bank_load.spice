@@ -1,9 +1,9 @@
 * output bank of ztcbias on IOUT and ICAS, every output held at 0.9 V in the 10 uA range
-xbias VDD 0 IOUT ICAS SU NB NC ztc_bias
-xsink0 VDD 0 NB NC RANGE0 OUT0 ztc_sink
-xsink1 VDD 0 NB NC RANGE1 OUT1 ztc_sink
-xsink2 VDD 0 NB NC RANGE2 OUT2 ztc_sink
-xsink3 VDD 0 NB NC RANGE3 OUT3 ztc_sink
+xbias VDD 0 IOUT ICAS SU NB NC 0 ztc_bias
+xsink0 VDD 0 NB NC RANGE0 OUT0 0 ztc_sink
+xsink1 VDD 0 NB NC RANGE1 OUT1 0 ztc_sink
+xsink2 VDD 0 NB NC RANGE2 OUT2 0 ztc_sink
+xsink3 VDD 0 NB NC RANGE3 OUT3 0 ztc_sink
 Cw_iout IOUT 0 10f
 Cw_icas ICAS 0 10f
 Cw_nb NB 0 30f

@@ -12,19 +12,19 @@ Vsink0 VDD VDD_SINK0 0
 Vsink1 VDD VDD_SINK1 0
 Vsink2 VDD VDD_SINK2 0
 Vsink3 VDD VDD_SINK3 0
-xcore VDD_CORE 0 PG_CORE Z R_CORE IOUT_CORE IAMP_CORE ICAS_CORE SU ztc_core
+xcore VDD_CORE 0 PG_CORE Z R_CORE IOUT_CORE IAMP_CORE ICAS_CORE SU 0 ztc_core
 xres R 0 0 ztc_res
-xamp VDD_AMP 0 Z R PG IAMP ztc_opamp
+xamp VDD_AMP 0 Z R PG IAMP 0 SU ztc_opamp
 Vpg PG_CORE PG 0
 Vr R_CORE R 0
 Viout IOUT_CORE IOUT 0
 Viamp IAMP_CORE IAMP 0
 Vicas ICAS_CORE ICAS 0
-xbias VDD_BIAS 0 IOUT ICAS SU NB NC ztc_bias
-xsink0 VDD_SINK0 0 NB NC RANGE0 OUT0 ztc_sink
-xsink1 VDD_SINK1 0 NB NC RANGE1 OUT1 ztc_sink
-xsink2 VDD_SINK2 0 NB NC RANGE2 OUT2 ztc_sink
-xsink3 VDD_SINK3 0 NB NC RANGE3 OUT3 ztc_sink
+xbias VDD_BIAS 0 IOUT ICAS SU NB NC 0 ztc_bias
+xsink0 VDD_SINK0 0 NB NC RANGE0 OUT0 0 ztc_sink
+xsink1 VDD_SINK1 0 NB NC RANGE1 OUT1 0 ztc_sink
+xsink2 VDD_SINK2 0 NB NC RANGE2 OUT2 0 ztc_sink
+xsink3 VDD_SINK3 0 NB NC RANGE3 OUT3 0 ztc_sink
 
 * WIRE ESTIMATES
 * as in ztc_ref and ztcbias

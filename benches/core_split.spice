@@ -2,9 +2,9 @@
 * Vinj and Iinj inject there; every PG load (mirror and its master, start-up, wire) sits on PGB
 .csparam supply={vdd}
 Vdd VDD 0 dc {vdd} pwl(0 0 10u {vdd})
-xcore VDD 0 PGB Z R IOUT IAMP ICAS SU ztc_core
+xcore VDD 0 PGB Z R IOUT IAMP ICAS SU 0 ztc_core
 xres R 0 0 ztc_res
-xamp VDD 0 Z R PGA IAMP ztc_opamp
+xamp VDD 0 Z R PGA IAMP 0 SU ztc_opamp
 Vinj PGB PGA dc 0 ac 0
 Iinj 0 PGB dc 0 ac 0
 

@@ -4,7 +4,8 @@
 .csparam supply={vdd}
 * DC analyses see the full supply, transients start with a 10 us ramp from 0 V
 Vdd VDD 0 dc {vdd} pwl(0 0 10u {vdd})
-xdut VDD 0 OUT0 OUT1 OUT2 OUT3 RANGE0 RANGE1 RANGE2 RANGE3 ztcbias
+xdut VDD 0 OUT0 OUT1 OUT2 OUT3 RANGE0 RANGE1 RANGE2 RANGE3 PD ztcbias
+Vpd PD 0 0
 Vhold HOLD 0 0.9
 Vam0 HOLD OUT0 0
 Vam1 HOLD OUT1 0

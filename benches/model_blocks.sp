@@ -12,7 +12,7 @@ Er R 0 Z 0 1
 Vout IOUT 0 0
 Vcas ICAS 0 0
 Vamp IAMP 0 0
-xcore VDD 0 PG Z R IOUT IAMP ICAS SU ztc_core
+xcore VDD 0 PG Z R IOUT IAMP ICAS SU 0 ztc_core
 
 * RESISTOR PAIR
 Ires 0 TOP dc 10u

@@ -8,12 +8,12 @@ Vpg PG 0 {vdd}
 Vz Z 0 1.1
 Vr R 0 1.1
 Vamp IAMP 0 0
-xcore VDD 0 PG Z R IOUT IAMP ICAS SU ztc_core
-xbias VDD 0 IOUT ICAS SU NB NC ztc_bias
-xsink0 VDD 0 NB NC RANGE0 OUT0 ztc_sink
-xsink1 VDD 0 NB NC RANGE1 OUT1 ztc_sink
-xsink2 VDD 0 NB NC RANGE2 OUT2 ztc_sink
-xsink3 VDD 0 NB NC RANGE3 OUT3 ztc_sink
+xcore VDD 0 PG Z R IOUT IAMP ICAS SU 0 ztc_core
+xbias VDD 0 IOUT ICAS SU NB NC 0 ztc_bias
+xsink0 VDD 0 NB NC RANGE0 OUT0 0 ztc_sink
+xsink1 VDD 0 NB NC RANGE1 OUT1 0 ztc_sink
+xsink2 VDD 0 NB NC RANGE2 OUT2 0 ztc_sink
+xsink3 VDD 0 NB NC RANGE3 OUT3 0 ztc_sink
 
 * outputs held at 0.9 V, as in the other benches
 Vhold HOLD 0 0.9

@@ -288,6 +288,16 @@ array set opamp {
     c1_y -0.5
     c1_bottom -21.4
     c1_top -21.0
+    pd_gate -3.0
+    pdb -2.4
+    out_hop -1.375
+    well_x1 56.4
+    well_x2 67.6
+    well_y1 -4.6
+    well_y2 -1.8
+    vdd_link 57.0
+    su_gate -4.0
+    msk_x 70.0
 }
 
 proc opamp_devices {} {
@@ -302,6 +312,9 @@ proc opamp_devices {} {
     device ztc_opamp_rs res_high_po_0p69 l 70 guard 0
     device ztc_opamp_r1 res_high_po_0p69 l 95
     device ztc_opamp_c1 cap_mim_m3_1 w 42 l 42
+    device ztc_opamp_pdn nfet_01v8 w 0.42 l 1 guard 0 viagate 0 botc 0
+    device ztc_opamp_pdp pfet_01v8 w 0.42 l 1 guard 0 viagate 0 botc 0
+    device ztc_opamp_msk nfet_01v8 w 2 l 1 guard 0 viagate 0 botc 0
     cellname create ztc_opamp
     load ztc_opamp
 }
@@ -535,6 +548,117 @@ proc opamp_compensation {} {
     segment li 20.0 [expr {$opamp(r1_y) + 0.91}] 20.0 $opamp(nring_bottom) 0.5
 }
 
+# Power-down switches in one row with their gate contacts on the PD line
+# (metal4): MPB and MPT left of M7 under the IBIAS and tail lines, MPD and
+# MNI right of MN, and MPI, MPG and MPS in an n-well of their own. The metal3
+# risers of stage1, s2, the tail and s1 leave no room for a via at MPB, so
+# its gate reaches the line through that of MPT on metal2. PDB runs on
+# metal2 above the row, OUT on metal3 to the drain of MN, and stage1 rises
+# on metal2 to its metal3 line. MSK, the wake-up pull-down of stage1, sits
+# right of the well on an SU line of its own.
+proc opamp_switch {cell name x {gate ""}} {
+    global opamp
+    if {$gate eq ""} {
+        set gate $opamp(pd_gate)
+    }
+    lassign $::terminal($cell,gate) gate_x1 gate_y1 gate_x2 gate_y2
+    set y [expr {$gate - ($gate_y1 + $gate_y2) / 2.0}]
+    place $cell $name $x $y
+    return [levels $cell $y]
+}
+
+proc opamp_powerdown {} {
+    global opamp
+    set gate $opamp(pd_gate)
+
+    # NMOS: sources to the VSS bar, drains up to their nets
+    foreach {name x net} {MPB -3.0 IBIAS MPT 0.4 tail MPD 41.0 drive MNI 44.5 PDB} {
+        lassign [opamp_switch ztc_opamp_pdn $name $x] bottom middle top
+        set source [strip ztc_opamp_pdn $x 0]
+        set drain [strip ztc_opamp_pdn $x 1]
+        segment m1 $source $bottom $source $opamp(vss_bar) 0.23
+        switch $net {
+            IBIAS {
+                segment m1 $drain $top $drain $opamp(bias_gate) 0.23
+                via $drain $opamp(bias_gate) m1 m2
+                via $x $gate li m2
+                segment m2 $x $gate 0.4 $gate 0.36
+                continue
+            }
+            tail {
+                segment m1 $drain $top $drain $opamp(tail) 0.23
+                via $drain $opamp(tail) m1 m2
+            }
+            drive {
+                segment m1 $drain $top $drain $opamp(drive) 0.23
+                via $drain $opamp(drive) m1 m3
+            }
+            PDB {
+                segment m1 $drain $top $drain $opamp(pdb) 0.23
+                via $drain $opamp(pdb) m1 m2
+                set pdb_x1 $drain
+            }
+        }
+        via $x $gate li m4
+    }
+
+    # PMOS in their own well: sources to its ring
+    foreach {name x} {MPI 58.0 MPG 62.0 MPS 66.0} {
+        lassign [opamp_switch ztc_opamp_pdp $name $x] bottom middle top
+        set source [strip ztc_opamp_pdp $x 0]
+        set drain [strip ztc_opamp_pdp $x 1]
+        segment m1 $source $bottom $source $opamp(well_y1) 0.23
+        switch $name {
+            MPI {
+                via $x $gate li m4
+                segment m1 $drain $top $drain $opamp(pdb) 0.23
+                via $drain $opamp(pdb) m1 m2
+            }
+            MPG {
+                via $drain $middle m1 m3
+                segment m3 $drain $middle $drain $opamp(out_hop) 0.4
+                segment m3 $drain $opamp(out_hop) [lindex $opamp(out) 0] $opamp(out_hop) 0.4
+                via {*}$opamp(out) m1 m3
+            }
+            MPS {
+                via $drain $middle m1 m2
+                segment m2 $drain $middle $drain $opamp(stage1) 0.4
+                via $drain $opamp(stage1) m2 m3
+                segment m3 $opamp(m5_x) $opamp(stage1) $drain $opamp(stage1) 0.4
+            }
+        }
+        if {$name ne "MPI"} {
+            via $x $gate li m1
+            segment m1 $x $gate $x $opamp(pdb) 0.23
+            via $x $opamp(pdb) m1 m2
+            set pdb_x2 $x
+        }
+    }
+    segment m2 $pdb_x1 $opamp(pdb) $pdb_x2 $opamp(pdb) 0.36
+    segment m4 $opamp(port_x) $gate 58.0 $gate 0.4
+
+    # MSK right of the well, on its own SU line (metal4) below the PD line
+    set x $opamp(msk_x)
+    lassign [opamp_switch ztc_opamp_msk MSK $x $opamp(su_gate)] bottom middle top
+    set source [strip ztc_opamp_msk $x 0]
+    set drain [strip ztc_opamp_msk $x 1]
+    segment m1 $source $bottom $source $opamp(vss_bar) 0.23
+    via $drain $middle m1 m2
+    segment m2 $drain $middle $drain $opamp(stage1) 0.4
+    via $drain $opamp(stage1) m2 m3
+    segment m3 $opamp(m5_x) $opamp(stage1) $drain $opamp(stage1) 0.4
+    via $x $opamp(su_gate) li m4
+    segment m4 $opamp(port_x) $opamp(su_gate) $x $opamp(su_gate) 0.4
+
+    # The well's ring takes VDD from the ring of the loads
+    guard_ring n $opamp(well_x1) $opamp(well_y1) $opamp(well_x2) $opamp(well_y2)
+    rect nwell [expr {$opamp(well_x1) - 0.485}] [expr {$opamp(well_y1) - 0.485}] \
+        [expr {$opamp(well_x2) + 0.485}] [expr {$opamp(well_y2) + 0.485}]
+    via $opamp(vdd_link) $opamp(well_y2) m1 m2
+    segment m2 $opamp(vdd_link) $opamp(well_y2) $opamp(vdd_link) $opamp(pring_bottom) 0.4
+    via $opamp(vdd_link) $opamp(pring_bottom) m1 m2
+}
+
 proc opamp_rings {} {
     global opamp
     guard_ring p $opamp(left) $opamp(nring_bottom) $opamp(nring_right) $opamp(nring_top)
@@ -558,6 +682,9 @@ proc opamp_ports {} {
     pin stage1 m3 0.0 $opamp(stage1) 0
     pin drive m3 [expr {$opamp(c1_x) + $opamp(c1_bottom) - 1.0}] $opamp(drive) 0
     pin zero m4 [expr {$opamp(r1_x) + $opamp(r1_head)}] [expr {$opamp(r1_y) + 0.5}] 0
+    pin PD m4 $opamp(port_x) $opamp(pd_gate)
+    pin SU m4 $opamp(port_x) $opamp(su_gate)
+    pin PDB m2 50.0 $opamp(pdb) 0
 }
 
 draw ztc_opamp {
@@ -569,6 +696,7 @@ draw ztc_opamp {
     opamp_second_stage
     opamp_compensation
     opamp_rings
+    opamp_powerdown
     opamp_ports
 }
 
@@ -588,7 +716,8 @@ proc core_devices {} {
     device ztc_core_msu pfet_01v8 w 0.42 l 16 guard 0 botc 0
     device ztc_core_mbf pfet_01v8 w 0.42 l 4 guard 0 botc 0
     device ztc_core_msn nfet_01v8 w 0.42 l 15 guard 0 botc 0
-    device ztc_core_mst nfet_01v8 w 0.42 l 1 guard 0 botc 0
+    device ztc_core_mst nfet_01v8 w 0.42 l 1 guard 0 botc 0 ;# also MSD and MZD
+    device ztc_core_msp pfet_01v8 w 0.42 l 1 guard 0 botc 0
     device ztc_core_rs res_high_po_0p69 l 16.8 guard 0
     cellname create ztc_core
     load ztc_core
@@ -736,7 +865,7 @@ proc core_nmos {} {
         segment m1 $source $core(nring_y1) $source $bottom 0.23
     }
     lassign $::terminal(ztc_core_msn,gate) gate_x1 gate_y1 gate_x2 gate_y2
-    core_z_drop [expr {$msn_x + $gate_x1}] [expr {$msn_x + $gate_x2}] $gate
+    set z_x [core_z_drop [expr {$msn_x + $gate_x1}] [expr {$msn_x + $gate_x2}] $gate]
     set su_drain [strip ztc_core_msn $msn_x 1]
     set su_gate [channel_x ztc_core_mst $mst_x]
     core_riser $su_drain $middle $core(track,SU)
@@ -745,13 +874,35 @@ proc core_nmos {} {
     via $core(pg_x) $middle m1 m2
     segment m2 $core(pg_x) $middle $core(pg_x) $core(bus_y) 0.4
 
+    # Power-down pull-downs under MSN: MSD drain below the SU drain, MZD
+    # drain below the Z drop, gates on the PD line
+    lassign $::terminal(ztc_core_mst,channel) channel_x1 channel_y1 channel_x2 channel_y2
+    lassign $::terminal(ztc_core_mst,gate) gate_x1 gate_y1 gate_x2 gate_y2
+    set pd_y [expr {$small_y + $channel_y1 - 1.0 - $gate_y2}]
+    set msd_x [expr {$su_drain - [strip ztc_core_mst 0 1]}]
+    set mzd_x [expr {$z_x - [strip ztc_core_mst 0 0]}]
+    place ztc_core_mst MSD $msd_x $pd_y
+    place ztc_core_mst MZD $mzd_x $pd_y
+    lassign [levels ztc_core_mst $pd_y] pd_bottom pd_middle pd_top core(pd_y)
+    foreach x [list [strip ztc_core_mst $msd_x 0] [strip ztc_core_mst $mzd_x 1]] {
+        segment m1 $x $core(nring_y1) $x $pd_bottom 0.23
+    }
+    foreach {x y} [list $su_drain $middle $z_x $gate] {
+        via $x $pd_middle m1 m2
+        segment m2 $x $pd_middle $x $y 0.4
+    }
+    foreach x [list $msd_x $mzd_x] {
+        via $x $core(pd_y) m1 m3
+        lappend core(reach,PD) $x
+    }
+
     guard_ring p $core(nring_x1) $core(nring_y1) $core(nring_x2) $core(nring_y2)
 }
 
 proc core_startup {} {
     global core
 
-    # MBF, MSU2 and MSU1 from the right, in their own n+ ring beside the NMOS
+    # MBF, MSU2, MSU1 and MSP from the right, in their own n+ ring beside the NMOS
     set ring_x2 [expr {$core(nring_x1) - 1.5}]
     set ring_y2 $core(nring_y2)
     lassign $::terminal(ztc_core_msu,gate) gate_x1 gate_y1 gate_x2 gate_y2
@@ -759,19 +910,22 @@ proc core_startup {} {
     set mbf_x [expr {$ring_x2 - 0.685 - [lindex [diff_x ztc_core_mbf 0] 1]}]
     set msu2_x [expr {[lindex [diff_x ztc_core_mbf $mbf_x] 0] - 1.0 - [lindex [diff_x ztc_core_msu 0] 1]}]
     set msu1_x [expr {[lindex [diff_x ztc_core_msu $msu2_x] 0] - 1.0 - [lindex [diff_x ztc_core_msu 0] 1]}]
+    set msp_x [expr {[lindex [diff_x ztc_core_msu $msu1_x] 0] - 1.0 - [lindex [diff_x ztc_core_msp 0] 1]}]
+    place ztc_core_msp MSP $msp_x $y
     place ztc_core_msu MSU1 $msu1_x $y
     place ztc_core_msu MSU2 $msu2_x $y
     place ztc_core_mbf MBF $mbf_x $y
     lassign [levels ztc_core_msu $y] bottom middle top gate
-    set ring_x1 [expr {[lindex [diff_x ztc_core_msu $msu1_x] 0] - 0.685}]
+    set ring_x1 [expr {[lindex [diff_x ztc_core_msp $msp_x] 0] - 0.685}]
     set ring_y1 [expr {$bottom - 0.8}]
 
-    # Sources to the ring, SUM between the pair, both gates on Z, SU up to
-    # its track
-    foreach {cell x} [list ztc_core_msu $msu1_x ztc_core_mbf $mbf_x] {
+    # Sources to the ring, SUP and SUM along the stack, both gates on Z, SU
+    # up to its track
+    foreach {cell x} [list ztc_core_msp $msp_x ztc_core_mbf $mbf_x] {
         set source [strip $cell $x 0]
         segment m1 $source $ring_y1 $source $bottom 0.23
     }
+    segment m1 [strip ztc_core_msp $msp_x 1] $middle [strip ztc_core_msu $msu1_x 0] $middle 0.23
     segment m1 [strip ztc_core_msu $msu1_x 1] $middle [strip ztc_core_msu $msu2_x 0] $middle 0.23
     segment m1 [expr {$msu1_x + $gate_x1}] $gate [expr {$msu2_x + $gate_x2}] $gate 0.23
     set z_x [core_z_drop [expr {$msu1_x + $gate_x1}] [expr {$msu2_x + $gate_x2}] $gate]
@@ -779,11 +933,13 @@ proc core_startup {} {
     core_riser $su_drain $middle $core(track,SU)
     lappend core(reach,SU) $su_drain
 
-    # Bias floor: gate to VSS on the NMOS ring, drain is IAMP
-    set mbf_gate [channel_x ztc_core_mbf $mbf_x]
-    via $mbf_gate $gate m1 m2
-    segment m2 $mbf_gate $gate $core(nring_x1) $gate 0.4
-    via $core(nring_x1) $gate m1 m2
+    # Bias floor and MSP gates down to the PD line, MBF drain is IAMP
+    foreach {cell x} [list ztc_core_mbf $mbf_x ztc_core_msp $msp_x] {
+        set gate_x [channel_x $cell $x]
+        via $gate_x $gate m1 m3
+        segment m3 $gate_x $gate $gate_x $core(pd_y) 0.4
+        lappend core(reach,PD) $gate_x
+    }
     set core(iamp) [list [strip ztc_core_mbf $mbf_x 1] $middle]
 
     # VDD to the row's ring, between two units
@@ -847,9 +1003,12 @@ proc core_tracks {} {
         segment m3 [tcl::mathfunc::min {*}$core(reach,$leg)] $core(track,$leg) \
             [tcl::mathfunc::max {*}$core(reach,$leg)] $core(track,$leg) 0.5
     }
+
+    # PD runs below the start-up ring from the port to MSD
+    segment m3 $core(track_x1) $core(pd_y) [tcl::mathfunc::max {*}$core(reach,PD)] $core(pd_y) 0.4
 }
 
-# Z, R and ICAS on their tracks at the left end, SU at the left end of its own
+# Z, R, ICAS and PD on their tracks at the left end, SU at the left end of its own
 proc core_ports {} {
     global core
     set pin_x [expr {$core(track_x1) + 0.5}]
@@ -862,6 +1021,7 @@ proc core_ports {} {
     pin IAMP m1 {*}$core(iamp)
     pin ICAS m3 $pin_x $core(track,C)
     pin SU m3 [expr {[tcl::mathfunc::min {*}$core(reach,SU)] + 0.3}] $core(track,SU)
+    pin PD m3 $pin_x $core(pd_y)
 }
 
 draw ztc_core {

@@ -123,7 +123,7 @@ def pins(s, spec):
 def bias():
     s = Sch()
     pins(s, [('iopin', 'VDD'), ('iopin', 'VSS'), ('ipin', 'IOUT'), ('ipin', 'ICAS'), ('ipin', 'SU'),
-             ('opin', 'NB'), ('opin', 'NC')])
+             ('opin', 'NB'), ('opin', 'NC'), ('ipin', 'PD')])
     wu, lu, wc, lc, ws, ls = P['wu'], P['lu'], P['wc'], P['lc'], P['ws'], P['ls']
 
     s.text('REFERENCE DIODE', 0, -800, 0.4)
@@ -188,7 +188,7 @@ def bias():
            'from PG held low during start-up, not only its settling.',
            0, row + 240, 0.2)
     row += 400
-    taps = ['VDD'] + ['DLY%d' % k for k in range(1, P['nd'])] + ['DLY']
+    taps = ['DLYS'] + ['DLY%d' % k for k in range(1, P['nd'])] + ['DLY']
     for k in range(P['nd']):
         s.res_hpo('RD%d' % k, 400 * k, row, taps[k], taps[k + 1], P['wf'], P['lf'],
                   'delay segment, as RFB0' if k == 0 else 'delay segment')
@@ -217,15 +217,34 @@ def bias():
     loads += [('DLY%d' % k, 1, 'abutted') for k in range(1, P['nd'])]
     for i, (net, ff, why) in enumerate(loads):
         s.wire_cap(net, 400 * (i % 10), row + 250 * (i // 10), ff, why)
+
+    row += 250 * (len(loads) // 10) + 400
+    s.text('POWER-DOWN', 0, row, 0.4)
+    s.text('PD pulls the diode and replica gates to VSS on the source side of the filters, and NB and NC '
+           'follow through the bypass, which PD closes by discharging DLY. MDS cuts the delay chain from VDD, '
+           'so that the chain carries no current while DLY is held.', 0, row + 40, 0.2)
+    row += 200
+    s.fet('MPN', 'nfet_01v8', 0, row, 0.42, 1, 'NBD', 'PD', 'VSS', 'VSS', 'L=1 for its leakage into the diode')
+    s.fet('MPC', 'nfet_01v8', 400, row, 0.42, 1, 'NCD', 'PD', 'VSS', 'VSS', 'as MPN')
+    s.fet('MDD', 'nfet_01v8', 800, row, 0.42, 0.5, 'DLY', 'PD', 'VSS', 'VSS', 'restarts the delay, as MDR')
+    s.fet('MDS', 'pfet_01v8', 1200, row, 0.42, 0.5, 'DLYS', 'PD', 'VDD', 'VDD', 'off in power-down')
+    for k, net in enumerate(['DREF', 'YCAS', 'YCAS1']):
+        s.fet('MP%s' % net, 'nfet_01v8', 1600 + 400 * k, row, 0.42, 0.5, net, 'PD', 'VSS', 'VSS',
+              'between two off devices in power-down' if k == 0 else 'as MPDREF')
+    s.text('With PD high every cascode and unit is off, so their shared nodes have no other path to a rail.',
+           0, row + 90, 0.2)
+    for i, (net, ff, why) in enumerate([('PD', 4, 'seven gates, 40 um'), ('DLYS', 1, 'abutted')]):
+        s.wire_cap(net, 400 * i, row + 250, ff, why)
     s.write(os.path.join(OUT, 'ztc_bias.sch'))
     symbol(os.path.join(OUT, 'ztc_bias.sym'),
            [('VDD', 'inout'), ('VSS', 'inout'), ('IOUT', 'in'), ('ICAS', 'in'), ('SU', 'in')],
-           [('NB', 'out'), ('NC', 'out')])
+           [('NB', 'out'), ('NC', 'out'), ('PD', 'in')])
 
 
 def sink():
     s = Sch()
-    pins(s, [('iopin', 'VDD'), ('iopin', 'VSS'), ('ipin', 'NB'), ('ipin', 'NC'), ('ipin', 'RANGE'), ('iopin', 'OUT')])
+    pins(s, [('iopin', 'VDD'), ('iopin', 'VSS'), ('ipin', 'NB'), ('ipin', 'NC'), ('ipin', 'RANGE'), ('iopin', 'OUT'),
+             ('ipin', 'PD')])
     wu, lu, wc, lc, ws, ls = P['wu'], P['lu'], P['wc'], P['lc'], P['ws'], P['ls']
 
     s.text('UNITS', 0, -900, 0.4)
@@ -268,10 +287,24 @@ def sink():
     for i in range(10):
         s.wire_cap('D%d' % i, 400 * i, 950, 1, 'local drain')
         s.wire_cap('S%d' % i, 400 * i, 1200, 1, 'local source')
+
+    s.text('POWER-DOWN', 0, 1400, 0.4)
+    s.text('NB and NC are at VSS in power-down, so every unit, cascode and fall limiter is off. These switches '
+           'hold the nodes between them, which would otherwise keep whatever charge the last edge left.',
+           0, 1440, 0.2)
+    for i in range(10):
+        s.fet('MPD%d' % i, 'nfet_01v8', 400 * i, 1600, 0.42, 0.5, 'D%d' % i, 'PD', 'VSS', 'VSS',
+              'minimum W, leaks 20 pA at ff, 125 C' if i == 0 else 'unit drain')
+    s.fet('MPGON', 'nfet_01v8', 0, 1850, 0.42, 0.5, 'GON', 'PD', 'GONL', 'VSS', 'across MGONI')
+    s.fet('MPGOFF', 'nfet_01v8', 400, 1850, 0.42, 0.5, 'GOFF', 'PD', 'GOFFL', 'VSS', 'across MGOFFI')
+    s.text('MPGON and MPGOFF stand in for the fall limiters, which NB turns off. The unselected gate line then '
+           'reaches VSS through its switch, and the limiter node of the selected one reaches NC. A pull-down on '
+           'a gate line would draw its leakage from NC through the filter.', 0, 1940, 0.2)
+    s.wire_cap('PD', 1200, 1850, 4, 'twelve gates, 50 um')
     s.write(os.path.join(OUT, 'ztc_sink.sch'))
     symbol(os.path.join(OUT, 'ztc_sink.sym'),
            [('VDD', 'inout'), ('VSS', 'inout'), ('NB', 'in'), ('NC', 'in'), ('RANGE', 'in')],
-           [('OUT', 'inout')])
+           [('OUT', 'inout'), ('PD', 'in')])
 
 
 bias()

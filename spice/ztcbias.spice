@@ -1,11 +1,11 @@
 * ztcbias: reference, cascode bias and four range-selectable sinks
-.subckt ztcbias VDD VSS OUT0 OUT1 OUT2 OUT3 RANGE0 RANGE1 RANGE2 RANGE3
-xref VDD VSS IOUT ICAS SU ztc_ref
-xbias VDD VSS IOUT ICAS SU NB NC ztc_bias
-xsink0 VDD VSS NB NC RANGE0 OUT0 ztc_sink
-xsink1 VDD VSS NB NC RANGE1 OUT1 ztc_sink
-xsink2 VDD VSS NB NC RANGE2 OUT2 ztc_sink
-xsink3 VDD VSS NB NC RANGE3 OUT3 ztc_sink
+.subckt ztcbias VDD VSS OUT0 OUT1 OUT2 OUT3 RANGE0 RANGE1 RANGE2 RANGE3 PD
+xref VDD VSS IOUT ICAS SU PD ztc_ref
+xbias VDD VSS IOUT ICAS SU NB NC PD ztc_bias
+xsink0 VDD VSS NB NC RANGE0 OUT0 PD ztc_sink
+xsink1 VDD VSS NB NC RANGE1 OUT1 PD ztc_sink
+xsink2 VDD VSS NB NC RANGE2 OUT2 PD ztc_sink
+xsink3 VDD VSS NB NC RANGE3 OUT3 PD ztc_sink
 
 * WIRE ESTIMATES
 * NB and NC run the length of the four sinks, about 300 um each
@@ -15,4 +15,6 @@ Cw_nb NB VSS 30f
 Cw_nc NC VSS 30f
 * SU from the start-up of ztc_core to the release delay of ztc_bias, about 100 um
 Cw_su SU VSS 10f
+* PD from its pin to ztc_ref and ztc_bias and along the four sinks, about 400 um
+Cw_pd PD VSS 40f
 .ends

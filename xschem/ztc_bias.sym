@@ -28,6 +28,9 @@ T {NB} 95 -46 0 1 0.2 0.2 {}
 B 5 117.5 -22.5 122.5 -17.5 {name=NC dir=out}
 L 4 120 -20 100 -20 {}
 T {NC} 95 -26 0 1 0.2 0.2 {}
+B 5 117.5 -2.5 122.5 2.5 {name=PD dir=in}
+L 4 120 0 100 0 {}
+T {PD} 95 -6 0 1 0.2 0.2 {}
 L 4 -100 -60 100 -60 {}
 L 4 -100 60 100 60 {}
 L 4 -100 -60 -100 60 {}

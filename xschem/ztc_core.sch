@@ -14,6 +14,7 @@ C {iopin.sym} -380 -310 0 0 {name=p6 lab=IOUT}
 C {iopin.sym} -380 -280 0 0 {name=p7 lab=IAMP}
 C {iopin.sym} -380 -250 0 0 {name=p8 lab=ICAS}
 C {iopin.sym} -380 -220 0 0 {name=p9 lab=SU}
+C {ipin.sym} -360 -190 0 0 {name=p10 lab=PD}
 T {PMOS MIRROR, UNITS W=8 L=2 NF=2 LVT} 0 -420 0 0 0.3 0.3 {}
 T {W/L = 4 runs the units in moderate inversion (gm/ID 9 to 13 at tt): V_SDSAT is 0.21 V at ss, low R, 125 C, where V_Z reaches 1.20 V and 1.62 V leaves the legs 0.42 V. L=2 keeps the output conductance low, because the output leg's drain departs from V_Z by up to 0.13 V cold. LVT keeps PG at 0.8 V or more (ss_cold), where MN in ztc_opamp sinks the master's current.} 0 -390 0 0 0.2 0.2 {}
 T {Z and R legs share a drain voltage; the output leg is brought close to it by RS1 to RS5} 0 -370 0 0 0.2 0.2 {}
@@ -198,7 +199,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MSU1 L=16 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l73 lab=VDD}
+C {lab_pin.sym} 820 -30 0 1 {name=l73 lab=SUP}
 C {lab_pin.sym} 780 0 0 0 {name=l74 lab=Z}
 C {lab_pin.sym} 820 30 0 1 {name=l75 lab=SUM}
 C {lab_pin.sym} 820 0 0 1 {name=l76 lab=VDD}
@@ -235,10 +236,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 230 0 1 {name=l93 lab=VDD}
-C {lab_pin.sym} 1580 260 0 0 {name=l94 lab=VSS}
+C {lab_pin.sym} 1580 260 0 0 {name=l94 lab=PD}
 C {lab_pin.sym} 1620 290 0 1 {name=l95 lab=IAMP}
 C {lab_pin.sym} 1620 260 0 1 {name=l96 lab=VDD}
-T {gate at VSS, the op-amp's only bias: 2.9 uA at tt (1.6 uA at ss_cold, 4.3 uA at ff_hot). A bias leg on PG let a DC solution latch with PG low and Z and R at the supply, so none is used.} 1660 300 0 0 0.2 0.2 {}
+T {gate on PD, the op-amp's only bias: 2.9 uA at tt (1.6 uA at ss_cold, 4.3 uA at ff_hot). A bias leg on PG let a DC solution latch with PG low and Z and R at the supply, so none is used.} 1660 300 0 0 0.2 0.2 {}
 T {OUTPUT LEG DROP} 0 380 0 0 0.3 0.3 {}
 T {5 x 16.8 um res_high_po drop 0.42 V at tt (0.38 V to 0.49 V over the corners). IOUTD then sits within 36 mV of V_Z at 125 C, where the legs have least room, and up to 0.13 V above it cold, where they have room to spare. The drop sets the largest local line slope: 4 x 18.3 um gave 7.0 %/V at fs, 125 C, 1.62 V, low R (the output leg had more room than the core legs), 5 x 18.3 um gave 4.1 %/V at ss, -40 C, 1.62 V, low R (less room). RSDUM1 and RSDUM2 end the array.} 0 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 500 0 0 {name=RS1 W=0.69 L=16.8 model=res_high_po spiceprefix=X mult=1}
@@ -269,3 +270,31 @@ C {sky130_fd_pr/res_high_po.sym} 500 500 0 0 {name=RSDUM2 W=0.69 L=16.8 model=re
 C {lab_pin.sym} 500 470 0 0 {name=lrd2a lab=VSS}
 C {lab_pin.sym} 500 530 0 0 {name=lrd2b lab=VSS}
 C {lab_pin.sym} 480 500 0 0 {name=lrd2c lab=VSS}
+T {POWER-DOWN} 2000 -120 0 0 0.3 0.3 {}
+T {PD high opens the start-up pull-up and holds SU and Z at ground, so that MST stays off against the PG pull-up of ztc_opamp and the sense draws nothing. W/L = 0.42/1 keeps the gate via clear of the contacts, and the switches carry no current in either state.} 2000 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MSP L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -130 0 1 {name=lspa lab=VDD}
+C {lab_pin.sym} 580 -100 0 0 {name=lspb lab=PD}
+C {lab_pin.sym} 620 -70 0 1 {name=lspc lab=SUP}
+C {lab_pin.sym} 620 -100 0 1 {name=lspd lab=VDD}
+T {top of the start-up pull-up} 660 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 40 0 0 {name=MSD L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 10 0 1 {name=lsda lab=SU}
+C {lab_pin.sym} 1980 40 0 0 {name=lsdb lab=PD}
+C {lab_pin.sym} 2020 70 0 1 {name=lsdc lab=VSS}
+C {lab_pin.sym} 2020 40 0 1 {name=lsdd lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 40 0 0 {name=MZD L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 10 0 1 {name=lzda lab=Z}
+C {lab_pin.sym} 2280 40 0 0 {name=lzdb lab=PD}
+C {lab_pin.sym} 2320 70 0 1 {name=lzdc lab=VSS}
+C {lab_pin.sym} 2320 40 0 1 {name=lzdd lab=VSS}
+T {Z to ground, so that the input pair and the sense are off at once and not after Z has leaked away. Its leakage into the ZTC device in the live state is picoamperes against 10 uA.} 2000 100 0 0 0.2 0.2 {}

@@ -34,6 +34,9 @@ T {ICAS} 95 24 0 1 0.2 0.2 {}
 B 5 -122.5 47.5 -117.5 52.5 {name=SU dir=inout}
 L 4 -120 50 -100 50 {}
 T {SU} -95 44 0 0 0.2 0.2 {}
+B 5 117.5 47.5 122.5 52.5 {name=PD dir=in}
+L 4 120 50 100 50 {}
+T {PD} 95 44 0 1 0.2 0.2 {}
 L 4 -100 -50 100 -50 {}
 L 4 -100 70 100 70 {}
 L 4 -100 -50 -100 70 {}

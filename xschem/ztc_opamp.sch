@@ -11,6 +11,8 @@ C {ipin.sym} -880 -560 0 0 {name=p3 lab=INP}
 C {ipin.sym} -880 -530 0 0 {name=p4 lab=INN}
 C {opin.sym} -860 -500 0 0 {name=p5 lab=OUT}
 C {ipin.sym} -880 -470 0 0 {name=p6 lab=IBIAS}
+C {ipin.sym} -880 -440 0 0 {name=p7 lab=PD}
+C {ipin.sym} -880 -410 0 0 {name=p8 lab=SU}
 
 T {FIRST STAGE} -60 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=M3A L=8 W=3 nf=1 mult=1
@@ -181,3 +183,76 @@ C {lab_pin.sym} -380 20 0 1 {name=l269 lab=VSS}
 T {Bias diode for IBIAS, fed by the floor
 of ztc_core alone, so the bias never
 follows PG.} -460 75 0 0 0.2 0.2 {}
+T {POWER-DOWN} 1140 -120 0 0 0.3 0.3 {}
+T {PD holds OUT (PG) and stage1 at VDD and drive, IBIAS and the tail at ground. The Miller capacitor would otherwise carry the step of stage1 onto drive and leave MN on. Every switch is W/L = 0.42/1, which keeps the gate via clear of the contacts, and none carries current in either state.} 1140 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 20 0 0 {name=MPI L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -10 0 1 {name=lpia lab=VDD}
+C {lab_pin.sym} 1180 20 0 0 {name=lpib lab=PD}
+C {lab_pin.sym} 1220 50 0 1 {name=lpic lab=PDB}
+C {lab_pin.sym} 1220 20 0 1 {name=lpid lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 140 0 0 {name=MNI L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 110 0 1 {name=lnia lab=PDB}
+C {lab_pin.sym} 1180 140 0 0 {name=lnib lab=PD}
+C {lab_pin.sym} 1220 170 0 1 {name=lnic lab=VSS}
+C {lab_pin.sym} 1220 140 0 1 {name=lnid lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 20 0 0 {name=MPG L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -10 0 1 {name=lpga lab=VDD}
+C {lab_pin.sym} 1380 20 0 0 {name=lpgb lab=PDB}
+C {lab_pin.sym} 1420 50 0 1 {name=lpgc lab=OUT}
+C {lab_pin.sym} 1420 20 0 1 {name=lpgd lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 20 0 0 {name=MPS L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -10 0 1 {name=lpsa lab=VDD}
+C {lab_pin.sym} 1580 20 0 0 {name=lpsb lab=PDB}
+C {lab_pin.sym} 1620 50 0 1 {name=lpsc lab=stage1}
+C {lab_pin.sym} 1620 20 0 1 {name=lpsd lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 140 0 0 {name=MPD L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 110 0 1 {name=lpda lab=drive}
+C {lab_pin.sym} 1380 140 0 0 {name=lpdb lab=PD}
+C {lab_pin.sym} 1420 170 0 1 {name=lpdc lab=VSS}
+C {lab_pin.sym} 1420 140 0 1 {name=lpdd lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 140 0 0 {name=MPB L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 110 0 1 {name=lpba lab=IBIAS}
+C {lab_pin.sym} 1580 140 0 0 {name=lpbb lab=PD}
+C {lab_pin.sym} 1620 170 0 1 {name=lpbc lab=VSS}
+C {lab_pin.sym} 1620 140 0 1 {name=lpbd lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 140 0 0 {name=MPT L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 110 0 1 {name=lpta lab=tail}
+C {lab_pin.sym} 1780 140 0 0 {name=lptb lab=PD}
+C {lab_pin.sym} 1820 170 0 1 {name=lptc lab=VSS}
+C {lab_pin.sym} 1820 140 0 1 {name=lptd lab=VSS}
+T {MPS leaks into stage1, the high-impedance node, in the live state: tens of picoamperes at 125 C,
+under 10 uV of input offset against the degenerated pair.} 1140 200 0 0 0.2 0.2 {}
+T {WAKE-UP} 1140 260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 360 0 0 {name=MSK L=1 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 330 0 1 {name=lska lab=stage1}
+C {lab_pin.sym} 1180 360 0 0 {name=lskb lab=SU}
+C {lab_pin.sym} 1220 390 0 1 {name=lskc lab=VSS}
+C {lab_pin.sym} 1220 360 0 1 {name=lskd lab=VSS}
+T {While the start-up sense SU of ztc_core is high, MSK pulls stage1 down from VDD, where power-down
+left it, so that M5 and MN turn on as after a supply ramp. Without it the first stage, starved at
+the low Z of the start-up, slewed stage1 down at under 0.1 V/us and the outputs woke 18.4 us after
+PD fell at sf, -40 C, 1.62 V, high R (8.5 us with it). SU is at ground once Z runs.} 1260 330 0 0 0.2 0.2 {}

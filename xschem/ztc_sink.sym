@@ -25,6 +25,9 @@ T {RANGE} -95 34 0 0 0.2 0.2 {}
 B 5 117.5 -42.5 122.5 -37.5 {name=OUT dir=inout}
 L 4 120 -40 100 -40 {}
 T {OUT} 95 -46 0 1 0.2 0.2 {}
+B 5 117.5 -22.5 122.5 -17.5 {name=PD dir=in}
+L 4 120 -20 100 -20 {}
+T {PD} 95 -26 0 1 0.2 0.2 {}
 L 4 -100 -60 100 -60 {}
 L 4 -100 60 100 60 {}
 L 4 -100 -60 -100 60 {}

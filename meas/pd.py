@@ -1,0 +1,129 @@
+import argparse
+import re
+import sys
+
+import numpy as np
+
+from . import MeasurementError, entry_time, positive_float, read, require_positive, run
+
+
+def dc_values(operating_point, names, nominal, floor):
+    """Live DC value of every output, which must be the running state."""
+    if len(operating_point) != 1:
+        raise MeasurementError(
+            f"{operating_point.path}: {len(operating_point)} rows, expected the one row of an op")
+    values = {}
+    for name in names:
+        value = float(operating_point.column(name)[0])
+        require_positive(operating_point, name, value)
+        if value < floor * nominal:
+            raise MeasurementError(
+                f"{operating_point.path}: DC value of {name!r} is {value:g} A, below "
+                f"{floor:g} x {nominal:g} A, so the op is not the live state")
+        values[name] = value
+    return values
+
+
+def check_time(record):
+    time = record.scale
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{record.path}: time runs backwards")
+    return time
+
+
+def wake_time(record, dc, fall, band):
+    """Time from fall until every output stays within band % of its DC value. Each output must be
+    outside that band when PD falls, otherwise power-down did not turn it off."""
+    time = check_time(record)
+    if not time[0] < fall < time[-1]:
+        raise MeasurementError(
+            f"{record.path}: PD falls at {fall:g} s, outside the record ({time[0]:g} s to "
+            f"{time[-1]:g} s)")
+    later = time > fall
+    wakes = []
+    for name, current in record.real_columns().items():
+        if name not in dc:
+            raise MeasurementError(f"{record.path}: column {name!r} has no DC value")
+        tolerance = band / 100 * dc[name]
+        before = float(np.interp(fall, time, current))
+        if abs(before - dc[name]) <= tolerance:
+            raise MeasurementError(
+                f"{record.path}: {name!r} reads {before:g} A when PD falls, within {band:g} % of "
+                f"its DC value {dc[name]:g} A, so power-down did not turn it off")
+        window_time = np.concatenate(([fall], time[later]))
+        window = np.concatenate(([before], current[later]))
+        entry = entry_time(window_time, window, dc[name], tolerance)
+        if entry is None:
+            raise MeasurementError(
+                f"{record.path}: last sample of {name!r} is {current[-1]:g} A, more than "
+                f"{band:g} % from its DC value {dc[name]:g} A, so the IP did not wake")
+        wakes.append(entry - fall)
+    return max(wakes)
+
+
+def end_deviation(record, dc, tail):
+    """Largest deviation in % of any output from its DC value over the last tail seconds."""
+    time = check_time(record)
+    if time[-1] - time[0] <= tail:
+        raise MeasurementError(
+            f"{record.path}: record of {time[-1] - time[0]:g} s is not longer than the tail "
+            f"{tail:g} s")
+    inside = time >= time[-1] - tail
+    worst = 0.0
+    for name, current in record.real_columns().items():
+        if name not in dc:
+            raise MeasurementError(f"{record.path}: column {name!r} has no DC value")
+        deviation = float(np.max(np.abs(current[inside] - dc[name]))) / dc[name] * 100
+        worst = max(worst, deviation)
+    return worst
+
+
+def case(text):
+    name, separator, path = text.partition("=")
+    if not separator or not re.fullmatch(r"[a-z][a-z0-9_]*", name) or not path:
+        raise argparse.ArgumentTypeError(f"{text!r} is not NAME=FILE")
+    return name, path
+
+
+def measure(arguments):
+    operating_point = read(arguments.opfile)
+    wake = read(arguments.wake)
+    dc = dc_values(operating_point, wake.real_columns(), arguments.nominal, arguments.floor)
+    figures = [("pd_wake_us", wake_time(wake, dc, arguments.fall, arguments.band) * 1e6)]
+
+    failed = 0
+    for name, path in arguments.case:
+        deviation = end_deviation(read(path), dc, arguments.tail)
+        figures.append((f"pd_{name}_end_pct", deviation))
+        failed += deviation > arguments.band
+    figures.append(("pd_modes_failed", failed))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m meas.pd",
+        description="Wake-up time after PD falls, and whether each mode change ends with every "
+                    "output within the band of its live DC value.")
+    parser.add_argument("opfile", help="op of the live state, same circuit, corner and supply")
+    parser.add_argument("--wake", required=True, help="transient through power-down and back")
+    parser.add_argument("--fall", type=positive_float, required=True,
+                        help="time in s at which PD falls in the wake record")
+    parser.add_argument("--case", type=case, action="append", required=True,
+                        metavar="NAME=FILE", help="transient of one mode change")
+    parser.add_argument("--band", type=positive_float, required=True, help="band in %%")
+    parser.add_argument("--tail", type=positive_float, required=True,
+                        help="end of each case's record, in s, that must stay in the band")
+    parser.add_argument("--nominal", type=positive_float, required=True,
+                        help="nominal output current in A")
+    parser.add_argument("--floor", type=positive_float, required=True,
+                        help="lowest DC value accepted, as a fraction of the nominal current")
+    arguments = parser.parse_args(argv)
+    names = [name for name, _ in arguments.case]
+    if len(set(names)) != len(names):
+        parser.error("case names must differ")
+    return run(parser, measure, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
