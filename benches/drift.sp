@@ -56,9 +56,14 @@ wrdata drift1.txt i0 i1 i2 i3
 
 * FILTER OFFSET AT 125 C
 * leakage on a filtered node would flow through the filter's resistor
-compose offsets values $nb_offset10 $nc_offset10 $nb_offset1 $nc_offset1
-let filter_offset = vecmax(offsets)
-let filter_offset_uv = filter_offset*1e6
+compose nb_offsets values $nb_offset10 $nb_offset1
+compose nc_offsets values $nc_offset10 $nc_offset1
+let nb_offset_uv = vecmax(nb_offsets)*1e6
+let nc_offset_uv = vecmax(nc_offsets)*1e6
+compose offsets values $&nb_offset_uv $&nc_offset_uv
+let filter_offset_uv = vecmax(offsets)
+echo "nb_offset_uv = $&nb_offset_uv"
+echo "nc_offset_uv = $&nc_offset_uv"
 echo "filter_offset_uv = $&filter_offset_uv"
 .endc
 .end

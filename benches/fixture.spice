@@ -1,4 +1,4 @@
-* ztcbias with every output held at 0.9 V through its own ammeter
+* ztcbias with PD low and every output held at 0.9 V through its own ammeter
 .include $ROOT/spice/ztc_ref.spice
 .include $ROOT/spice/ztcbias.spice
 .csparam supply={vdd}

@@ -241,8 +241,8 @@ C {lab_pin.sym} 1820 110 0 1 {name=lpta lab=tail}
 C {lab_pin.sym} 1780 140 0 0 {name=lptb lab=PD}
 C {lab_pin.sym} 1820 170 0 1 {name=lptc lab=VSS}
 C {lab_pin.sym} 1820 140 0 1 {name=lptd lab=VSS}
-T {MPS leaks into stage1, the high-impedance node, in the live state: tens of picoamperes at 125 C,
-under 10 uV of input offset against the degenerated pair.} 1140 200 0 0 0.2 0.2 {}
+T {MSK and MPS leak into stage1, the high-impedance node, in the live state: tens of picoamperes
+and under one at ff, 125 C, a few microvolts of input offset against the degenerated pair.} 1140 200 0 0 0.2 0.2 {}
 T {WAKE-UP} 1140 260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 360 0 0 {name=MSK L=1 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -42,6 +42,7 @@ Above the loop's crossover the op-amp's output node follows VDD, so the core's o
 | VDD, VSS | 1.62 V to 1.98 V supply and ground |
 | OUT0 to OUT3 | sink outputs, hold their current from 0.5 V to VDD |
 | RANGE0 to RANGE3 | CMOS level, 1 selects 10 uA, 0 selects 1 uA |
+| PD | CMOS level, 1 powers the IP down and turns every output off, 0 runs it |
 
 ## Results
 

@@ -12,6 +12,7 @@ These notes give the figures that the sign-off runs measured, the curves behind 
 | VSS | supply | ground |
 | OUT0 to OUT3 | current sink | output current, into the pin |
 | RANGE0 to RANGE3 | CMOS input | 1 selects the 10 uA range (ten units), 0 selects the 1 uA range (one unit) |
+| PD | CMOS input | 1 powers the IP down and turns every output off, 0 runs it |
 
 ## Operating conditions
 
