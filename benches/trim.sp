@@ -1,14 +1,15 @@
 * trim: reference core and bank from their cells, trim code on sources, outputs held at 0.9 V
 .include ${header}
 .include ${netlist}
+.include ${root}/build/logic/ztc_trim.spice
 .param supply_level={vdd}
 Vdd VDD 0 {supply_level}
 
 * REFERENCE CORE
-xcore VDD 0 PG Z R IOUT IAMP ICAS SU ztc_core
+xcore VDD 0 PG Z R IOUT IAMP ICAS SU 0 ztc_core
 Vres R RT 0
 xres RT 0 0 T0 T1 T2 T3 T4 T5 T6 ztc_res
-xamp VDD 0 Z R PG IAMP ztc_opamp
+xamp VDD 0 Z R PG IAMP 0 SU ztc_opamp
 
 * TRIM CODE
 * each bit at the full supply or at ground, as the register on VDD drives it; the guard of
@@ -22,12 +23,19 @@ Bt4 T4 0 V = v(VDD) * (floor(v(CODE) / 16 + 1e-3) - 2 * floor(v(CODE) / 32 + 1e-
 Bt5 T5 0 V = v(VDD) * (floor(v(CODE) / 32 + 1e-3) - 2 * floor(v(CODE) / 64 + 1e-3))
 Bt6 T6 0 V = v(VDD) * (floor(v(CODE) / 64 + 1e-3) - 2 * floor(v(CODE) / 128 + 1e-3))
 
+* TRIM REGISTER
+* Held in reset with its outputs open, because Vcode sets the switches here. It stays in the
+* deck because ngspice takes another DC path with event-driven instances in the circuit, the
+* one that every bench of the whole IP takes: without it, most sweep points here fell back to
+* gmin stepping and a sweep took about six times as long.
+xtrim VDD 0 0 0 0 0 SDO Q0 Q1 Q2 Q3 Q4 Q5 Q6 ztc_trim
+
 * BANK
-xbias VDD 0 IOUT ICAS SU NB NC ztc_bias
-xsink0 VDD 0 NB NC RANGE0 OUT0 ztc_sink
-xsink1 VDD 0 NB NC RANGE1 OUT1 ztc_sink
-xsink2 VDD 0 NB NC RANGE2 OUT2 ztc_sink
-xsink3 VDD 0 NB NC RANGE3 OUT3 ztc_sink
+xbias VDD 0 IOUT ICAS SU NB NC 0 ztc_bias
+xsink0 VDD 0 NB NC RANGE0 OUT0 0 ztc_sink
+xsink1 VDD 0 NB NC RANGE1 OUT1 0 ztc_sink
+xsink2 VDD 0 NB NC RANGE2 OUT2 0 ztc_sink
+xsink3 VDD 0 NB NC RANGE3 OUT3 0 ztc_sink
 Vhold HOLD 0 0.9
 Vam0 HOLD OUT0 0
 Vam1 HOLD OUT1 0

@@ -7,7 +7,7 @@ import numpy as np
 from meas.drift import box_drift
 from meas.line import line_regulation
 from meas.wrdata import MeasurementError, Record, read
-from model.bench import environment, simulate, template
+from model.bench import ROOT, environment, simulate, template
 
 BITS = 7
 CODES = 1 << BITS
@@ -20,6 +20,15 @@ OUTPUTS = range(4)
 RANGES = (("10", 1, 10e-6), ("1", 0, 1e-6))    # name, range_level, ideal current
 CURRENTS = " ".join(f"i(vam{k})" for k in OUTPUTS)
 NODES = [f"b{bit}" for bit in reversed(range(BITS))]   # B6 down to B0, BOT is ground
+
+# SERIAL LOAD
+# the write starts once the filters' bypass has opened at every corner and crossing
+LOAD_START = 60.0                      # us, first rising edge of SCK
+LOAD_STOP = 250.0                      # us, end of the record
+SCK_PERIOD = 1.0                       # us
+EDGE = 0.01                            # us
+LOAD_RANGES = ("10", "10", "1", "1")   # range of OUT0 to OUT3 in benches/trim_load.sp
+SETTLE_WINDOW = 10.0                   # us at the end of the record, averaged
 
 
 # CODE ARITHMETIC
@@ -90,7 +99,7 @@ def alter_code(code):
 
 def deck(env, code, analyses):
     bits(code)
-    return template("trim.sp", header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
+    return template("trim.sp", header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=str(ROOT),
                     analyses="\n".join(analyses), code=code)
 
 
@@ -168,6 +177,66 @@ def switch_nodes(folder, end):
     return record.column("i(vres)")[0], np.array([record.column(f"v(xres.{node})")[0] for node in NODES])
 
 
+def serial_write(code):
+    """PWL lists of SCK, SDI and SLD: seven bits MSB first, then SLD high at the eighth
+    rising edge. Data change on the falling edges."""
+    bits(code)
+    supply = NOMINAL_SUPPLY
+    clock, data, load = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)]
+    for edge in range(BITS + 1):
+        rise = LOAD_START + edge * SCK_PERIOD
+        clock += [(rise, 0.0), (rise + EDGE, supply),
+                  (rise + SCK_PERIOD / 2, supply), (rise + SCK_PERIOD / 2 + EDGE, 0.0)]
+    for index in range(BITS):
+        level = supply * ((code >> (BITS - 1 - index)) & 1)
+        change = LOAD_START + (index - 0.5) * SCK_PERIOD
+        data += [(change, data[-1][1]), (change + EDGE, level)]
+    change = LOAD_START + (BITS - 0.5) * SCK_PERIOD
+    data += [(change, data[-1][1]), (change + EDGE, 0.0)]
+    load += [(change, 0.0), (change + EDGE, supply),
+             (change + SCK_PERIOD, supply), (change + SCK_PERIOD + EDGE, 0.0)]
+    return [" ".join(f"{time:.4f}u {level:g}" for time, level in points) for points in (clock, data, load)]
+
+
+def load_deck(env, code):
+    clock, data, load = serial_write(code)
+    return template("trim_load.sp", header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
+                    root=str(ROOT), code=code, start=f"{LOAD_START:g}", stop=f"{LOAD_STOP:g}",
+                    sck=clock, sdi=data, sld=load)
+
+
+def loaded_code(record, supply=NOMINAL_SUPPLY):
+    """Code on T0 to T6 at the end of the record."""
+    code = 0
+    for bit in range(BITS):
+        level = record.column(f"v(xdut.t{bit})")[-1]
+        if supply * 0.1 < level < supply * 0.9:
+            raise MeasurementError(f"{record.path}: T{bit} ends at {level:.3g} V, neither low nor high")
+        code |= int(level > supply / 2) << bit
+    return code
+
+
+def load_figures(record, load_time, dc_currents, step_pct):
+    """Settling error of each output against its DC current at the loaded code, in %, and the
+    largest excursion after the load outside the span from the value before it to the settled
+    value, in trim steps."""
+    time = record.scale * 1e6
+    if time[-1] < load_time + 2 * SETTLE_WINDOW or time[0] > load_time:
+        raise MeasurementError(f"{record.path}: the record does not span the load and its settling")
+    settled = time >= time[-1] - SETTLE_WINDOW
+    after = time >= load_time
+    settle, glitch = [], []
+    for k, dc in enumerate(dc_currents):
+        current = record.column(f"i(vam{k})")
+        final = float(np.mean(current[settled]))
+        before = float(np.interp(load_time, time, current))
+        settle.append(abs(final / dc - 1) * 100)
+        low, high = min(before, final), max(before, final)
+        beyond = np.maximum(current[after] - high, low - current[after])
+        glitch.append(max(float(beyond.max()), 0.0) / final * 100 / step_pct)
+    return max(settle), max(glitch)
+
+
 def drift_record(path):
     record = read(path, required=[f"i(vam{k})" for k in OUTPUTS])
     order = np.argsort(record.scale, kind="stable")
@@ -197,6 +266,18 @@ def main():
                  for line_code in (*ENDS, code)}
         drifts = {drift_code: box_drift(drift_record(folder / f"drift{drift_code}.txt"))
                   for drift_code in (code, RESET_CODE)}
+
+        # SERIAL LOAD OF THE CODE
+        simulate(folder, "trim_load", load_deck(env, code), ["trim_load.txt"])
+        record = read(folder / "trim_load.txt", required=["i(vam0)"])
+        if loaded_code(record) != code:
+            raise MeasurementError(f"the register loaded code {loaded_code(record)}, not {code}")
+        room = {name: room_currents(folder, name, code) for name, _, _ in RANGES}
+        dc_currents = [room[name][k] for k, name in enumerate(LOAD_RANGES)]
+        step_pct = float(np.mean(np.diff(sweep[:, code - 1:code + 2], axis=1) / sweep[:, code - 1:code + 1])) * 100 \
+            if 0 < code < CODES - 1 else largest_step
+        load_time = LOAD_START + BITS * SCK_PERIOD
+        settle, glitch = load_figures(record, load_time, dc_currents, step_pct)
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
@@ -217,6 +298,8 @@ def main():
         print(f"trim_drift_ppm = {value:.6g}")
     for value in drifts[RESET_CODE]:
         print(f"trim_drift71_ppm = {value:.6g}")
+    print(f"trim_settle_pct = {settle:.6g}")
+    print(f"trim_glitch_steps = {glitch:.6g}")
     return 0
 
 
