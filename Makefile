@@ -5,13 +5,14 @@ PYTHON ?= python3
 BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 TRIM_VIEW := $(BUILD)/logic/ztc_trim.spice
+TRIM_KIT_VIEW := $(BUILD)/logic/ztc_trim_kit.spice
 
 .PHONY: all netlists generated typical test pytest clean trim
 
 all: netlists typical
 
 # NETLISTS
-netlists: generated $(NETLISTS) $(TRIM_VIEW)
+netlists: generated $(NETLISTS) $(TRIM_VIEW) $(TRIM_KIT_VIEW)
 
 $(BUILD)/xschem/xschemrc:
 	mkdir -p $(BUILD)/xschem "$(HOME)/.xschem"
@@ -35,10 +36,14 @@ generated:
 
 # TRIM REGISTER
 # ngspice view of the synthesised register, every cell an XSPICE model
-trim: $(TRIM_VIEW)
+trim: $(TRIM_VIEW) $(TRIM_KIT_VIEW)
 
 $(TRIM_VIEW): rtl/ztc_trim.sv spice/ztc_trim_cells.spice scripts/gen_trim_spice.py
 	$(PYTHON) scripts/gen_trim_spice.py $@
+
+# the same netlist on the kit's transistor-level cells, for the power-down bench's leakage
+$(TRIM_KIT_VIEW): rtl/ztc_trim.sv scripts/gen_trim_spice.py
+	$(PYTHON) scripts/gen_trim_spice.py --transistor $@
 
 # TYPICAL CORNER
 typical: netlists layout

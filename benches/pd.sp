@@ -1,13 +1,14 @@
 * pd: idle current and wake-up through PD, and the mode changes that must end live
 .include $ROOT/spice/ztc_ref.spice
 .include $ROOT/spice/ztcbias.spice
-.include $ROOT/build/logic/ztc_trim.spice
+.include $ROOT/build/logic/ztc_trim_kit.spice
 .include $ROOT/benches/ranges.spice
 .csparam supply={vdd}
 Vdd VDD 0 dc {vdd} pwl(0 0 10u {vdd})
 xdut VDD 0 OUT0 OUT1 OUT2 OUT3 RANGE0 RANGE1 RANGE2 RANGE3 PD RSTN SCK SDI SLD SDO ztcbias
 
 * TRIM REGISTER HELD IN RESET
+* on the kit's transistor-level cells, so that its leakage counts in the idle current
 Vrstn RSTN 0 0
 Vsck SCK 0 0
 Vsdi SDI 0 0

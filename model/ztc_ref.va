@@ -20,6 +20,12 @@ module ztc_ref(out, vss);
     parameter real tc1 = 0;                         // 1/K
     parameter real tc2 = 0;                         // 1/K^2
 
+    // TRIM
+    // binary segments of ztc_res, each code one step of r0 below the last
+    parameter integer code = 71 from [0:127];       // loaded code
+    parameter integer code0 = 71 from [0:127];      // reset code, which gives r0
+    parameter real step = 3.535e-3 from [0:0.01];   // resistance per code over r0
+
     // CORE TO OUTPUT
     // output leg, reference diode and sink of one output in one range
     parameter real g0 = 1 from (0:inf);
@@ -31,7 +37,7 @@ module ztc_ref(out, vss);
     analog begin
         tk = $temperature;
         dt = tk - tnom;
-        r = r0 * (1 + tc1 * dt + tc2 * dt * dt);
+        r = r0 * (1 - step * (code - code0)) * (1 + tc1 * dt + tc2 * dt * dt);
         idft = idf * pow(tk / tnom, 2 - m);
 
         // The loop solves I r = vgsf + alpha tk (1 - sqrt(I / idft)), a quadratic in

@@ -16,6 +16,8 @@ PREFIX = "sky130_fd_sc_hd__"
 MODEL = "event_"
 BUFFER = "sky130_fd_sc_hd__buf_2"
 OWN_BUFFER = "ztc_trim_buf_2"  # the kit's buffer under its own name, which signoff leaves in the deck
+OWN = "ztc_trim_"              # prefix of the kit's cells copied into the transistor-level view
+POWER = {"VGND": "VSS", "VNB": "VSS", "VPB": "VDD", "VPWR": "VDD"}
 KIT = "sky130A/libs.ref/sky130_fd_sc_hd"
 
 # CMOS thresholds of the inputs and the edge of the bridges' outputs
@@ -148,6 +150,57 @@ def convert(module, models, library, buffer):
     return "\n".join(lines)
 
 
+def kit_pins(subckt):
+    return subckt.splitlines()[0].split()[2:]
+
+
+def convert_transistor(module, kit_text):
+    """The same netlist on the kit's own transistor-level cells, each copied under the prefix
+    OWN, with a kit buffer on every output as in the event-driven view."""
+    nodes = {bit: pin[2:] for bit, pin in port_nodes(module).items()}
+    cells, copies = [], {}
+    for number, (name, cell) in enumerate(sorted(module["cells"].items()), 1):
+        kind = cell["type"]
+        if not kind.startswith(PREFIX):
+            raise ConvertError(f"{name}: {kind} is not a cell of the kit")
+        if kind not in copies:
+            copies[kind] = read_subckt(kit_text, kind)
+        pins = []
+        for pin in kit_pins(copies[kind]):
+            if pin in POWER:
+                pins.append(POWER[pin])
+                continue
+            bits = cell["connections"].get(pin)
+            if bits is None or len(bits) != 1 or isinstance(bits[0], str):
+                raise ConvertError(f"{name}: pin {pin} of {kind} is tied to {bits}, not to a net")
+            node = nodes.get(bits[0], f"n{bits[0]}")
+            pins.append(f"q_{node}" if node in OUTPUTS else node)
+        extra = set(cell["connections"]) - set(kit_pins(copies[kind]))
+        if extra:
+            raise ConvertError(f"{name}: pins {sorted(extra)} are not pins of {kind}")
+        cells.append(f"xcell{number} {' '.join(pins)} {OWN}{kind[len(PREFIX):]}")
+    if BUFFER not in copies:
+        copies[BUFFER] = read_subckt(kit_text, BUFFER)
+    buffer_pins = kit_pins(copies[BUFFER])
+    lines = [
+        f"* {TOP}: written by scripts/gen_trim_spice.py from rtl/ztc_trim.sv on the kit's transistor-level cells",
+        f"* cells: {', '.join(sorted(copies))}",
+        f".subckt {TOP} VDD VSS {' '.join(INPUTS)} {' '.join(OUTPUTS)}",
+        "",
+        "* CELLS",
+        *cells,
+        "",
+        "* OUTPUT BUFFERS",
+    ]
+    for pin in OUTPUTS:
+        connections = {"A": f"q_{pin}", "X": pin, **POWER}
+        lines.append(f"x_{pin} {' '.join(connections[name] for name in buffer_pins)} {OWN}{BUFFER[len(PREFIX):]}")
+    lines += [f".ends {TOP}", "", "* KIT CELLS, COPIED FROM THE PDK UNDER THE PREFIX " + OWN]
+    for kind, text in sorted(copies.items()):
+        lines += [text.replace(kind, OWN + kind[len(PREFIX):], 1), ""]
+    return "\n".join(lines)
+
+
 def main(argv=None):
     pdk = os.environ.get("PDK_ROOT", "")
     parser = argparse.ArgumentParser(description="ngspice view of ztc_trim")
@@ -157,6 +210,8 @@ def main(argv=None):
     parser.add_argument("--liberty", default=f"{pdk}/{KIT}/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
     parser.add_argument("--library", default=f"{pdk}/{KIT}/spice/sky130_fd_sc_hd.spice")
     parser.add_argument("--netlist", help="a Yosys JSON netlist to convert in place of synthesis")
+    parser.add_argument("--transistor", action="store_true",
+                        help="the kit's transistor-level cells in place of the event-driven models")
     args = parser.parse_args(argv)
 
     try:
@@ -170,7 +225,10 @@ def main(argv=None):
                 design = synthesise(args.rtl, args.liberty, work)
         if TOP not in design.get("modules", {}):
             raise ConvertError(f"the netlist has no module {TOP}")
-        text = convert(design["modules"][TOP], models, library, buffer)
+        if args.transistor:
+            text = convert_transistor(design["modules"][TOP], Path(args.library).read_text())
+        else:
+            text = convert(design["modules"][TOP], models, library, buffer)
     except (ConvertError, OSError, json.JSONDecodeError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -59,3 +59,22 @@ def test_register_synthesises_to_its_cells(tmp_path):
     assert len(cells) == 29
     assert cells.count("event_dfrtn_1") == 1
     assert cells.count("event_dfstp_1") == 4  # the ones of the reset code 71
+
+
+def test_transistor_view_follows_the_kit_pin_order(tmp_path):
+    output = tmp_path / "ztc_trim_kit.spice"
+    status = gen_trim_spice.main([str(output), "--netlist", str(CASES / "trim_netlist.json"), "--transistor"])
+    text = output.read_text()
+    assert status == 0
+    assert "xcell1 SCK n20 RSTN VSS VSS VDD VDD q_TRIM0 ztc_trim_dfrtp_1" in text.splitlines()
+    assert "x_SDO q_SDO VSS VSS VDD VDD SDO ztc_trim_buf_2" in text.splitlines()
+    assert ".subckt ztc_trim_dfrtn_1 CLK_N D RESET_B VGND VNB VPB VPWR Q" in text
+    assert "sky130_fd_sc_hd__" not in text.split(".ends ztc_trim")[1]
+
+
+def test_transistor_view_fails_on_a_cell_outside_the_kit(tmp_path, capsys):
+    output = tmp_path / "ztc_trim_kit.spice"
+    status = gen_trim_spice.main([str(output), "--netlist", str(CASES / "trim_netlist_xor.json"), "--transistor",
+                                  "--library", str(CASES / "logic_bench_run.log")])
+    assert status == 1
+    assert not output.exists()

@@ -127,6 +127,26 @@ def test_verilog_a_model_solves_the_same_loop(tmp_path):
     assert np.allclose(record.column("i(vamx)"), expected, rtol=1e-6, atol=0)
 
 
+def test_verilog_a_model_scales_the_resistor_by_the_trim_code(tmp_path):
+    osdi = bench.build_model(tmp_path)
+    common = (f"vgsf={DEVICE.vgsf} alpha={DEVICE.alpha} idf={DEVICE.idf} m={DEVICE.m}"
+              f" r0={RESISTOR.r0} tc1={RESISTOR.tc1} tc2={RESISTOR.tc2}")
+    models = [f".model zreset ztc_ref {common}",
+              f".model zlow ztc_ref {common} code=127",
+              f".model zhigh ztc_ref {common} code=0"]
+    instances = "\n".join(f"Vam{name} HOLD OUT{name} 0\nN{name} OUT{name} 0 z{name}"
+                          for name in ("reset", "low", "high"))
+    text = bench.template("model_va.sp", models="\n".join(models), instances=instances,
+                          osdi=str(osdi), currents="i(vamreset) i(vamlow) i(vamhigh)")
+    bench.simulate(tmp_path, "model_va", text, ["model_va.txt"])
+    record = read(tmp_path / "model_va.txt", required=["i(vamreset)"])
+    for name, ratio in (("reset", 1.0), ("low", 1 - 56 * 3.535e-3), ("high", 1 + 71 * 3.535e-3)):
+        scaled = fit.ResistorFit(r0=RESISTOR.r0 * ratio, tc1=RESISTOR.tc1, tc2=RESISTOR.tc2, residual=0.0)
+        expected = fit.core_current(DEVICE, scaled, record.scale)
+        assert np.allclose(record.column(f"i(vam{name})"), expected, rtol=1e-6, atol=0)
+    assert record.column("i(vamlow)")[0] > 1.2 * record.column("i(vamreset)")[0]
+
+
 def test_simulate_fails_on_a_broken_deck(tmp_path):
     with pytest.raises(MeasurementError):
         bench.simulate(tmp_path, "broken", "broken\nR1 a 0 nomodel_r\n.op\n.end\n", ["x.txt"])
