@@ -16,9 +16,8 @@ extracted core. R5, R6, R9 and X1 to X5 come from a review of the drawn core and
 of the plan for the column side, power-down and the trim, with AC and .noise
 runs on the extracted core. Z1 to Z5 and P1 to P5 come from a review of the same
 plan after the redesign, with AC and .noise runs and ideal-filter probes at the
-corners and hot crossings. Below are the findings that the NB and NC filters
-answer; X5 and P1 to P4 belong to power-down and the trim, which are not built
-yet.
+corners and hot crossings. Below are the findings that the design answers,
+the filters, power-down and the trim among them.
 
 .. list-table::
    :header-rows: 1
@@ -406,3 +405,52 @@ yet.
        the filter's kinds restarted by SU, so it tracks the filter.
      - startup bench (bypass opening time); psrr and noise benches print
        the bypass gate at the operating point
+   * - X5
+     - SDO taken from the last flop changes on the rising SCK edge on which
+       the next IP in a chain samples it, so 0.3 ns of SCK skew shifts every
+       code further down the chain by one place.
+     - serious
+     - SDO is launched by a falling-edge flop (dfrtn) of ztc_trim, which
+       gives half a period of hold margin.
+     - logic bench (two registers in a chain, SCK 1 ns late at the second,
+       against a reference model); planted fault trim_sdo_rising
+   * - P1
+     - In power-down nothing held drive, so the Miller capacitor left it at
+       1.1 to 1.3 V and MN drew about 100 uA.
+     - serious
+     - PD pulls drive, IBIAS and the tail of ztc_opamp to VSS and stage1 and
+       PG to VDD, and turns off the floor and the start-up. SU pulls stage1
+       down on wake so that the wake-up does not wait for the starved pair.
+     - pd bench at every corner (pd_idd, pd_out, pd_wake, pd_modes; it
+       prints V(drive) and the supply current 1 us and 50 us after PD rises)
+   * - P2
+     - Every trim switch that is on sits in series with the resistor. A
+       380 Ohm switch counted once fits, but four to six of them add 80 to
+       120 ppm/C of drift and bend the bit weights.
+     - serious
+     - nfet_01v8 switches of W/L = 60/0.15 (about 18 Ohm each at ss, 125 C,
+       1.62 V), and each segment sized as 2^k steps plus one switch's
+       on-resistance at tt.
+     - trim bench at every corner (trim_ron at ss_hot_lv_low, trim_step,
+       trim_nonmonotonic, line at the end codes and the trimmed code,
+       trim_drift); loop bench and core_phase_margin with the switches drawn
+   * - P3
+     - A power-down pull-down on the filtered NB leaks across the filter's
+       resistor when hot and moves the outputs.
+     - serious
+     - The pull-downs of NB and NC sit on NBD and NCD, the source side of
+       the filters, and the closed bypasses carry VSS to the filtered lines.
+       NB meets the 50 uV row. NC does not: the range decoders of the sinks
+       hang on the filtered NC, and their junction leakage at 125 C drops
+       0.5 to 1 mV across its resistor (open item filter_offset).
+     - drift bench at every corner (filter_offset, with nb_offset_uv and
+       nc_offset_uv printed)
+   * - P4
+     - A span of 0.85 to 1.21 R0 reset to mid-scale does not run untrimmed,
+       leaves no margin at 8.0 uA, and six bits give steps up to 1.2%.
+     - minor
+     - Seven bits from 1.25 R0 (code 0) to 0.80 R0 (code 127). RSTN loads
+       code 71, which gives the nominal resistor, so every locked row runs
+       untrimmed.
+     - logic bench (reset value); trim bench at every corner and at every
+       crossing of doc/crossings.md (trim_error, trim_step)

@@ -152,13 +152,15 @@ def checks(folder, env, code):
             analyses += [f"dc vdd {SUPPLY_SWEEP}", f"wrdata line{line_code}_{name}.txt {CURRENTS}"]
             products.append(f"line{line_code}_{name}.txt")
 
-    # DRIFT, 10 UA RANGE
+    # DRIFT
     # the 5 C grid misses 27 C, which the box method divides by
-    for drift_code in (code, RESET_CODE):
-        analyses += at_corner(env, 1) + alter_code(drift_code)
-        analyses += [f"dc temp {TEMP_SWEEP}", f"wrdata drift{drift_code}.txt {CURRENTS}", "set appendwrite",
-                     "dc temp 27 27 1", f"wrdata drift{drift_code}.txt {CURRENTS}", "unset appendwrite"]
-        products.append(f"drift{drift_code}.txt")
+    for name, level, _ in RANGES:
+        for drift_code in (code, RESET_CODE):
+            record = f"drift{drift_code}_{name}.txt"
+            analyses += at_corner(env, level) + alter_code(drift_code)
+            analyses += [f"dc temp {TEMP_SWEEP}", f"wrdata {record} {CURRENTS}", "set appendwrite",
+                         "dc temp 27 27 1", f"wrdata {record} {CURRENTS}", "unset appendwrite"]
+            products.append(record)
 
     simulate(folder, "trim_checks", deck(env, code, analyses), sorted(set(products)))
 
@@ -264,8 +266,8 @@ def main():
         lines = {line_code: [value for name, _, _ in RANGES
                              for value in line_regulation(read(folder / f"line{line_code}_{name}.txt"))]
                  for line_code in (*ENDS, code)}
-        drifts = {drift_code: box_drift(drift_record(folder / f"drift{drift_code}.txt"))
-                  for drift_code in (code, RESET_CODE)}
+        drifts = {(drift_code, name): box_drift(drift_record(folder / f"drift{drift_code}_{name}.txt"))
+                  for drift_code in (code, RESET_CODE) for name, _, _ in RANGES}
 
         # SERIAL LOAD OF THE CODE
         simulate(folder, "trim_load", load_deck(env, code), ["trim_load.txt"])
@@ -294,10 +296,10 @@ def main():
     for label, line_code in (("0", 0), ("127", 127), ("", code)):
         for value in lines[line_code]:
             print(f"trim_line{label}_pct_per_v = {value:.6g}")
-    for value in drifts[code]:
-        print(f"trim_drift_ppm = {value:.6g}")
-    for value in drifts[RESET_CODE]:
-        print(f"trim_drift71_ppm = {value:.6g}")
+    for label, key in (("", (code, "10")), ("71", (RESET_CODE, "10")),
+                       ("_1u", (code, "1")), ("71_1u", (RESET_CODE, "1"))):
+        for value in drifts[key]:
+            print(f"trim_drift{label}_ppm = {value:.6g}")
     print(f"trim_settle_pct = {settle:.6g}")
     print(f"trim_glitch_steps = {glitch:.6g}")
     return 0
