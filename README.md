@@ -23,17 +23,17 @@ The textbook form holds the device at its ZTC current and cancels the resistor p
 
 The op-amp does not drive PG itself. Its second stage drives an nfet_01v8 (MN) that sinks the current of four diode-connected mirror units on PG (the master), so PG sits one unit's gate drive below VDD and no op-amp device shares that small room at 125 C with fast or slow PMOS. The input pair is degenerated with res_high_po, because the loads need more current than the pair's transconductance may have. The op-amp takes its bias from a fixed pull-up in ztc_core (MBF, 2.9 uA at tt), never from the mirror on PG.
 
-Above the loop's crossover the op-amp's output node follows VDD, so the core's output leg carries supply ripple, and the op-amp's noise near the crossover arrives with it. Both reach the outputs through the sinks' gate lines. ztc_bias therefore feeds NB and NC through RC low-passes of res_high_po and MIM to VSS (1.13 MOhm and 12 pF of MIM on NB, 1.7 MOhm and 8 pF on NC, each near 10 kHz at tt with the sinks' gates by estimate from R and C), with the corner set from the rejection curve: between the loop's gain corner and its crossover the unfiltered rejection rises as fast as a first-order filter falls, so the filtered peak stays near the unfiltered value at the filter's corner. The capacitor on NB is sized for its kT/C. What remains of an output's noise is its own selected units' channel noise, which no filter removes. Each 1 uA unit (nfet_01v8, W/L = 3/3) therefore carries a res_high_po of about 43 kOhm in its source, which about halves its channel noise power at the hot crossings with high R, where the untrimmed units run at 0.77 uA. The unit is wide enough that its lower V_GS gives the source drop back, so NB, which is also the core's IOUT, stays where the core's output leg needs it. A transmission gate across each filter's resistor keeps the filters out of the start-up. It opens after a delay built from the filter's own kinds of resistor and capacitor, so that it tracks the filters over corners, and the delay restarts whenever the start-up sense SU of ztc_core goes high at full supply. Nothing but the bypass touches a filtered node, so no leakage flows through the filter's resistor.
+Above the loop's crossover the op-amp's output node follows VDD, so the core's output leg carries supply ripple, and the op-amp's noise near the crossover arrives with it. Both reach the outputs through the sinks' gate lines. ztc_bias therefore feeds NB and NC through RC low-passes of res_high_po and MIM to VSS (1.13 MOhm and 12 pF of MIM on NB, 1.7 MOhm and 8 pF on NC, each near 10 kHz at tt with the sinks' gates by estimate from R and C), with the corner set from the rejection curve: between the loop's gain corner and its crossover the unfiltered rejection rises as fast as a first-order filter falls, so the filtered peak stays near the unfiltered value at the filter's corner. The capacitor on NB is sized for its kT/C. What remains of an output's noise is its own selected units' channel noise, which no filter removes. Each 1 uA unit (nfet_01v8, W/L = 3/3) therefore carries a res_high_po of about 43 kOhm in its source, which about halves its channel noise power at the hot crossings with high R, where the untrimmed units run at 0.77 uA. The unit is wide enough that its lower V_GS gives the source drop back, so NB, which is also the core's IOUT, stays where the core's output leg needs it. A transmission gate across each filter's resistor keeps the filters out of the start-up. It opens after a delay built from the filter's own kinds of resistor and capacitor, so that it tracks the filters over corners, and the delay restarts whenever the start-up sense SU of ztc_core goes high at full supply. On NB nothing but the bypass touches the filtered node, so almost no leakage flows through the filter's resistor. NC also feeds the range decoders of the sinks, whose junction leakage at 125 C drops 0.5 mV to 1 mV across its resistor (an open item, see Results).
 
 ## Blocks and pins
 
 | Cell | Form | Contents |
 |---|---|---|
-| ztc_opamp | xschem, drawn | two-stage Miller op-amp, nfet_01v8_lvt pair degenerated with res_high_po, pfet_01v8_lvt loads, MIM Miller capacitor with nulling resistor, output device MN |
+| ztc_opamp | xschem, drawn | two-stage Miller op-amp, nfet_01v8_lvt pair degenerated with res_high_po, pfet_01v8_lvt loads, MIM Miller capacitor with nulling resistor, output device MN, power-down switches and the pull-down of stage1 on wake |
 | ztc_res | xschem (written by scripts/gen_ztc_res.py), drawn | resistor pair drawn segment by segment, seven-bit trim of res_high_po segments at the VSS end with an nfet_01v8 switch across each, end dummies |
-| ztc_core | xschem, drawn | ZTC device, pfet_01v8_lvt mirror with its diode master, start-up with its sense SU brought out, output-leg drop resistor, op-amp bias floor |
-| ztc_bias | xschem (written by scripts/gen_bank.py) | ten-unit reference diode with cascode, NC replica, RC filters on NB and NC with their bypass and its release delay |
-| ztc_sink | xschem (written by scripts/gen_bank.py) | ten source-degenerated units with cascodes, nine steered between OUT and a dump, range decoder |
+| ztc_core | xschem, drawn | ZTC device, pfet_01v8_lvt mirror with its diode master, start-up with its sense SU brought out, output-leg drop resistor, op-amp bias floor, power-down switches |
+| ztc_bias | xschem (written by scripts/gen_bank.py) | ten-unit reference diode with cascode, NC replica, RC filters on NB and NC with their bypass and its release delay, power-down pull-downs on the source side of the filters |
+| ztc_sink | xschem (written by scripts/gen_bank.py) | ten source-degenerated units with cascodes, nine steered between OUT and a dump, range decoder, power-down switches |
 | ztc_ref | spice/ztc_ref.spice | ztc_core, ztc_res, ztc_opamp |
 | ztc_trim | rtl/ztc_trim.sv, synthesised | seven-bit serial trim register |
 | ztcbias | spice/ztcbias.spice | ztc_ref, ztc_bias, four ztc_sink, ztc_trim (top level) |
@@ -101,7 +101,7 @@ The nine-unit diode also moves the model: its fitted gain rises from 0.9957 to 1
 
 ## Trim register
 
-ztc_trim holds the seven bits that will drive the trim switches of ztc_res. SDI is shifted in MSB first on the rising edge of SCK, and SLD high at a rising edge loads the shifted code into TRIM while the shift register holds. RSTN loads code 71 (1000111), the code of the nominal resistor, and clears the shift register. SDO is the shift register's last bit, launched on the falling edge of SCK, so that the next register of a chain still samples the old bit when its SCK arrives up to half a period late. The switches themselves are not built yet, so T0 to T6 of ztcbias go nowhere, and every bench ties RSTN, SCK, SDI and SLD to VSS and runs at the reset code.
+ztc_trim holds the seven bits that drive the trim switches of ztc_res. SDI is shifted in MSB first on the rising edge of SCK, and SLD high at a rising edge loads the shifted code into TRIM while the shift register holds. RSTN loads code 71 (1000111), the code of the nominal resistor, and clears the shift register. SDO is the shift register's last bit, launched on the falling edge of SCK, so that the next register of a chain still samples the old bit when its SCK arrives up to half a period late. Every bench of the locked rows ties RSTN, SCK, SDI and SLD to VSS and so runs untrimmed at the reset code.
 
 | Register | Width | Reset | Clocked on |
 |---|---|---|---|
@@ -121,7 +121,7 @@ The logic bench (scripts/logic_bench.py) runs two Icarus testbenches against a r
 | Leakage of the routed cells from report_power, ss and ff at -40 C | 0.06 nW and 0.66 nW |
 | The same at 100 C, the Liberty's hottest | 517 nW (ss) and 987 nW (ff) |
 
-In ngspice the register is its synthesised netlist (scripts/gen_trim_spice.py, `make trim`, also run by `make netlists`): an XSPICE model of each cell from spice/ztc_trim_cells.spice between input and output bridges, and a transistor-level copy of the kit's sky130_fd_sc_hd__buf_2 on every output. XSPICE evaluates the flops' set and reset at the operating point, so .op and .dc sweeps read the reset code with RSTN low. benches/trim_shift.sp shows it at tt: code 71 at the operating point and over -40 C to 125 C, code 42 shifted in at 50 MHz, and edges of 319 ps (rise) and 139 ps (fall, 10% to 90%) at switch gates of 40 fF each.
+In ngspice the register is its synthesised netlist (scripts/gen_trim_spice.py, `make trim`, also run by `make netlists`): an XSPICE model of each cell from spice/ztc_trim_cells.spice between input and output bridges, and a transistor-level copy of the kit's sky130_fd_sc_hd__buf_2 on every output. The power-down bench runs the same netlist on copies of the kit's transistor-level cells (build/logic/ztc_trim_kit.spice), so that the register's leakage counts in the idle current. XSPICE evaluates the flops' set and reset at the operating point, so .op and .dc sweeps read the reset code with RSTN low. benches/trim_shift.sp shows it at tt: code 71 at the operating point and over -40 C to 125 C, code 42 shifted in at 50 MHz, and edges of 319 ps (rise) and 139 ps (fall, 10% to 90%) at switch gates of 40 fF each.
 
 The register in ztcbias changed no figure of the outputs, drift and noise benches at tt by more than 3e-7 of its value. It made the DC sweeps faster: with the event-driven instances in the circuit, fewer sweep points fell back to gmin stepping (6 against 262 in the outputs bench, 7 against 70 in the drift bench), and the benches took 12 s and 12 s against 250 s and 65 s without it. The noise bench took 16 s against 13 s, and the startup bench, a transient in which ngspice lowers trtol to 1 for the XSPICE instances, 16.5 s against 14.2 s with the same figures.
 
