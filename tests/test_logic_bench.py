@@ -1,4 +1,6 @@
 import importlib.util
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -41,7 +43,12 @@ def test_register_passes(tmp_path, capsys):
 
 
 def test_sdo_on_rising_edge_fails(tmp_path, capsys):
-    assert logic_bench.main(["--work", str(tmp_path), "--rtl", str(CASES / "logic_trim_sdo_rising.sv")]) == 0
+    copy = tmp_path / "copy"
+    (copy / "rtl").mkdir(parents=True)
+    shutil.copy(ROOT / "rtl" / "ztc_trim.sv", copy / "rtl" / "ztc_trim.sv")
+    patch = (ROOT / "tests" / "faults" / "trim_sdo_rising.patch").read_text()
+    subprocess.run(["patch", "-p1", "-s", "-d", str(copy)], input=patch, text=True, check=True)
+    assert logic_bench.main(["--work", str(tmp_path), "--rtl", str(copy / "rtl" / "ztc_trim.sv")]) == 0
     printed = capsys.readouterr().out
     failures = int(printed.split("logic_failures = ")[1].split()[0])
     assert failures > 0

@@ -50,39 +50,51 @@ Above the loop's crossover the op-amp's output node follows VDD, so the core's o
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `signoff run signoff/ztccore.toml` on commit 923e4ee, except the model's agreement away from tt, which `signoff run` does not bind and which comes from the model bench's runs in `make datasheet` on the same commit. doc/datasheet.md gives the same figures with their curves. ztc_core, ztc_res and ztc_opamp are simulated from their extracted layouts and ztc_bias and ztc_sink from their schematics with junction areas and estimated wire loads; signoff calls that mixed view "schematic" because the bank is not drawn. The five corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C), ff_hot (ff, 125 C, 1.98 V, low R and C) and two crossings kept as corners: ss_cold_lv_low and ss_hot_lv_low (ss, low R and C, 1.62 V, at -40 C and 125 C).
+Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `signoff run signoff/ztccore.toml` on commit a263a0f. doc/datasheet.md gives the same figures with their curves and the model's agreement away from tt. ztc_core, ztc_res and ztc_opamp are simulated from their extracted layouts and ztc_bias and ztc_sink from their schematics with junction areas and estimated wire loads; signoff calls that mixed view "schematic" because the bank is not drawn. The five corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C), ff_hot (ff, 125 C, 1.98 V, low R and C) and two crossings kept as corners: ss_cold_lv_low and ss_hot_lv_low (ss, low R and C, 1.62 V, at -40 C and 125 C). The specification's rows run untrimmed, at the reset code 71.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lv_low | ss_hot_lv_low |
 |---|---|---|---|---|---|---|
 | Output current over nominal at 0.9 V, both ranges | 0.95 to 1.05 at tt | 0.988 | | | | |
-| Output current at 27 C and 1.8 V, 10 uA range (reported) | none | 9.88 uA | 8.65 uA | 11.74 uA | 12.79 uA | 12.79 uA |
+| Output current at 27 C and 1.8 V, 10 uA range, untrimmed (reported) | none | 9.88 uA | 8.65 uA | 11.74 uA | 12.78 uA | 12.78 uA |
 | Sink error, 0.5 V to VDD | 2% | 0.06% | 0.06% | 0.08% | 0.05% | 0.05% |
-| Drift, 10 uA range (box method) | 400 ppm/C | 92 | 149 | 144 | 234 | 234 |
-| Drift, 1 uA range (box method) | 500 ppm/C | 91 | 148 | 144 | 235 | 235 |
-| Drift stretch row, 10 uA range | 150 ppm/C at tt | 92 | | | | |
-| Line regulation, 1.62 V to 1.98 V | 3 %/V | 0.26 | 0.50 | 0.57 | 0.82 | 0.90 |
-| Largest local slope against the supply, 10 mV steps (project row) | 3 %/V | 0.95 | 1.52 | 1.29 | 2.60 | 2.63 |
+| Drift, 10 uA range (box method) | 400 ppm/C | 88 | 145 | 145 | 238 | 238 |
+| Drift, 1 uA range (box method) | 500 ppm/C | 87 | 144 | 145 | 239 | 239 |
+| Drift stretch row, 10 uA range | 150 ppm/C at tt | 88 | | | | |
+| Line regulation, 1.62 V to 1.98 V | 3 %/V | 0.29 | 0.53 | 0.52 | 0.86 | 0.83 |
+| Largest local slope against the supply, 10 mV steps (project row) | 3 %/V | 1.00 | 1.56 | 1.23 | 2.65 | 2.54 |
 | Supply current, 10 uA range | 120 uA at tt | 58.6 uA | | | | |
-| Mismatch, sigma of deviation from the mean (40 samples) | 1.5% | 0.26% to 0.34% | | | | |
-| Phase margin (Tian's method at PG) | 55 deg | 87.0 | 88.0 | 83.6 | 68.4 | 70.2 |
-| Phase margin of the drawn core alone (signoff/ztccore.toml) | 55 deg | 87.0 | 88.0 | 83.6 | | |
+| Mismatch, sigma of deviation from the mean (40 samples) | 1.5% | 0.27% to 0.30% | | | | |
+| Phase margin (Tian's method at PG) | 55 deg | 86.1 | 87.1 | 82.9 | 67.7 | 69.8 |
+| Phase margin of the drawn core alone (signoff/ztccore.toml) | 55 deg | 86.1 | 87.1 | 82.9 | | |
 | Start-up after a 10 us ramp | 20 us | 10.2 us | 11.9 us | 10.2 us | 10.9 us | 10.7 us |
 | Start-up branch current once running (project row) | 50 nA | 0.21 nA | 0.003 nA | 7.6 nA | 0.003 nA | 0.011 nA |
-| Recovery after PG is held low from 10 us to 15 us (project row) | 30 us | 17.9 us | 18.5 us | 17.0 us | 18.5 us | 17.0 us |
-| Op-amp V_DS - V_DSAT, worst device (project row) | 140 mV | 321 mV | 259 mV | 246 mV | 187 mV | 164 mV |
-| Supply rejection, peak of abs(dI/I)/dV over 10 Hz to 10 MHz, both ranges (project row) | 10 %/V | 2.79 | 3.11 | 2.77 | 3.41 | 4.29 |
+| Recovery after PG is held low from 10 us to 15 us (project row) | 30 us | 17.2 us | 18.5 us | 16.3 us | 18.5 us | 17.0 us |
+| Op-amp V_DS - V_DSAT, worst device (project row) | 140 mV | 321 mV | 259 mV | 246 mV | 188 mV | 164 mV |
+| Supply rejection, peak of abs(dI/I)/dV over 10 Hz to 10 MHz, both ranges (project row) | 10 %/V | 2.78 | 3.10 | 2.75 | 3.40 | 4.28 |
 | Output noise over 1 kHz to 10 MHz, 10 uA range, estimate from .noise (project row) | 1000 ppm | 535 | 522 | 535 | 437 | 508 |
 | The same, 1 uA range (project row) | 2500 ppm | 1610 | 1573 | 1608 | 1289 | 1522 |
-| Overshoot after a 2% current step into R (project row) | 13% | 0 | 0.001% | 0 | 2.1% | 1.0% |
-| Peak disturbance of the other outputs when RANGE0 toggles (project row) | 1% | 0.52% | 0.54% | 0.44% | 0.55% | 0.42% |
+| Overshoot after a 2% current step into R (project row) | 13% | 0 | 0.001% | 0 | 2.5% | 1.2% |
+| Peak disturbance of the other outputs when RANGE0 toggles (project row) | 1% | 0.53% | 0.55% | 0.45% | 0.56% | 0.43% |
 | Time until the other outputs are back within 0.5% (project row) | 1 us | 5 ns | 8 ns | 0 | 6 ns | 0 |
-| Model against circuit, largest difference over -40 C to 125 C | 2% at tt | 0.46% | 0.44% | 0.43% | 0.32% | 0.32% |
+| V(NB) - V(NBD) and V(NC) - V(NCD) at 125 C, the larger (project row, open) | 50 uV | 746 uV | 649 uV | 1010 uV | 495 uV | 495 uV |
+| Supply current in power-down (project rows) | 100 nA at tt, 2 uA | 2.5 nA | 0.68 nA | 1241 nA | 0.68 nA | 38 nA |
+| Largest output current in power-down (project row) | 1 nA at tt | 0.011 nA | | | | |
+| Wake-up from PD falling (project row) | 20 us | 3.3 us | 9.0 us | 1.8 us | 3.5 us | 2.2 us |
+| Mode changes that do not end live (project row) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Trimmed current against ideal, both ranges (project row) | 1% | 0.22% | 0.13% | 0.07% | 0.05% | 0.05% |
+| Drift at the trimmed code, 10 uA range (project row) | 120 ppm/C | 81 | 82 | 89 | 76 | 76 |
+| Largest trim step (project row) | 1% | 0.59% | 0.77% | 0.60% | 0.58% | 0.58% |
+| Switches' on-resistance at code 127 (project row at ss_hot_lv_low) | 150 Ohm | 88 Ohm | 86 Ohm | 108 Ohm | 86 Ohm | 136 Ohm |
+| Settling after the serial load (project row) | 0.2% | 0.00001% | 0.002% | 0.00001% | 0.000002% | 0.000002% |
+| Model against circuit, largest difference over -40 C to 125 C | 2% at tt | 0.46% | | | | |
 
-The drawn cells pass DRC and LVS, and their areas are 2794 um2 (ztc_core), 838 um2 (ztc_res) and 5779 um2 (ztc_opamp). The loop crosses over at 0.73 MHz (ss_hot_lv_low) to 1.6 MHz (tt).
+The register's rows hold at one corner: no mismatch and no unknown output in the logic bench, 4.61 ns of setup slack and 0.25 ns of hold slack at 50 MHz after the stock flow, and no routing or antenna violation. No trimmed code steps down, and no output moves outside its way from the old to the new current after a load. The drawn cells pass DRC and LVS, and their areas are 2794 um2 (ztc_core), 2292 um2 (ztc_res, with the trim) and 5780 um2 (ztc_opamp). The loop crosses over at 0.73 MHz (ss_hot_lv_low) to 1.6 MHz (tt).
 
-The supply rejection peaks between 89 kHz and 0.35 MHz, where NB carries 2.9 to 5.7 mV and NC 6.8 to 18 mV per volt of ripple on VDD. Without the filters the same benches read 262 to 437 %/V near 3 MHz and 1512 to 1656 ppm of noise at 10 uA (doc/notes/bank-supply-ripple-and-noise.md). An output's own selected units, with their source resistors, now make 86% to 90% of its noise power in the 10 uA range and about 99% in the 1 uA range. The bypass of the filters opens 25 us to 39 us after the start of the supply ramp, once the outputs have settled, and at 20 us, with the bypass still closed, NB and NC sit within 4 uV of their sources (startup bench). The filters, the bypass and its delay draw no current once the bypass is open. A range change leaves a tail of a few tenths of a percent on the other outputs that decays with the filter's time constant.
+The supply rejection peaks between 89 kHz and 0.35 MHz. Without the filters the same benches read 262 to 437 %/V near 3 MHz and 1512 to 1656 ppm of noise at 10 uA (doc/notes/bank-supply-ripple-and-noise.md). An output's own selected units, with their source resistors, make 86% to 90% of its noise power in the 10 uA range and about 99% in the 1 uA range. The bypass of the filters opens 28 us to 41 us after the start of the supply ramp (startup bench), once the outputs have settled. The filters, the bypass and its delay draw no current once the bypass is open. A range change leaves a tail of a few tenths of a percent on the other outputs that decays with the filter's time constant.
 
-Ten further crossings of the specification's ranges are in doc/crossings.md (`make crossings` on commit 923e4ee). Every row that binds every corner holds there too. The supply rejection reads 2.2 to 3.6 %/V, the noise 453 to 665 ppm in the 10 uA range and 1342 to 2036 ppm in the 1 uA range (the highest at ff_hot_hv_high, where the untrimmed outputs carry 7.7 uA), the largest local slope against the supply 2.77 %/V, start-up 10.0 us to 11.6 us, and the bypass opens 26 us to 49 us after the start of the ramp. main_tt and the drift stretch row bind tt only, so the table prints them as missed at crossings away from tt. signoff/pending is empty.
+signoff/pending holds one row, filter_offset: NC sits 0.50 mV to 1.01 mV below its source at 125 C, because the range decoders of the sinks hang on the filtered NC and their junctions leak through its 1.7 MOhm (doc/notes/bank-nc-filter-leakage.md, four attempts). It moves only cascode gates, and every drift and output row holds with it. signoff/ztcbias.toml therefore ends SIGNOFF OPEN, with every other row met and the three planted faults caught, and signoff/ztccore.toml ends SIGNOFF PASS.
+
+CROSSINGS_PARAGRAPH
 
 ## Model and planted faults
 

@@ -1,6 +1,6 @@
 # adabias datasheet
 
-adabias is a bias current reference for SKY130. A diode-connected nfet_01v8 sets a 10 uA core current through a two-stage op-amp and a resistor pair, and four matched, low-voltage cascoded NMOS sinks copy it. Each sink has its own range pin that selects 10 uA or 1 uA. The current is untrimmed, and a one-time trim of the absolute value is planned as a later addition.
+adabias is a bias current reference for SKY130. A diode-connected nfet_01v8 sets a 10 uA core current through a two-stage op-amp and a resistor pair, and four matched, low-voltage cascoded NMOS sinks copy it. Each sink has its own range pin that selects 10 uA or 1 uA. A seven-bit serial trim register sets the resistor of the core, so that the chip's controller can trim the absolute current once after power-up, and a PD pin powers the IP down.
 
 These notes give the figures that the sign-off runs measured, the curves behind them and the model that stands in for the transistors in long records. Every figure names its view: the extracted core means ztc_core, ztc_res and ztc_opamp simulated from their extracted layouts together with the output bank (ztc_bias, ztc_sink) from its schematic, which stays undrawn. signoff calls that mixed view "schematic" in its own reports.
 
@@ -31,41 +31,52 @@ The benches hold every output at 0.9 V unless they sweep it, and drive the range
 
 ## Figures
 
-Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `signoff run signoff/ztccore.toml` on commit 923e4ee, unless its row names another run. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C), ff_hot (ff, 125 C, 1.98 V, low R and C), and two crossings kept as corners, ss_cold_lv_low and ss_hot_lv_low (ss, 1.62 V, low R and C, at -40 C and 125 C). A temperature sweep overrides the corner's own temperature, so the two kept crossings read alike in the drift rows and at 27 C. The last column gives the view.
+Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `signoff run signoff/ztccore.toml` on commit a263a0f, unless its row names another run. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C), ff_hot (ff, 125 C, 1.98 V, low R and C), and two crossings kept as corners, ss_cold_lv_low and ss_hot_lv_low (ss, 1.62 V, low R and C, at -40 C and 125 C). A temperature sweep overrides the corner's own temperature, so the two kept crossings read alike in the drift rows and at 27 C. Every locked row runs untrimmed, with the trim register held in reset at code 71. The last column gives the view.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ss_cold_lv_low | ss_hot_lv_low | View |
 |---|---|---|---|---|---|---|---|
 | Output current over nominal at 0.9 V, every output in both ranges | 0.95 to 1.05 at tt | 0.988 | | | | | extracted core |
-| Output current at 27 C and 1.8 V, 10 uA range (reported) | none | 9.88 uA | 8.65 uA | 11.74 uA | 12.79 uA | 12.79 uA | extracted core |
+| Output current at 27 C and 1.8 V, 10 uA range, untrimmed (reported) | none | 9.88 uA | 8.65 uA | 11.74 uA | 12.78 uA | 12.78 uA | extracted core |
 | Sink error from 0.5 V to VDD | 2% | 0.063% | 0.063% | 0.083% | 0.048% | 0.046% | extracted core |
-| Drift, 10 uA range (box method, -40 C to 125 C) | 400 ppm/C | 92 | 149 | 144 | 234 | 234 | extracted core |
-| Drift, 1 uA range | 500 ppm/C | 91 | 148 | 144 | 235 | 235 | extracted core |
-| Drift, 10 uA range, stretch row | 150 ppm/C at tt | 92 | | | | | extracted core |
-| Line regulation, 1.62 V to 1.98 V | 3 %/V | 0.26 | 0.50 | 0.57 | 0.82 | 0.90 | extracted core |
-| Largest local slope against the supply, 10 mV steps (project row) | 3 %/V | 0.95 | 1.52 | 1.29 | 2.60 | 2.63 | extracted core |
+| Drift, 10 uA range (box method, -40 C to 125 C) | 400 ppm/C | 88 | 145 | 145 | 238 | 238 | extracted core |
+| Drift, 1 uA range | 500 ppm/C | 87 | 144 | 145 | 239 | 239 | extracted core |
+| Drift, 10 uA range, stretch row | 150 ppm/C at tt | 88 | | | | | extracted core |
+| Line regulation, 1.62 V to 1.98 V | 3 %/V | 0.29 | 0.53 | 0.52 | 0.86 | 0.83 | extracted core |
+| Largest local slope against the supply, 10 mV steps (project row) | 3 %/V | 1.00 | 1.56 | 1.23 | 2.65 | 2.54 | extracted core |
 | Supply current, 10 uA range, outputs excluded | 120 uA at tt | 58.6 uA | | | | | extracted core |
-| Mismatch, sigma of each output's deviation from the mean (40 samples) | 1.5% | 0.26% to 0.34% | | | | | extracted core |
-| Loop phase margin (Tian's method at PG) | 55 deg | 87.0 | 88.0 | 83.6 | 68.4 | 70.2 | extracted core |
-| Loop phase margin, drawn cells alone (signoff/ztccore.toml) | 55 deg | 87.0 | 88.0 | 83.6 | | | extracted core |
+| Mismatch, sigma of each output's deviation from the mean, 10 uA range (40 samples) | 1.5% | 0.27% to 0.30% | | | | | extracted core |
+| Loop phase margin (Tian's method at PG) | 55 deg | 86.1 | 87.1 | 82.9 | 67.7 | 69.8 | extracted core |
 | Start-up from a 10 us supply ramp | 20 us | 10.2 us | 11.9 us | 10.2 us | 10.9 us | 10.7 us | extracted core |
-| Opening of the filters' bypass after the start of the ramp (printed, no row) | none | 33.7 us | 38.8 us | 29.2 us | 25.2 us | 28.6 us | extracted core |
 | Start-up branch current once running (project row) | 50 nA | 0.21 nA | 0.003 nA | 7.6 nA | 0.003 nA | 0.011 nA | extracted core |
-| Recovery after PG is held low from 10 us to 15 us (project row) | 30 us | 17.9 us | 18.5 us | 17.0 us | 18.5 us | 17.0 us | extracted core |
-| Op-amp V_DS - V_DSAT, worst device (project row) | 140 mV | 321 mV | 259 mV | 246 mV | 187 mV | 164 mV | extracted core |
-| Supply rejection, peak of abs(dI/I)/dV over 10 Hz to 10 MHz, both ranges (project row) | 10 %/V | 2.79 | 3.11 | 2.77 | 3.41 | 4.29 | extracted core |
-| Frequency of that peak | none | 106 kHz | 89 kHz | 126 kHz | 0.32 to 0.35 MHz | 133 kHz | extracted core |
+| Recovery after PG is held low from 10 us to 15 us (project row) | 30 us | 17.2 us | 18.5 us | 16.3 us | 18.5 us | 17.0 us | extracted core |
+| Op-amp V_DS - V_DSAT, worst device (project row) | 140 mV | 321 mV | 259 mV | 246 mV | 188 mV | 164 mV | extracted core |
+| Supply rejection, peak of abs(dI/I)/dV over 10 Hz to 10 MHz, both ranges (project row) | 10 %/V | 2.78 | 3.10 | 2.75 | 3.40 | 4.28 | extracted core |
 | Output noise over 1 kHz to 10 MHz, 10 uA range (project row) | 1000 ppm | 535 | 522 | 535 | 437 | 508 | .noise, extracted core |
 | The same, 1 uA range (project row) | 2500 ppm | 1610 | 1573 | 1608 | 1289 | 1522 | .noise, extracted core |
-| Share of the selected units and their source resistors in that noise power, 10 uA and 1 uA ranges | none | 90%, 99% | 90%, 99% | 90%, 99% | 86%, 98% | 89%, 99% | .noise, extracted core |
-| Overshoot after a 2% current step into R (project row) | 13% | 0 | 0.001% | 0 | 2.1% | 1.0% | extracted core |
-| Peak disturbance of the other outputs when RANGE0 toggles (project row) | 1% | 0.52% | 0.54% | 0.44% | 0.55% | 0.42% | extracted core |
+| Overshoot after a 2% current step into R (project row) | 13% | 0 | 0.001% | 0 | 2.5% | 1.2% | extracted core |
+| Peak disturbance of the other outputs when RANGE0 toggles (project row) | 1% | 0.53% | 0.55% | 0.45% | 0.56% | 0.43% | extracted core |
 | Time until the other outputs are back within 0.5% (project row) | 1 us | 5 ns | 8 ns | 0 | 6 ns | 0 | extracted core |
-| Model against circuit, largest difference over -40 C to 125 C | 2% at tt | 0.46% | 0.44% | 0.43% | 0.32% | 0.32% | model and extracted core |
-| Drift, 10 uA range, from the model | none | 95 | 146 | 163 | 243 | 243 | model |
+| Larger of V(NB) - V(NBD) and V(NC) - V(NCD) at 125 C (project row, open) | 50 uV | 746 uV | 649 uV | 1010 uV | 495 uV | 495 uV | extracted core |
+| Supply current in power-down, from the transient (project rows) | 100 nA at tt, 2 uA | 2.5 nA | 0.68 nA | 1241 nA | 0.68 nA | 38 nA | extracted core, register at transistor level |
+| Largest output current in power-down (project row) | 1 nA at tt | 0.011 nA | | | | | extracted core |
+| Wake-up from PD falling, every output within 5% (project row) | 20 us | 3.3 us | 9.0 us | 1.8 us | 3.5 us | 2.2 us | extracted core |
+| Mode changes that do not end live (project row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted core |
+| Trimmed code at 27 C and 1.8 V | none | 74 | 101 | 35 | 14 | 14 | extracted core |
+| Trimmed current against ideal, every output in both ranges (project row) | 1% | 0.22% | 0.13% | 0.07% | 0.05% | 0.05% | extracted core |
+| Drift at the trimmed code, 10 uA range (project row) | 120 ppm/C | 81 | 82 | 89 | 76 | 76 | extracted core |
+| Drift at the trimmed code, 1 uA range | none | 80 | 82 | 88 | 76 | 76 | extracted core |
+| Largest step between neighbouring codes (project row) | 1% | 0.59% | 0.77% | 0.60% | 0.58% | 0.58% | extracted core |
+| Codes where the current does not rise (project row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted core |
+| Output current at code 0 and code 127, 10 uA range | none | 7.37, 13.26 uA | 6.49, 11.54 uA | 8.70, 15.86 uA | 9.49, 17.19 uA | 9.49, 17.19 uA | extracted core |
+| Sum of the switches' on-resistance at code 127 (project row at ss_hot_lv_low) | 150 Ohm | 88 Ohm | 86 Ohm | 108 Ohm | 86 Ohm | 136 Ohm | extracted core |
+| Line regulation at code 0, 127 and the trimmed code | none | 0.15, 3.24, 0.32 %/V | 0.06, 2.70, 1.18 %/V | 0.54, 3.92, 0.56 %/V | 0.07, 6.15, 0.14 %/V | 0.67, 7.53, 0.69 %/V | extracted core |
+| Settling after the serial load, against DC at the code (project row) | 0.2% | 0.00001% | 0.002% | 0.00001% | 0.000002% | 0.000002% | extracted core, register in XSPICE |
+| Excursion after the load outside the move, in trim steps (project row) | 1 | 0.00001 | 0.0008 | 0.0002 | 0.001 | 0.001 | extracted core, register in XSPICE |
+| Model against circuit, largest difference over -40 C to 125 C | 2% at tt | 0.46% | | | | | model and extracted core |
 
-The model rows away from tt come from the runs of `make datasheet` on commit 923e4ee (`signoff sim signoff/ztcbias.toml model --corner C`). `signoff run` binds the model at tt only. The noise figures are estimates from .noise, because ngspice's devices make no noise in a transient.
+The rows of the register's logic and flow hold at one corner: no mismatch and no unknown output in the logic bench, setup slack 4.61 ns and hold slack 0.25 ns at 50 MHz, and no routing or antenna violation (see Trim register below). The noise figures are estimates from .noise, because ngspice's devices make no noise in a transient. The line regulation at code 127 exceeds the specification's 3 %/V at four corners, where code 127 sets 15.9 uA to 17.2 uA and leaves the mirror no room at 1.62 V. No corner trims near that code, and the line rows hold at the trimmed code.
 
-The drawn cells pass DRC and LVS. Their areas are 2794 um2 (ztc_core), 838 um2 (ztc_res) and 5779 um2 (ztc_opamp). Ten further crossings of the specification's ranges are in doc/crossings.md (`make crossings`, extracted core). Every row that binds every corner holds there.
+The drawn cells pass DRC and LVS, and signoff/ztccore.toml holds the core's own phase margin (82.9 to 87.1 degrees on the drawn cells alone). Their areas are 2794 um2 (ztc_core), 2292 um2 (ztc_res, with the trim) and 5780 um2 (ztc_opamp). Ten further crossings of the specification's ranges are in doc/crossings.md (`make crossings`, extracted core).
 
 ## Temperature behaviour
 
@@ -75,7 +86,35 @@ The model bench fits both halves of that balance at every corner. At tt (`make d
 
 ## Spread over corners
 
-The untrimmed current at 27 C and 1.8 V follows the resistor's process corner more than the transistors'. At the five corners it runs from 8.65 uA (ss, high R) to 12.79 uA (ss, low R), against 9.88 uA at tt, and at the ten crossings of doc/crossings.md from 7.96 uA (ff, high R) to 12.71 uA (fs, low R). The untrimmed spread is therefore about -20% to +28% of nominal. The model bench shows where it comes from: R0 moves from 87.8 kOhm (low R) to 117.1 kOhm (high R) while V_GSF moves by 31 mV between ss and ff. The later trim must cover this range.
+The untrimmed current at 27 C and 1.8 V follows the resistor's process corner more than the transistors'. At the five corners it runs from 8.65 uA (ss, high R) to 12.78 uA (ss, low R), against 9.88 uA at tt, and at the ten crossings of doc/crossings.md from 7.96 uA (ff, high R) to 12.71 uA (fs, low R). The untrimmed spread is therefore about -20% to +28% of nominal. The model bench shows where it comes from: R0 moves from 87.8 kOhm (low R) to 117.1 kOhm (high R) while V_GSF moves by 31 mV between ss and ff. The trim covers this range.
+
+## Trim
+
+Seven binary res_high_po segments at the VSS end of ztc_res are each shorted by an nfet_01v8 switch (W/L = 60/0.15) whose gate is a bit of the trim register. Code 0 puts every segment in series and gives 1.25 times the nominal resistor R0, and code 127 shorts them all and gives 0.80 R0. A rising code lowers the resistor, so the current rises with the code, roughly as R to the power -1.35. Each segment is 2^k steps of about 360 Ohm (0.35% of R0) plus one switch's on-resistance at tt, so the weights stay binary with the switches in. The reset code 71 gives R0 at tt and 27 C within 0.004% (101 850 Ohm against 101 855 Ohm with 10 uA forced in), so every locked row runs untrimmed. The segments are res_high_po, like the body they replace, so the resistor pair keeps its coefficient at every code.
+
+The trim bench (`signoff sim signoff/ztcbias.toml trim --corner C`, trim/bench.py) builds the IP from its cells with the code on a source. At each corner it sweeps all 128 codes at 27 C and 1.8 V and takes the code whose mean output is nearest 10 uA, then measures that code's error in both ranges, the line regulation at codes 0, 127 and the trimmed code, the switches' on-resistance at code 127, and the drift at the trimmed code and at code 71. It then runs the whole IP with the register at 27 C and 1.8 V. The register is released from reset at 15 us, the found code is shifted in at 1 MHz from 60 us and loaded at 67 us, and two outputs in each range are compared with their DC currents at that code over the last 10 us of a 250 us record.
+
+At every corner the trimmed current lies within 0.22% of ideal, against 1%, and the trimmed drift in the 10 uA range is 76 to 89 ppm/C, against 145 to 238 ppm/C untrimmed. The steps are 0.58% to 0.77% of the current and never fall. The trim bench's own untrimmed sweep at ff_hot reads 296 ppm/C at code 71 where the drift bench reads 145 ppm/C: at ff and -40 C the solver finds two DC states of NB, 2.7 mV apart, in the two decks (doc/notes/trim-bench-second-state.md). The trimmed drift at ff_hot is 89 ppm/C in both decks' runs, and which state the chip takes from power-up at ff, -40 C is not yet settled by a transient.
+
+Fixed-seed mismatch at tt over 20 samples (`signoff sim mismatch/ztcbias.toml trim --corner tt`, mismatch/ztcbias.toml on commit a263a0f) gives the spread of the drift:
+
+DRIFT_SPREAD_TABLE
+
+## Power-down
+
+PD high pulls PG to VDD, turns off the op-amp's bias floor and the start-up, holds drive, IBIAS and the tail of the op-amp at VSS and stage1 at VDD, and pulls NB and NC to VSS on the source side of their filters (NBD and NCD) with the bypasses closed. In the sinks PD opens every unit's drain and holds the gate lines. The release delay of the bypass is discharged and cut from VDD, so it restarts when PD falls. The start-up sense SU also pulls stage1 down on wake, because stage1 would otherwise fall from VDD through the starved input pair.
+
+The pd bench (`signoff sim signoff/ztcbias.toml pd --corner C`) runs the register on the kit's transistor-level cells, so the idle current includes its leakage. It averages the supply current from 80 us to 100 us after PD rises and measures the wake-up from PD falling. At tt the supply draws 2.5 nA in power-down, and at ff_hot 1.24 uA, about 0.9 uA of it in the range decoders of the four sinks. The register on transistor-level cells adds about 55 nA at ff_hot against its event-driven view (1185 nA with the event-driven view, `signoff sim signoff/ztcbias.toml pd --corner ff_hot` on commit 8764914), well below the 0.5 uA that its Liberty gives at ff, 100 C. We have not traced that difference. 1 us after PD rises the supply still carries 1.4 uA to 3.9 uA while the nodes discharge, and drive sits at 8 mV to 38 mV. Three mode changes end live at every corner: a PD pulse of 100 ns, PD held high through the supply ramp and released at 20 us, and PD released at 5 us during the ramp.
+
+## Trim register
+
+| Register | Width | Reset | Clocked on |
+|---|---|---|---|
+| shift register | 7 | 0 | rising SCK, SLD low |
+| TRIM | 7 | 71 | rising SCK, SLD high |
+| SDO flop | 1 | 0 | falling SCK |
+
+SDI enters MSB first. SDO is launched on the falling edge of SCK, so that a chain of IPs tolerates half a period of skew. The logic bench checks the register against a reference model with random and corner writes, read-back through SDO, resets, and two registers in a chain with SCK 1 ns late at the second, and it found no mismatch and no unknown output. The stock OpenROAD flow (sky130hd, 29 cells before its buffers) closes at 50 MHz with 4.61 ns of setup slack and 0.25 ns of hold slack, each Liberty corner loaded alone with a 5% derate, and no routing or antenna violation. The flow reports the cells' leakage as 0.06 nW to 0.66 nW at -40 C and 517 nW to 987 nW at 100 C, the Liberty's hottest.
 
 ## Supply current by branch
 
@@ -110,7 +149,7 @@ The outputs bias pixel columns and a column ADC, so ripple and noise on an outpu
 
 At low frequency the loop holds the rejection to a few %/V. Above the loop's crossover the op-amp's output node follows VDD, and MN turns it into a change of PG against VDD (design review, Z1). The RC filters between the reference diode and the sinks' gates (NB and NC) cut that part above their corner. Between the filters' corner and the loop's crossover the rising rejection and the falling filter leave a plateau, which sets the psrr row's figure.
 
-The filter on NB is six res_high_po segments (1.13 MOhm at tt) into three 4 pF MIM units, sized for its kT/C, and the filter on NC is nine segments into two units, each near 10 kHz at tt with the sinks' gates (an estimate from R and C). A transmission gate of LVT devices across each filter's resistor keeps the filters out of the start-up. It opens when a delay of the same kinds of parts (3.4 MOhm into 16 pF from VDD) has run, 25 us to 39 us after the start of the supply ramp at the five corners and 26 us to 49 us at the crossings, and the start-up sense SU restarts the delay whenever it goes high at full supply. Nothing but the bypass touches a filtered node, so no leakage flows through a filter's resistor, and none of these parts draws current once the bypass is open.
+The filter on NB is six res_high_po segments (1.13 MOhm at tt) into three 4 pF MIM units, sized for its kT/C, and the filter on NC is nine segments into two units, each near 10 kHz at tt with the sinks' gates (an estimate from R and C). A transmission gate of LVT devices across each filter's resistor keeps the filters out of the start-up. It opens when a delay of the same kinds of parts (3.4 MOhm into 16 pF from VDD) has run, 28 us to 41 us after the start of the supply ramp at the five corners (CROSSBYPASS at the crossings), and the start-up sense SU restarts the delay whenever it goes high at full supply. On NB nothing but the bypass touches the filtered node. NC also feeds the sinks' range decoders, whose junctions leak 0.5 mV to 1 mV across its resistor at 125 C (an open item). None of these parts draws current once the bypass is open.
 
 The output's own selected units set a noise floor that no filter on NB lowers (design review, X3). Each unit (nfet_01v8, W/L = 3/3) therefore carries a res_high_po of about 43 kOhm in its source, which about halves its channel noise power, so that the 1 uA range meets its row even at the hot crossings with high R, where the untrimmed units run at 0.77 uA. The noise plot draws that share at tt as a dotted line. In the 1 uA range one unit carries the whole output, so the floor is most of the output's noise.
 
@@ -180,6 +219,8 @@ The drawn core (layout/ztc_ref.tcl):
 
 ## Open items
 
-No row misses at the sign-off corners, and every row that binds every corner also holds at the ten crossings of doc/crossings.md.
+One project row misses at the sign-off corners: filter_offset, where NC sits 0.50 mV to 1.01 mV below its source at 125 C. The range decoders of the sinks hang on the filtered NC, and their junctions leak through its 1.7 MOhm. Four attempts are recorded in signoff/pending and doc/notes/bank-nc-filter-leakage.md. The offset moves only cascode gates, and every drift and output row holds with it. CROSSINGS_OPEN
 
-Matching in the 1 uA range, where one unit sets each output, is not measured by any bench. The OUT-to-VDD capacitance of a drawn bank, which sets the supply rejection above 10 MHz, cannot be seen on the schematic bank.
+At ff and -40 C the solver finds two DC states of NB, 2.7 mV apart, depending on the deck (the trim bench's untrimmed drift at ff_hot reads 296 ppm/C where the drift bench reads 145 ppm/C). No transient has yet shown which one the chip takes from power-up there.
+
+Matching in the 1 uA range, where one unit sets each output, is bound by no row. A fixed-seed run of 20 samples at tt (`signoff sim signoff/ztcbias.toml match --corner tt --samples 20 --at range_level=0` on commit a263a0f) gives a sigma of each output's deviation from the four-output mean of 0.69% to 1.30%. The OUT-to-VDD capacitance of a drawn bank, which sets the supply rejection above 10 MHz, cannot be seen on the schematic bank.
