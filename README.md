@@ -154,7 +154,9 @@ Four commands do all the set-up and work:
 - `make` netlists the schematics with xschem, draws the core and runs every testbench at the typical corner, printing its figures.
 - `make test` is what CI runs: it netlists and draws everything, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and runs the tests of the measurements (`pytest`).
 - `make datasheet` runs the benches behind the datasheet's plots and the model bench at the five corners, and writes doc/plots/. It installs matplotlib first and takes about 15 minutes on 8 cores.
-- `make crossings` runs the shortest benches at the crossings of the specification's ranges that the sign-off corners leave out, through crossings/ztcbias.toml, and writes doc/crossings.md. It takes about 20 minutes on 8 cores and is not part of CI.
+- `make crossings` runs the benches at the crossings of the specification's ranges that the sign-off corners leave out, through crossings/ztcbias.toml, and writes doc/crossings.md. With the power-down and trim benches it takes about an hour on 8 cores and is not part of CI.
+
+`signoff sim mismatch/ztcbias.toml trim --corner tt` runs the trim bench over 20 fixed mismatch samples for the datasheet's drift spreads, also outside CI.
 
 The project needs these tools on the machine: ngspice, xschem, Magic, OpenVAF, Icarus Verilog, Yosys with read_slang, OpenROAD with its stock flow under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pytest (`.ci/run` installs the last two, and `make datasheet` installs matplotlib), and `signoff`, the sign-off command, which brings its own runs of Netgen and KLayout. `signoff` runs our testbenches at every corner with fixed mismatch seeds and holds each figure to the locked limits in signoff/ztcbias.limits.toml and signoff/ztccore.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
@@ -166,10 +168,12 @@ The project needs these tools on the machine: ngspice, xschem, Magic, OpenVAF, I
 | spice/ | the levels above the leaves |
 | layout/ | the Magic script of the reference core |
 | benches/ | ngspice testbenches, one per figure group, and the trim register's Icarus testbenches in benches/logic/ |
-| meas/ | measurements that the testbenches call (box drift, line regulation, Tian's method, settling, matching, sink error, step and disturbance, supply rejection, noise) |
+| meas/ | measurements that the testbenches call (box drift, line regulation, Tian's method, settling, matching, sink error, step and disturbance, supply rejection, noise, power-down) |
+| trim/ | the trim bench: code search, sweeps and the serial load |
 | model/ | the Verilog-A model and the model bench that fits it |
 | scripts/ | generators of the regular schematics and of the trim register's ngspice view, the logic and flow benches, the crossings run and the datasheet's plots |
 | tests/ | tests of the measurements, the model's fit, the crossings table and the datasheet's readers, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, locked limits and open items |
 | crossings/ | the configuration of the crossings run, outside CI |
+| mismatch/ | the configuration of the datasheet's mismatch spreads, outside CI |
 | doc/ | datasheet and its plots, design review table, crossings table and notes on design failures |
