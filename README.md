@@ -19,7 +19,7 @@ adabias is the bias current reference of an image-sensor chip. A diode-connected
 
 The loop solves I R(T) = V_GS(I, T). In the notation of Filanovsky and Najafizadeh ("Zeroing in On a Zero-Temperature Coefficient Point", Section II, equation 7), V_GS = V_GSF + alpha_T T (1 - sqrt(I/I_DF)).
 
-The textbook form holds the device at its ZTC current and cancels the resistor pair's coefficients against each other. That is not possible in this PDK: the ngspice models give res_high_po about +8.7% and res_generic_po about +15% from -40 C to 125 C, both positive, and res_high_po's heads carry no coefficient at all. We therefore bias the ZTC device (W/L = 4.15/12) at about three times its ZTC current (3.1 times at tt by the model bench's fit), where V_GS rises with temperature at the rate of the resistor pair. The long channel puts V_GS about 0.1 V lower than a short one at the same coefficient, which leaves the mirror its headroom at 1.62 V with slow transistors and low resistors. Eleven res_high_po segments set the value and two res_generic_po segments trim the first-order coefficient. Every segment is its own instance at its drawn length, because the heads set part of the coefficient.
+The textbook form holds the device at its ZTC current and cancels the resistor pair's coefficients against each other. That is not possible in this PDK: the ngspice models give res_high_po about +8.7% and res_generic_po about +15% from -40 C to 125 C, both positive, and res_high_po's heads carry no coefficient at all. We therefore bias the ZTC device (W/L = 4.15/12) at about three times its ZTC current (3.1 times at tt by the model bench's fit), where V_GS rises with temperature at the rate of the resistor pair. The long channel puts V_GS about 0.1 V lower than a short one at the same coefficient, which leaves the mirror its headroom at 1.62 V with slow transistors and low resistors. Nine res_high_po segments and the res_high_po trim segments in series at the code set the value, and two res_generic_po segments trim the first-order coefficient. Every segment is its own instance at its drawn length, because the heads set part of the coefficient.
 
 The op-amp does not drive PG itself. Its second stage drives an nfet_01v8 (MN) that sinks the current of four diode-connected mirror units on PG (the master), so PG sits one unit's gate drive below VDD and no op-amp device shares that small room at 125 C with fast or slow PMOS. The input pair is degenerated with res_high_po, because the loads need more current than the pair's transconductance may have. The op-amp takes its bias from a fixed pull-up in ztc_core (MBF, 2.9 uA at tt), never from the mirror on PG.
 

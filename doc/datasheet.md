@@ -72,17 +72,18 @@ Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `si
 | Line regulation at code 0, 127 and the trimmed code | none | 0.15, 3.24, 0.32 %/V | 0.06, 2.70, 1.18 %/V | 0.54, 3.92, 0.56 %/V | 0.07, 6.15, 0.14 %/V | 0.67, 7.53, 0.69 %/V | extracted core |
 | Settling after the serial load, against DC at the code (project row) | 0.2% | 0.00001% | 0.002% | 0.00001% | 0.000002% | 0.000002% | extracted core, register in XSPICE |
 | Excursion after the load outside the move, in trim steps (project row) | 1 | 0.00001 | 0.0008 | 0.0002 | 0.001 | 0.001 | extracted core, register in XSPICE |
-| Model against circuit, largest difference over -40 C to 125 C | 2% at tt | 0.46% | | | | | model and extracted core |
+| Model against circuit, largest difference over -40 C to 125 C | 2% at tt | 0.46% | 0.44% | 0.43% | 0.32% | 0.32% | model and extracted core |
+| Drift, 10 uA range, from the model | none | 92 | 143 | 164 | 246 | 246 | model |
 
-The rows of the register's logic and flow hold at one corner: no mismatch and no unknown output in the logic bench, setup slack 4.61 ns and hold slack 0.25 ns at 50 MHz, and no routing or antenna violation (see Trim register below). The noise figures are estimates from .noise, because ngspice's devices make no noise in a transient. The line regulation at code 127 exceeds the specification's 3 %/V at four corners, where code 127 sets 15.9 uA to 17.2 uA and leaves the mirror no room at 1.62 V. No corner trims near that code, and the line rows hold at the trimmed code.
+The model rows away from tt come from the runs of `make datasheet` on commit 111827a (`signoff sim signoff/ztcbias.toml model --corner C`), which simulate the same design as a263a0f. `signoff run` binds the model at tt only. The rows of the register's logic and flow hold at one corner: no mismatch and no unknown output in the logic bench, setup slack 4.61 ns and hold slack 0.25 ns at 50 MHz, and no routing or antenna violation (see Trim register below). The noise figures are estimates from .noise, because ngspice's devices make no noise in a transient. The line regulation at code 127 exceeds the specification's 3 %/V at four corners, where code 127 sets 15.9 uA to 17.2 uA and leaves the mirror no room at 1.62 V. No corner trims near that code, and the line rows hold at the trimmed code.
 
 The drawn cells pass DRC and LVS, and signoff/ztccore.toml holds the core's own phase margin (82.9 to 87.1 degrees on the drawn cells alone). Their areas are 2794 um2 (ztc_core), 2292 um2 (ztc_res, with the trim) and 5780 um2 (ztc_opamp). Ten further crossings of the specification's ranges are in doc/crossings.md (`make crossings`, extracted core).
 
 ## Temperature behaviour
 
-The loop solves I R(T) = V_GS(I, T). The textbook form holds the device at its ZTC current and cancels the temperature coefficients of the two resistors against each other. The PDK's resistor pair has no opposite coefficients: in the ngspice models both res_high_po and res_generic_po rise with temperature, and res_high_po's heads carry no coefficient at all. We therefore bias the ZTC device (W/L = 4.15/12) at about three times its ZTC current, where V_GS rises with temperature at the rate of the resistor pair. Eleven res_high_po segments set the value and two res_generic_po segments trim the first-order coefficient.
+The loop solves I R(T) = V_GS(I, T). The textbook form holds the device at its ZTC current and cancels the temperature coefficients of the two resistors against each other. The PDK's resistor pair has no opposite coefficients: in the ngspice models both res_high_po and res_generic_po rise with temperature, and res_high_po's heads carry no coefficient at all. We therefore bias the ZTC device (W/L = 4.15/12) at about three times its ZTC current, where V_GS rises with temperature at the rate of the resistor pair. Nine res_high_po segments and the res_high_po trim segments in series at the code set the value, and two res_generic_po segments trim the first-order coefficient.
 
-The model bench fits both halves of that balance at every corner. At tt (`make datasheet`) it reads V_GSF = 0.806 V, alpha = -1.007 mV/K, I_DF = 3.21 uA and m = 1.71 for the device, within 4.6 mV of the simulated V_GS from 4 uA to 18 uA, and R0 = 104.1 kOhm, tc1 = 498 ppm/K and tc2 = 1.16 ppm/K^2 for the pair. At 10 uA the device runs at 3.1 times I_DF. The core current is the ratio of two rising quantities, so what is left is their curvature: the current peaks near 30 C and falls by about 1% towards -40 C and 1.5% towards 125 C (drift.png).
+The model bench fits both halves of that balance at every corner. At tt (`make datasheet` on commit 111827a) it reads V_GSF = 0.806 V, alpha = -1.007 mV/K, I_DF = 3.21 uA and m = 1.71 for the device, within 4.6 mV of the simulated V_GS from 4 uA to 18 uA, and R0 = 104.1 kOhm, tc1 = 496 ppm/K and tc2 = 1.14 ppm/K^2 for the pair at the reset code. At 10 uA the device runs at 3.1 times I_DF. The core current is the ratio of two rising quantities, so what is left is their curvature: the current peaks near 30 C and falls by about 1% towards -40 C and 1.5% towards 125 C (drift.png).
 
 ## Spread over corners
 
@@ -134,9 +135,9 @@ The extraction renumbers the core's devices, so no leg inside ztc_core can be pr
 | Start-up, included in the remainder above | copies of its two devices | 0.0002 | 0.0% |
 | Filters' bypass and its release delay | ztc_bias's VDD | 0.00001 | 0.0% |
 | Four sinks (range decoders, dumps) | the sinks' VDD | 0.0014 | 0.0% |
-| Total | the supply source | 58.58 | 100% |
+| Total | the supply source | 58.59 | 100% |
 
-The figures come from the branches bench at tt in `make datasheet` on commit 923e4ee (`signoff sim signoff/ztcbias.toml branches --corner tt`). The total is compared with the supply row, which averages from 50 us to 60 us of the supply bench and reads 58.58 uA too. The filters, the bypass and its delay must add no static current, and a new static branch gets its own line here.
+The figures come from the branches bench at tt in `make datasheet` on commit 111827a (`signoff sim signoff/ztcbias.toml branches --corner tt`). The total is compared with the supply row, which averages from 50 us to 60 us of the supply bench and reads 58.60 uA against the branches' 58.59 uA. The filters, the bypass and its delay must add no static current, and a new static branch gets its own line here.
 
 The bench carries no row, so `signoff run` does not run it. `make datasheet` runs it at tt, checks that the VDD pins and the branches each add up to the supply current within 0.1% and that the bypass is open in the averaging window, and writes the table to build/datasheet/branches.md with the command that made it.
 
@@ -170,6 +171,8 @@ The model bench (`signoff sim signoff/ztcbias.toml model --corner C`, part of `s
 It then builds the model with OpenVAF, runs it and the whole circuit's drift sweep, and prints the largest difference. At tt the largest difference is 0.46% in every output and range, against the specification's 2%. At the other four corners it is 0.32% to 0.44%. At tt the model reads high over the whole range, by 0.06% at -40 C and by up to 0.46% near 80 C (model_check.png).
 
 The model's gain comes from the bank's own simulation, so it follows a change in the bank. With the planted fault bias_diode_nine_units (a reference diode of nine units) the model bench at tt read a gain of 1.1053 in place of 0.9957 and a current of 11.006 uA in place of 9.915 uA at 27 C (`signoff sim signoff/ztcbias.toml model --corner tt` on commit 923e4ee and on a copy of it with the fault's patch applied). In the patched copy the whole circuit's temperature sweep settled in the zero-current state after its operating point failed gmin stepping, so the difference from the model read 5.3e6 % there.
+
+The model takes the trim code as the parameters code (the loaded code), code0 (71, the reset code) and step (3.535e-3 of R0 a code, from the trim's span of 1.25 R0 to 0.80 R0), and scales R0 by 1 - step (code - code0). The model bench fits it at the reset code, which gives R0, so its figures above hold for the untrimmed IP. tests/test_model.py checks the scaled model against the same loop solved in Python at codes 0, 71 and 127.
 
 The model omits mismatch, the output's compliance (it is an ideal sink, valid from 0.5 V to the supply), line regulation and every dynamic effect. The records from it below say so.
 
