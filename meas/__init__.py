@@ -120,3 +120,17 @@ def entry_time(time, values, reference, tolerance):
     edge = reference + tolerance if before > reference else reference - tolerance
     fraction = (edge - before) / (after - before)
     return float(time[last] + fraction * (time[last + 1] - time[last]))
+
+
+def live_dc(operating_point, name, nominal, floor):
+    """DC value of one output from a one-row op, which must be the running state."""
+    if len(operating_point) != 1:
+        raise MeasurementError(
+            f"{operating_point.path}: {len(operating_point)} rows, expected the one row of an op")
+    value = float(operating_point.column(name)[0])
+    require_positive(operating_point, name, value)
+    if value < floor * nominal:
+        raise MeasurementError(
+            f"{operating_point.path}: DC value of {name!r} is {value:g} A, below "
+            f"{floor:g} x {nominal:g} A, so the op is not the live state")
+    return value

@@ -4,24 +4,12 @@ import sys
 
 import numpy as np
 
-from . import MeasurementError, entry_time, positive_float, read, require_positive, run
+from . import MeasurementError, entry_time, live_dc, positive_float, read, run
 
 
 def dc_values(operating_point, names, nominal, floor):
     """Live DC value of every output, which must be the running state."""
-    if len(operating_point) != 1:
-        raise MeasurementError(
-            f"{operating_point.path}: {len(operating_point)} rows, expected the one row of an op")
-    values = {}
-    for name in names:
-        value = float(operating_point.column(name)[0])
-        require_positive(operating_point, name, value)
-        if value < floor * nominal:
-            raise MeasurementError(
-                f"{operating_point.path}: DC value of {name!r} is {value:g} A, below "
-                f"{floor:g} x {nominal:g} A, so the op is not the live state")
-        values[name] = value
-    return values
+    return {name: live_dc(operating_point, name, nominal, floor) for name in names}
 
 
 def check_time(record):

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from . import MeasurementError, entry_time, positive_float, read, require_positive, run
+from . import MeasurementError, entry_time, live_dc, positive_float, read, run
 
 
 def settle_time(transient, operating_point, band, nominal, floor):
@@ -13,9 +13,6 @@ def settle_time(transient, operating_point, band, nominal, floor):
         raise MeasurementError(
             f"{operating_point.path} has columns {', '.join(operating_point.names)} but "
             f"{transient.path} has {', '.join(transient.names)}")
-    if len(operating_point) != 1:
-        raise MeasurementError(
-            f"{operating_point.path}: {len(operating_point)} rows, expected the one row of an op")
     time = transient.scale
     if time[0] != 0:
         raise MeasurementError(f"{transient.path}: record starts at {time[0]:g} s, not at 0")
@@ -24,12 +21,7 @@ def settle_time(transient, operating_point, band, nominal, floor):
 
     settled = []
     for name, current in outputs.items():
-        dc_value = float(operating_point.column(name)[0])
-        require_positive(operating_point, name, dc_value)
-        if dc_value < floor * nominal:
-            raise MeasurementError(
-                f"{operating_point.path}: DC value of {name!r} is {dc_value:g} A, below "
-                f"{floor:g} x {nominal:g} A, so the op is not the live state")
+        dc_value = live_dc(operating_point, name, nominal, floor)
 
         tolerance = band / 100 * dc_value
         if np.all(np.abs(current - dc_value) > tolerance):
