@@ -97,9 +97,20 @@ The trim bench (`signoff sim signoff/ztcbias.toml trim --corner C`, trim/bench.p
 
 At every corner the trimmed current lies within 0.22% of ideal, against 1%, and the trimmed drift in the 10 uA range is 76 to 89 ppm/C, against 145 to 238 ppm/C untrimmed. The steps are 0.58% to 0.77% of the current and never fall. The trim bench's own untrimmed sweep at ff_hot reads 296 ppm/C at code 71 where the drift bench reads 145 ppm/C: at ff and -40 C the solver finds two DC states of NB, 2.7 mV apart, in the two decks (doc/notes/trim-bench-second-state.md). The trimmed drift at ff_hot is 89 ppm/C in both decks' runs, and which state the chip takes from power-up at ff, -40 C is not yet settled by a transient.
 
-Fixed-seed mismatch at tt over 20 samples (`signoff sim mismatch/ztcbias.toml trim --corner tt`, mismatch/ztcbias.toml on commit a263a0f) gives the spread of the drift:
+Fixed-seed mismatch at tt over 20 samples (`signoff sim mismatch/ztcbias.toml trim --corner tt -j 3` on commit 111827a) gives the spread below. signoff prints each figure over the samples with the four outputs pooled, and its sigma. That run's configuration also held four rows of a statistic on these figures, which signoff could not reduce because the bench prints one value an output; the configuration now holds one row on the code, which only asks for the samples.
 
-DRIFT_SPREAD_TABLE
+| Figure over 20 samples at tt, four outputs pooled | Least | Greatest | Sigma |
+|---|---|---|---|
+| Trimmed code | 66 | 83 | 4.6 |
+| Drift at the trimmed code, 10 uA range | 79 ppm/C | 141 ppm/C | 16 ppm/C |
+| Drift at the trimmed code, 1 uA range | 79 ppm/C | 147 ppm/C | 17 ppm/C |
+| Drift untrimmed (code 71), 10 uA range | 79 ppm/C | 122 ppm/C | 11 ppm/C |
+| Drift untrimmed (code 71), 1 uA range | 75 ppm/C | 135 ppm/C | 12 ppm/C |
+| Trimmed current against ideal, both ranges | 0.32% | 2.77% | 0.54% |
+| Largest step between neighbouring codes | 0.61% | 0.89% | 0.08% |
+| Codes where the current does not rise | 0 | 4 | 0.9 |
+
+Mismatch moves the current mostly through the op-amp's offset and the ZTC device, not through the resistor, so trimming the resistor back to 10 uA moves the compensation away from its balance: the trimmed drift spreads wider than the untrimmed one at tt, and some samples exceed the 120 ppm/C that the trim_drift row holds at the corners. The trim error under mismatch includes each output's own mismatch, up to 1.3% sigma in the 1 uA range, which one code shared by the four outputs cannot remove. The segments of the two lowest bits are short pieces in parallel, and their mismatch lets up to four codes step down in a sample, although no step falls at any corner. The serial-load transient is a separate deck, whose mismatch draw differs from that of the DC decks, so its settling figure under mismatch (0.38% to 4.3%) compares two different samples and says nothing about the load.
 
 ## Power-down
 
