@@ -237,4 +237,6 @@ One project row misses at the sign-off corners: filter_offset, where NC sits 0.5
 
 At ff and -40 C the solver finds two DC states of NB, 2.7 mV apart, depending on the deck (the trim bench's untrimmed drift at ff_hot reads 296 ppm/C where the drift bench reads 145 ppm/C). No transient has yet shown which one the chip takes from power-up there.
 
+Under mismatch at tt the trim is not monotonic in every sample (up to four codes step down, from the short pieces of the two lowest bits), and the trimmed drift reaches 141 ppm/C in the 10 uA range, above the 120 ppm/C that trim_drift holds at the corners (see Trim). No row binds either under mismatch.
+
 Matching in the 1 uA range, where one unit sets each output, is bound by no row. A fixed-seed run of 20 samples at tt (`signoff sim signoff/ztcbias.toml match --corner tt --samples 20 --at range_level=0` on commit a263a0f) gives a sigma of each output's deviation from the four-output mean of 0.69% to 1.30%. The OUT-to-VDD capacitance of a drawn bank, which sets the supply rejection above 10 MHz, cannot be seen on the schematic bank.
