@@ -94,7 +94,7 @@ The supply rejection peaks between 89 kHz and 0.35 MHz. Without the filters the 
 
 signoff/pending holds one row, filter_offset: NC sits 0.50 mV to 1.01 mV below its source at 125 C, because the range decoders of the sinks hang on the filtered NC and their junctions leak through its 1.7 MOhm (doc/notes/bank-nc-filter-leakage.md, four attempts). It moves only cascode gates, and every drift and output row holds with it. signoff/ztcbias.toml therefore ends SIGNOFF OPEN, with every other row met and the three planted faults caught, and signoff/ztccore.toml ends SIGNOFF PASS.
 
-CROSSINGS_PARAGRAPH
+Ten further crossings of the specification's ranges are in doc/crossings.md (`make crossings` on commit a263a0f, the pd and trim benches included). Every row that binds every corner holds there except filter_offset (up to 1.60 mV at sf_cold_lv_high). The trim reaches within 0.06% to 0.26% of 10 uA at every crossing, at codes 15 to 116, and the trimmed drift is 78 to 101 ppm/C where the untrimmed drift is 81 to 218 ppm/C. The wake-up takes 2.1 us to 10.2 us, the idle current in power-down is at most 1.43 uA (fs_hot_hv_low), the supply rejection reads 2.2 to 3.6 %/V, the noise 453 to 665 ppm in the 10 uA range and 1342 to 2034 ppm in the 1 uA range, start-up takes 10.0 us to 11.6 us, and the bypass opens 27 us to 49 us after the start of the ramp. main_tt, pd_idd_tt and the drift stretch row bind tt only, so the table prints them as missed at crossings away from tt.
 
 ## Model and planted faults
 

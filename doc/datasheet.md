@@ -87,7 +87,7 @@ The model bench fits both halves of that balance at every corner. At tt (`make d
 
 ## Spread over corners
 
-The untrimmed current at 27 C and 1.8 V follows the resistor's process corner more than the transistors'. At the five corners it runs from 8.65 uA (ss, high R) to 12.78 uA (ss, low R), against 9.88 uA at tt, and at the ten crossings of doc/crossings.md from 7.96 uA (ff, high R) to 12.71 uA (fs, low R). The untrimmed spread is therefore about -20% to +28% of nominal. The model bench shows where it comes from: R0 moves from 87.8 kOhm (low R) to 117.1 kOhm (high R) while V_GSF moves by 31 mV between ss and ff. The trim covers this range.
+The untrimmed current at 27 C and 1.8 V follows the resistor's process corner more than the transistors'. At the five corners it runs from 8.65 uA (ss, high R) to 12.78 uA (ss, low R), against 9.88 uA at tt, and at the ten crossings of doc/crossings.md from 7.96 uA (ff, high R) to 12.71 uA (fs, low R). The untrimmed spread is therefore about -20% to +28% of nominal. The trim brings every corner and every crossing within 0.26% of 10 uA (codes 14 to 116). The model bench shows where it comes from: R0 moves from 87.8 kOhm (low R) to 117.1 kOhm (high R) while V_GSF moves by 31 mV between ss and ff. The trim covers this range.
 
 ## Trim
 
@@ -95,7 +95,7 @@ Seven binary res_high_po segments at the VSS end of ztc_res are each shorted by 
 
 The trim bench (`signoff sim signoff/ztcbias.toml trim --corner C`, trim/bench.py) builds the IP from its cells with the code on a source. At each corner it sweeps all 128 codes at 27 C and 1.8 V and takes the code whose mean output is nearest 10 uA, then measures that code's error in both ranges, the line regulation at codes 0, 127 and the trimmed code, the switches' on-resistance at code 127, and the drift at the trimmed code and at code 71. It then runs the whole IP with the register at 27 C and 1.8 V. The register is released from reset at 15 us, the found code is shifted in at 1 MHz from 60 us and loaded at 67 us, and two outputs in each range are compared with their DC currents at that code over the last 10 us of a 250 us record.
 
-At every corner the trimmed current lies within 0.22% of ideal, against 1%, and the trimmed drift in the 10 uA range is 76 to 89 ppm/C, against 145 to 238 ppm/C untrimmed. The steps are 0.58% to 0.77% of the current and never fall. The trim bench's own untrimmed sweep at ff_hot reads 296 ppm/C at code 71 where the drift bench reads 145 ppm/C: at ff and -40 C the solver finds two DC states of NB, 2.7 mV apart, in the two decks (doc/notes/trim-bench-second-state.md). The trimmed drift at ff_hot is 89 ppm/C in both decks' runs, and which state the chip takes from power-up at ff, -40 C is not yet settled by a transient.
+At every corner the trimmed current lies within 0.22% of ideal, against 1%, and the trimmed drift in the 10 uA range is 76 to 89 ppm/C, against 145 to 238 ppm/C untrimmed. The steps are 0.58% to 0.77% of the current and never fall. At the ten crossings of doc/crossings.md (`make crossings` on commit a263a0f) the trim lands within 0.06% to 0.26% at codes 15 to 116, the steps stay at 0.57% to 0.77%, and the trimmed drift is 78 to 101 ppm/C beside 81 to 218 ppm/C untrimmed in the drift bench. The trim bench's own untrimmed sweep at ff_hot and at ff_cold_hv_low reads 296 ppm/C at code 71 where the drift bench reads 145 ppm/C: at ff and -40 C the solver finds two DC states of NB, 2.7 mV apart, in the two decks (doc/notes/trim-bench-second-state.md). The trimmed drift at ff_hot is 89 ppm/C in both decks' runs, and which state the chip takes from power-up at ff, -40 C is not yet settled by a transient.
 
 Fixed-seed mismatch at tt over 20 samples (`signoff sim mismatch/ztcbias.toml trim --corner tt -j 3` on commit 111827a) gives the spread below. signoff prints each figure over the samples with the four outputs pooled, and its sigma. That run's configuration also held four rows of a statistic on these figures, which signoff could not reduce because the bench prints one value an output; the configuration now holds one row on the code, which only asks for the samples.
 
@@ -161,7 +161,7 @@ The outputs bias pixel columns and a column ADC, so ripple and noise on an outpu
 
 At low frequency the loop holds the rejection to a few %/V. Above the loop's crossover the op-amp's output node follows VDD, and MN turns it into a change of PG against VDD (design review, Z1). The RC filters between the reference diode and the sinks' gates (NB and NC) cut that part above their corner. Between the filters' corner and the loop's crossover the rising rejection and the falling filter leave a plateau, which sets the psrr row's figure.
 
-The filter on NB is six res_high_po segments (1.13 MOhm at tt) into three 4 pF MIM units, sized for its kT/C, and the filter on NC is nine segments into two units, each near 10 kHz at tt with the sinks' gates (an estimate from R and C). A transmission gate of LVT devices across each filter's resistor keeps the filters out of the start-up. It opens when a delay of the same kinds of parts (3.4 MOhm into 16 pF from VDD) has run, 28 us to 41 us after the start of the supply ramp at the five corners (CROSSBYPASS at the crossings), and the start-up sense SU restarts the delay whenever it goes high at full supply. On NB nothing but the bypass touches the filtered node. NC also feeds the sinks' range decoders, whose junctions leak 0.5 mV to 1 mV across its resistor at 125 C (an open item). None of these parts draws current once the bypass is open.
+The filter on NB is six res_high_po segments (1.13 MOhm at tt) into three 4 pF MIM units, sized for its kT/C, and the filter on NC is nine segments into two units, each near 10 kHz at tt with the sinks' gates (an estimate from R and C). A transmission gate of LVT devices across each filter's resistor keeps the filters out of the start-up. It opens when a delay of the same kinds of parts (3.4 MOhm into 16 pF from VDD) has run, 28 us to 41 us after the start of the supply ramp at the five corners (27 us to 49 us at the crossings), and the start-up sense SU restarts the delay whenever it goes high at full supply. On NB nothing but the bypass touches the filtered node. NC also feeds the sinks' range decoders, whose junctions leak 0.5 mV to 1 mV across its resistor at 125 C (an open item). None of these parts draws current once the bypass is open.
 
 The output's own selected units set a noise floor that no filter on NB lowers (design review, X3). Each unit (nfet_01v8, W/L = 3/3) therefore carries a res_high_po of about 43 kOhm in its source, which about halves its channel noise power, so that the 1 uA range meets its row even at the hot crossings with high R, where the untrimmed units run at 0.77 uA. The noise plot draws that share at tt as a dotted line. In the 1 uA range one unit carries the whole output, so the floor is most of the output's noise.
 
@@ -233,7 +233,7 @@ The drawn core (layout/ztc_ref.tcl):
 
 ## Open items
 
-One project row misses at the sign-off corners: filter_offset, where NC sits 0.50 mV to 1.01 mV below its source at 125 C. The range decoders of the sinks hang on the filtered NC, and their junctions leak through its 1.7 MOhm. Four attempts are recorded in signoff/pending and doc/notes/bank-nc-filter-leakage.md. The offset moves only cascode gates, and every drift and output row holds with it. CROSSINGS_OPEN
+One project row misses at the sign-off corners: filter_offset, where NC sits 0.50 mV to 1.01 mV below its source at 125 C. The range decoders of the sinks hang on the filtered NC, and their junctions leak through its 1.7 MOhm. Four attempts are recorded in signoff/pending and doc/notes/bank-nc-filter-leakage.md. The offset moves only cascode gates, and every drift and output row holds with it. At the ten crossings of doc/crossings.md it reads 0.46 mV to 1.60 mV, and every other row that binds every corner holds there.
 
 At ff and -40 C the solver finds two DC states of NB, 2.7 mV apart, depending on the deck (the trim bench's untrimmed drift at ff_hot reads 296 ppm/C where the drift bench reads 145 ppm/C). No transient has yet shown which one the chip takes from power-up there.
 
