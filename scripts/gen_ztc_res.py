@@ -28,15 +28,15 @@ FET_ATTR = ('mult=1\n'
 PORTS = ["TOP", "BOT", "VSS"] + [f"T{k}" for k in range(BITS)]
 
 REASONS = [
-    "9 x 17.73 um res_high_po at W=0.69 and the trim at code 71 (T6 T2 T1 T0 on) set 101.9 kOhm at tt, 27 C,",
+    "9 x 17.73 um res_high_po at W=0.69 and the trim at code 71 (T6 T2 T1 T0 on) set 104.1 kOhm at tt, 27 C,",
     "so 10 uA drops the ZTC device's V_GS. Heads carry no temperature coefficient, so each segment is its own",
     "instance at its drawn length. 2 x 10 um res_generic_po (+0.9e-3/K) trim the first-order coefficient.",
     "Trim at the VSS end, LSB lowest: one LSB is about 360 Ohm, 0.35% of R0, and code 0 to 127 spans 1.25 to 0.80 R0.",
-    "Each segment is 2^k LSB plus one switch's on-resistance at tt (about 10 Ohm), so the weights stay binary",
+    "Each segment is 2^k LSB plus one switch's on-resistance at tt (about 10 Ohm as sized; the trim bench reads 88 Ohm for all seven), so the weights stay binary",
     "with the switch on. Bits 0 and 1 are pieces in parallel, because a single piece is at least 0.5 um (754 Ohm).",
 ]
-SWITCH_REASON = ("W=60 um in 6 fingers at L=0.15: 18 Ohm at ss, 125 C, 1.62 V, so seven in series stay "
-                 "under 150 Ohm; T<k> high shorts segment k")
+SWITCH_REASON = ("W=60 um in 6 fingers at L=0.15: about 19 Ohm at ss, 125 C, 1.62 V, so seven in series stay "
+                 "under 150 Ohm (136 Ohm in the trim bench); T<k> high shorts segment k")
 
 
 def header():

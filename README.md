@@ -135,7 +135,7 @@ The logic bench (scripts/logic_bench.py) runs two Icarus testbenches against a r
 
 In ngspice the register is its synthesised netlist (scripts/gen_trim_spice.py, `make trim`, also run by `make netlists`): an XSPICE model of each cell from spice/ztc_trim_cells.spice between input and output bridges, and a transistor-level copy of the kit's sky130_fd_sc_hd__buf_2 on every output. The power-down bench runs the same netlist on copies of the kit's transistor-level cells (build/logic/ztc_trim_kit.spice), so that the register's leakage counts in the idle current. XSPICE evaluates the flops' set and reset at the operating point, so .op and .dc sweeps read the reset code with RSTN low. benches/trim_shift.sp shows it at tt: code 71 at the operating point and over -40 C to 125 C, code 42 shifted in at 50 MHz, and edges of 319 ps (rise) and 139 ps (fall, 10% to 90%) at switch gates of 40 fF each.
 
-The register in ztcbias changed no figure of the outputs, drift and noise benches at tt by more than 3e-7 of its value. It made the DC sweeps faster: with the event-driven instances in the circuit, fewer sweep points fell back to gmin stepping (6 against 262 in the outputs bench, 7 against 70 in the drift bench), and the benches took 12 s and 12 s against 250 s and 65 s without it. The noise bench took 16 s against 13 s, and the startup bench, a transient in which ngspice lowers trtol to 1 for the XSPICE instances, 16.5 s against 14.2 s with the same figures.
+The register in ztcbias changed no figure of the outputs, drift and noise benches at tt by more than 3e-7 of its value (`signoff sim` at tt on commit 0b18538, which added it, against the same benches without it). It made the DC sweeps faster: with the event-driven instances in the circuit, fewer sweep points fell back to gmin stepping (6 against 262 in the outputs bench, 7 against 70 in the drift bench), and the benches took 12 s and 12 s against 250 s and 65 s without it. The noise bench took 16 s against 13 s, and the startup bench, a transient in which ngspice lowers trtol to 1 for the XSPICE instances, 16.5 s against 14.2 s with the same figures.
 
 ## Layout
 

@@ -91,7 +91,7 @@ The untrimmed current at 27 C and 1.8 V follows the resistor's process corner mo
 
 ## Trim
 
-Seven binary res_high_po segments at the VSS end of ztc_res are each shorted by an nfet_01v8 switch (W/L = 60/0.15) whose gate is a bit of the trim register. Code 0 puts every segment in series and gives 1.25 times the nominal resistor R0, and code 127 shorts them all and gives 0.80 R0. A rising code lowers the resistor, so the current rises with the code, roughly as R to the power -1.35. Each segment is 2^k steps of about 360 Ohm (0.35% of R0) plus one switch's on-resistance at tt, so the weights stay binary with the switches in. The reset code 71 gives R0 at tt and 27 C within 0.004% (101 850 Ohm against 101 855 Ohm with 10 uA forced in), so every locked row runs untrimmed. The segments are res_high_po, like the body they replace, so the resistor pair keeps its coefficient at every code.
+Seven binary res_high_po segments at the VSS end of ztc_res are each shorted by an nfet_01v8 switch (W/L = 60/0.15) whose gate is a bit of the trim register. Code 0 puts every segment in series and gives 1.25 times the nominal resistor R0, and code 127 shorts them all and gives 0.80 R0. A rising code lowers the resistor, so the current rises with the code, roughly as R to the power -1.35. Each segment is 2^k steps of about 360 Ohm (0.35% of R0) plus one switch's on-resistance at tt, so the weights stay binary with the switches in. The reset code 71 gives R0 at tt and 27 C within 0.01% (104 099 Ohm against 104 108 Ohm for the resistor before the trim, from one ngspice op of each with 10 uA forced in, on the kit models that signoff uses at tt), so every locked row runs untrimmed. From -40 C to 125 C the resistor rises by 9.02% at code 71 against 9.07% before the trim. The segments are res_high_po, like the body they replace, so the resistor pair keeps its coefficient at every code.
 
 The trim bench (`signoff sim signoff/ztcbias.toml trim --corner C`, trim/bench.py) builds the IP from its cells with the code on a source. At each corner it sweeps all 128 codes at 27 C and 1.8 V and takes the code whose mean output is nearest 10 uA, then measures that code's error in both ranges, the line regulation at codes 0, 127 and the trimmed code, the switches' on-resistance at code 127, and the drift at the trimmed code and at code 71. It then runs the whole IP with the register at 27 C and 1.8 V. The register is released from reset at 15 us, the found code is shifted in at 1 MHz from 60 us and loaded at 67 us, and two outputs in each range are compared with their DC currents at that code over the last 10 us of a 250 us record.
 
