@@ -1,5 +1,5 @@
 CELLS := ztc_opamp ztc_res ztc_core ztc_bias ztc_sink
-BENCHES := outputs drift line supply match loop startup release step margins range_step psrr noise pd trim logic flow
+BENCHES := outputs drift line supply match loop startup release step margins range_step psrr noise pd cycle trim logic flow
 CONFIG := signoff/ztcbias.toml
 PYTHON ?= python3
 BUILD := build

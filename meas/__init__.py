@@ -134,3 +134,35 @@ def live_dc(operating_point, name, nominal, floor):
             f"{operating_point.path}: DC value of {name!r} is {value:g} A, below "
             f"{floor:g} x {nominal:g} A, so the op is not the live state")
     return value
+
+
+def settle_from(record, dc, start, band, event, cause):
+    """Time from start until every output stays within band % of its DC value. Each output must
+    be outside that band at start, otherwise the cause named did not turn it off."""
+    time = record.scale
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{record.path}: time runs backwards")
+    if not time[0] < start < time[-1]:
+        raise MeasurementError(
+            f"{record.path}: {event} at {start:g} s, outside the record ({time[0]:g} s to "
+            f"{time[-1]:g} s)")
+    later = time > start
+    settled = []
+    for name, current in record.real_columns().items():
+        if name not in dc:
+            raise MeasurementError(f"{record.path}: column {name!r} has no DC value")
+        tolerance = band / 100 * dc[name]
+        before = float(np.interp(start, time, current))
+        if abs(before - dc[name]) <= tolerance:
+            raise MeasurementError(
+                f"{record.path}: {name!r} reads {before:g} A when {event}, within {band:g} % of "
+                f"its DC value {dc[name]:g} A, so {cause} did not turn it off")
+        window_time = np.concatenate(([start], time[later]))
+        window = np.concatenate(([before], current[later]))
+        entry = entry_time(window_time, window, dc[name], tolerance)
+        if entry is None:
+            raise MeasurementError(
+                f"{record.path}: last sample of {name!r} is {current[-1]:g} A, more than "
+                f"{band:g} % from its DC value {dc[name]:g} A, so the IP did not wake")
+        settled.append(entry - start)
+    return max(settled)

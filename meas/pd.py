@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from . import MeasurementError, entry_time, live_dc, positive_float, read, run
+from . import MeasurementError, live_dc, positive_float, read, run, settle_from
 
 
 def dc_values(operating_point, names, nominal, floor):
@@ -20,33 +20,8 @@ def check_time(record):
 
 
 def wake_time(record, dc, fall, band):
-    """Time from fall until every output stays within band % of its DC value. Each output must be
-    outside that band when PD falls, otherwise power-down did not turn it off."""
-    time = check_time(record)
-    if not time[0] < fall < time[-1]:
-        raise MeasurementError(
-            f"{record.path}: PD falls at {fall:g} s, outside the record ({time[0]:g} s to "
-            f"{time[-1]:g} s)")
-    later = time > fall
-    wakes = []
-    for name, current in record.real_columns().items():
-        if name not in dc:
-            raise MeasurementError(f"{record.path}: column {name!r} has no DC value")
-        tolerance = band / 100 * dc[name]
-        before = float(np.interp(fall, time, current))
-        if abs(before - dc[name]) <= tolerance:
-            raise MeasurementError(
-                f"{record.path}: {name!r} reads {before:g} A when PD falls, within {band:g} % of "
-                f"its DC value {dc[name]:g} A, so power-down did not turn it off")
-        window_time = np.concatenate(([fall], time[later]))
-        window = np.concatenate(([before], current[later]))
-        entry = entry_time(window_time, window, dc[name], tolerance)
-        if entry is None:
-            raise MeasurementError(
-                f"{record.path}: last sample of {name!r} is {current[-1]:g} A, more than "
-                f"{band:g} % from its DC value {dc[name]:g} A, so the IP did not wake")
-        wakes.append(entry - fall)
-    return max(wakes)
+    """Time from fall until every output stays within band % of its DC value."""
+    return settle_from(record, dc, fall, band, "PD falls", "power-down")
 
 
 def end_deviation(record, dc, tail):

@@ -3,11 +3,13 @@ import sys
 
 import numpy as np
 
-from . import MeasurementError, entry_time, live_dc, positive_float, read, run
+from . import (MeasurementError, entry_time, figure_name, live_dc, positive_float, read, run,
+               settle_from)
 
 
-def settle_time(transient, operating_point, band, nominal, floor):
-    """Time from t = 0 after which every output stays within +-band % of its DC value."""
+def settle_time(transient, operating_point, band, nominal, floor, again=None):
+    """Time from t = 0 after which every output stays within +-band % of its DC value, or from
+    again, when the supply ramps up for the second time, after which every output must be off."""
     outputs = transient.real_columns()
     if set(operating_point.real_columns()) != set(outputs):
         raise MeasurementError(
@@ -18,6 +20,11 @@ def settle_time(transient, operating_point, band, nominal, floor):
         raise MeasurementError(f"{transient.path}: record starts at {time[0]:g} s, not at 0")
     if np.any(np.diff(time) < 0):
         raise MeasurementError(f"{transient.path}: time runs backwards")
+
+    if again is not None:
+        dc = {name: live_dc(operating_point, name, nominal, floor) for name in outputs}
+        return settle_from(transient, dc, again, band, "the supply ramps up again",
+                           "the supply cycle")
 
     settled = []
     for name, current in outputs.items():
@@ -65,17 +72,18 @@ def hold_rise(transient, operating_point, start, end, factor):
 def measure(arguments):
     transient, operating_point = read(arguments.tranfile), read(arguments.opfile)
     seconds = settle_time(transient, operating_point,
-                          arguments.band, arguments.nominal, arguments.floor)
+                          arguments.band, arguments.nominal, arguments.floor, arguments.again)
     if arguments.hold is not None:
         hold_rise(transient, operating_point, *arguments.hold, arguments.rise)
-    return [("settle_us", seconds * 1e6)]
+    return [(arguments.figure, seconds * 1e6)]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m meas.settle",
-        description="Settling time of every output against the live DC solution, after start-up "
-                    "or after a hold that must have disturbed every output.")
+        description="Settling time of every output against the live DC solution, after start-up, "
+                    "after a second supply ramp, or after a hold that must have disturbed every "
+                    "output.")
     parser.add_argument("tranfile", help="transient from the start of the supply ramp at t = 0")
     parser.add_argument("opfile", help="op of the same circuit, corner and supply")
     parser.add_argument("--band", type=positive_float, required=True,
@@ -90,6 +98,11 @@ def main(argv=None):
     parser.add_argument("--rise", type=positive_float, metavar="FACTOR",
                         help="each output must reach FACTOR times its DC value inside the hold "
                              "window")
+    parser.add_argument("--again", type=positive_float, metavar="TIME",
+                        help="time in s at which the supply starts its second ramp; the figure is "
+                             "counted from there")
+    parser.add_argument("--figure", type=figure_name, default="settle_us",
+                        help="name of the printed figure")
     arguments = parser.parse_args(argv)
     if (arguments.hold is None) != (arguments.rise is None):
         parser.error("--hold and --rise go together")

@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "crossings/ztcbias.toml"
-BENCHES = ["outputs", "drift", "line", "loop", "startup", "margins", "release", "psrr", "noise", "pd", "trim"]
+BENCHES = ["outputs", "drift", "line", "loop", "startup", "margins", "release", "psrr", "noise", "pd", "cycle", "trim"]
 DOC = Path("doc/crossings.md")
 HEADER = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---" * 8 + "|"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

@@ -14,7 +14,8 @@ P = dict(
     cnb=3, cnc=2,          # filter MIM units on NB and NC
     wf=0.35, lf=200,       # filter res_high_po segment
     nfb=6, nfc=9,          # filter segments in series on NB and NC
-    nd=18, cd=4,           # delay segments (as the filter's) and MIM units
+    nd=18, cd=2,           # delay segments (as the filter's) and MIM units
+    nu=10, cuu=2,          # ramp sense segments and MIM units
     wbn=1, wbp=1,          # bypass transmission gates
     rsw=50, wsw=0.35,      # res_high_po feeding the gate-line switches
     wl=0.42, ll=2,         # fall limiter of the gate lines
@@ -181,10 +182,10 @@ def bias():
 
     s.text('BYPASS RELEASE DELAY', 0, row + 200, 0.4)
     s.text('DLY charges from VDD through segments and MIM units of the filter kinds, so the delay tracks the '
-           'filter over corners. The bypass opens when DLY passes the threshold of MIP2 and MIN2. SU rises only a '
-           'few hundred millivolts during a supply ramp, so the delay runs from the start of the ramp, and MDR '
-           'restarts it whenever SU goes high at full supply. MDP completes the edge and holds DLY at VDD, so that '
-           'neither the delay resistor nor MIP2 and MIN2 carry current once the bypass is open. The delay must outlast the recovery of the core '
+           'filter over corners. The bypass opens when DLY passes the threshold of MIP2 and MIN2. The ramp sense '
+           'below holds DLY at VSS through every supply ramp, and MDR restarts the delay whenever SU goes high at '
+           'full supply. MDP completes the edge and holds DLY at VDD, so that neither the delay resistor nor MIP2 '
+           'and MIN2 carry current once the bypass is open. The delay must outlast the recovery of the core '
            'from PG held low during start-up, not only its settling.',
            0, row + 240, 0.2)
     row += 400
@@ -205,16 +206,41 @@ def bias():
     s.fet('MIP3', 'pfet_01v8', 800, row, 0.42, 0.15, 'BYPB', 'BYP', 'VDD', 'VDD', 'inverter, minimum L')
     s.fet('MIN3', 'nfet_01v8', 1200, row, 0.42, 0.15, 'BYPB', 'BYP', 'VSS', 'VSS', 'inverter, minimum L')
 
+    s.text('RAMP SENSE', 0, row + 200, 0.4)
+    s.text('Nothing discharges DLY while VDD is off, so it keeps 0.4 V to 0.75 V, which MIP2 and MIN2 read as '
+           'a run-out delay at low supply, and MDP would then latch it. A supply ramp lifts UP through CU0 and '
+           'CU1 against the bleed (15 us at tt, 1.1 V to 1.6 V after a 10 us ramp), and MUC holds DLY at VSS '
+           'until UP falls back through the threshold of MIP4 and MIN4, so every ramp starts the delay from VSS. '
+           'UP drives MUC through two inverters, because its slow tail would hold MUC in weak inversion for tens '
+           'of us at 125 C. A slow ramp does not lift UP, and then the delay runs from the start of the ramp.',
+           0, row + 240, 0.2)
+    row += 400
+    for k in range(P['cuu']):
+        s.mim('CU%d' % k, 400 * k, row, 'UP', 'VDD', P['cu'], '8 pF with the bleed sets 15 us' if k == 0 else 'MIM unit')
+    taps = ['UP'] + ['UP%d' % k for k in range(1, P['nu'])] + ['VSS']
+    for k in range(P['nu']):
+        s.res_hpo('RU%d' % k, 400 * (P['cuu'] + k), row, taps[k], taps[k + 1], P['wf'], P['lf'],
+                  'bleed segment, as RFB0' if k == 0 else 'bleed segment')
+    row += 250
+    s.fet('MIP4', 'pfet_01v8', 0, row, 0.42, 1, 'UPB', 'UP', 'VDD', 'VDD', 'L=1 limits the current while UP crosses')
+    s.fet('MIN4', 'nfet_01v8', 400, row, 0.42, 1, 'UPB', 'UP', 'VSS', 'VSS', 'L=1 limits the current while UP crosses')
+    s.fet('MIP5', 'pfet_01v8', 800, row, 0.42, 0.15, 'CLR', 'UPB', 'VDD', 'VDD', 'inverter, minimum L')
+    s.fet('MIN5', 'nfet_01v8', 1200, row, 0.42, 0.15, 'CLR', 'UPB', 'VSS', 'VSS', 'inverter, minimum L')
+    s.fet('MUC', 'nfet_01v8', 1600, row, 1, 0.5, 'DLY', 'CLR', 'VSS', 'VSS', 'beats MDP at 1 V of supply')
+    s.fet('MUK', 'nfet_01v8', 2000, row, 0.42, 0.5, 'UP', 'VSS', 'VSS', 'VSS', 'junction only, holds UP above -0.9 V as VDD falls')
+
     s.text('WIRE LOADS', 0, row + 200, 0.4)
     row += 350
     loads = [('DREF', 6, 'ten drains, 60 um'), ('YCAS', 3, '30 um'), ('NBD', 3, '30 um'), ('NCD', 3, '30 um'),
              ('SU', 1, 'MDR gate, 10 um'), ('DLY', 2, '20 um'), ('BYP', 3, 'three gates, 30 um'),
-             ('BYPB', 3, 'three gates, 30 um')]
+             ('BYPB', 3, 'three gates, 30 um'), ('UP', 1, 'two gates, 10 um'), ('UPB', 1, 'abutted'),
+             ('CLR', 1, 'abutted')]
     loads += [('YCAS%d' % k, 1, 'abutted') for k in range(1, P['nb'])]
     loads += [('YCASR', 2, 'five heads, 20 um')] + [('SR%d' % k, 1, 'abutted') for k in range(10)]
     loads += [('NBF%d' % k, 1, 'abutted') for k in range(1, P['nfb'])]
     loads += [('NCF%d' % k, 1, 'abutted') for k in range(1, P['nfc'])]
     loads += [('DLY%d' % k, 1, 'abutted') for k in range(1, P['nd'])]
+    loads += [('UP%d' % k, 1, 'abutted') for k in range(1, P['nu'])]
     for i, (net, ff, why) in enumerate(loads):
         s.wire_cap(net, 400 * (i % 10), row + 250 * (i // 10), ff, why)
 

@@ -154,3 +154,51 @@ def test_hold_and_rise_go_together(tmp_path, options):
     with pytest.raises(SystemExit) as stop:
         settle.main(records(tmp_path, (RELEASE,), (10e-6,)) + OPTIONS + options)
     assert stop.value.code == 2
+
+
+# SECOND RAMP
+
+AGAIN = ["--again", "20e-6", "--figure", "cycle_us"]
+# live from the first ramp, off from 15 us, back in the 5 % band at 26 us or 29.5 us
+CYCLE_FAST = corners((0, 0), (2, 0), (8, 10), (15, 10), (16, 0), (20, 0), (26, 9.5), (40, 10))
+CYCLE_SLOW = corners((0, 0), (2, 0), (8, 10), (15, 10), (16, 0), (20, 0), (29.5, 9.5), (40, 10))
+
+
+def run_again(tmp_path, capsys, transient, options=AGAIN):
+    status = settle.main(records(tmp_path, transient, (10e-6,) * len(transient)) + OPTIONS
+                         + options)
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+@pytest.mark.parametrize("transient", [(CYCLE_FAST, CYCLE_SLOW), (CYCLE_SLOW, CYCLE_FAST)])
+def test_second_ramp_counts_from_its_start(tmp_path, capsys, transient):
+    status, out, _ = run_again(tmp_path, capsys, transient)
+    assert status == 0
+    assert out.startswith("cycle_us = ")
+    assert float(out.split(" = ")[1]) == pytest.approx(9.5, rel=1e-5)
+
+
+def test_output_still_on_at_second_ramp_fails(tmp_path, capsys):
+    status, out, err = run_again(tmp_path, capsys, (CYCLE_FAST, PROMPT))
+    assert status == 2 and out == ""
+    assert "'i(vam1)' reads 1e-05 A when the supply ramps up again" in err
+    assert "the supply cycle did not turn it off" in err
+
+
+def test_output_dead_after_second_ramp_fails(tmp_path, capsys):
+    dead = corners((0, 0), (2, 0), (8, 10), (15, 10), (16, 0), (40, 0.001))
+    status, out, err = run_again(tmp_path, capsys, (CYCLE_FAST, dead))
+    assert status == 2 and out == "" and "did not wake" in err
+
+
+def test_second_ramp_outside_record_fails(tmp_path, capsys):
+    status, out, err = run_again(tmp_path, capsys, (CYCLE_FAST,), ["--again", "45e-6"])
+    assert status == 2 and out == "" and "outside the record" in err
+
+
+@pytest.mark.parametrize("name", ["9us", "cycle-us", ""])
+def test_figure_needs_a_name(tmp_path, name):
+    with pytest.raises(SystemExit) as stop:
+        settle.main(records(tmp_path, (PROMPT,), (10e-6,)) + OPTIONS + ["--figure", name])
+    assert stop.value.code == 2
