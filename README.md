@@ -74,7 +74,7 @@ Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `si
 | Output noise over 1 kHz to 10 MHz, 10 uA range, estimate from .noise (project row) | 1000 ppm | 535 | 522 | 535 | 437 | 508 |
 | The same, 1 uA range (project row) | 2500 ppm | 1610 | 1573 | 1608 | 1289 | 1522 |
 | Overshoot after a 2% current step into R (project row) | 13% | 0 | 0.001% | 0 | 2.5% | 1.2% |
-| Peak disturbance of the other outputs when RANGE0 toggles (project row) | 1% | 0.53% | 0.55% | 0.45% | 0.56% | 0.43% |
+| Peak disturbance of the other outputs in the 10 uA range when RANGE0 toggles with 1 ns edges (project row) | 1% | 0.53% | 0.55% | 0.45% | 0.56% | 0.43% |
 | Time until the other outputs are back within 0.5% (project row) | 1 us | 5 ns | 8 ns | 0 | 6 ns | 0 |
 | V(NB) - V(NBD) and V(NC) - V(NCD) at 125 C, the larger (project row, open) | 50 uV | 746 uV | 649 uV | 1010 uV | 495 uV | 495 uV |
 | Supply current in power-down (project rows) | 100 nA at tt, 2 uA | 2.5 nA | 0.68 nA | 1241 nA | 0.68 nA | 38 nA |
@@ -90,7 +90,7 @@ Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `si
 
 The register's rows hold at one corner: no mismatch and no unknown output in the logic bench, 4.61 ns of setup slack and 0.25 ns of hold slack at 50 MHz after the stock flow, and no routing or antenna violation. No trimmed code steps down, and no output moves outside its way from the old to the new current after a load. The drawn cells pass DRC and LVS, and their areas are 2794 um2 (ztc_core), 2292 um2 (ztc_res, with the trim) and 5780 um2 (ztc_opamp). The loop crosses over at 0.73 MHz (ss_hot_lv_low) to 1.6 MHz (tt).
 
-The supply rejection peaks between 89 kHz and 0.35 MHz. Without the filters the same benches read 262 to 437 %/V near 3 MHz and 1512 to 1656 ppm of noise at 10 uA (doc/notes/bank-supply-ripple-and-noise.md). An output's own selected units, with their source resistors, make 86% to 90% of its noise power in the 10 uA range and about 99% in the 1 uA range. The bypass of the filters opens 28 us to 41 us after the start of the supply ramp (startup bench), once the outputs have settled. The filters, the bypass and its delay draw no current once the bypass is open. A range change leaves a tail of a few tenths of a percent on the other outputs that decays with the filter's time constant.
+The supply rejection peaks between 89 kHz and 0.35 MHz. Without the filters the same benches read 262 to 437 %/V near 3 MHz and 1512 to 1656 ppm of noise at 10 uA (doc/notes/bank-supply-ripple-and-noise.md). An output's own selected units, with their source resistors, make 86% to 90% of its noise power in the 10 uA range and about 99% in the 1 uA range. The bypass of the filters opens 28 us to 41 us after the start of the supply ramp (startup bench), once the outputs have settled. The filters, the bypass and its delay draw no current once the bypass is open. A range change leaves a tail of a few tenths of a percent on the other outputs that decays with the filter's time constant. Outputs in the 1 uA range, and every output when the RANGE edge is slow (100 ns), are disturbed by more than 1%.
 
 signoff/pending holds one row, filter_offset: NC sits 0.50 mV to 1.01 mV below its source at 125 C, because the range decoders of the sinks hang on the filtered NC and their junctions leak through its 1.7 MOhm (doc/notes/bank-nc-filter-leakage.md, four attempts). It moves only cascode gates, and every drift and output row holds with it. signoff/ztcbias.toml therefore ends SIGNOFF OPEN, with every other row met and the three planted faults caught, and signoff/ztccore.toml ends SIGNOFF PASS.
 

@@ -54,7 +54,7 @@ Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `si
 | Output noise over 1 kHz to 10 MHz, 10 uA range (project row) | 1000 ppm | 535 | 522 | 535 | 437 | 508 | .noise, extracted core |
 | The same, 1 uA range (project row) | 2500 ppm | 1610 | 1573 | 1608 | 1289 | 1522 | .noise, extracted core |
 | Overshoot after a 2% current step into R (project row) | 13% | 0 | 0.001% | 0 | 2.5% | 1.2% | extracted core |
-| Peak disturbance of the other outputs when RANGE0 toggles (project row) | 1% | 0.53% | 0.55% | 0.45% | 0.56% | 0.43% | extracted core |
+| Peak disturbance of the other outputs in the 10 uA range when RANGE0 toggles with 1 ns edges (project row) | 1% | 0.53% | 0.55% | 0.45% | 0.56% | 0.43% | extracted core |
 | Time until the other outputs are back within 0.5% (project row) | 1 us | 5 ns | 8 ns | 0 | 6 ns | 0 | extracted core |
 | Larger of V(NB) - V(NBD) and V(NC) - V(NCD) at 125 C (project row, open) | 50 uV | 746 uV | 649 uV | 1010 uV | 495 uV | 495 uV | extracted core |
 | Supply current in power-down, from the transient (project rows) | 100 nA at tt, 2 uA | 2.5 nA | 0.68 nA | 1241 nA | 0.68 nA | 38 nA | extracted core, register at transistor level |
@@ -75,7 +75,7 @@ Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `si
 | Model against circuit, largest difference over -40 C to 125 C | 2% at tt | 0.46% | 0.44% | 0.43% | 0.32% | 0.32% | model and extracted core |
 | Drift, 10 uA range, from the model | none | 92 | 143 | 164 | 246 | 246 | model |
 
-The model rows away from tt come from the runs of `make datasheet` on commit 111827a (`signoff sim signoff/ztcbias.toml model --corner C`), which simulate the same design as a263a0f. `signoff run` binds the model at tt only. The rows of the register's logic and flow hold at one corner: no mismatch and no unknown output in the logic bench, setup slack 4.61 ns and hold slack 0.25 ns at 50 MHz, and no routing or antenna violation (see Trim register below). The noise figures are estimates from .noise, because ngspice's devices make no noise in a transient. The line regulation at code 127 exceeds the specification's 3 %/V at four corners, where code 127 sets 15.9 uA to 17.2 uA and leaves the mirror no room at 1.62 V. No corner trims near that code, and the line rows hold at the trimmed code.
+The model rows away from tt come from the runs of `make datasheet` on commit 111827a (`signoff sim signoff/ztcbias.toml model --corner C`), which simulate the same design as a263a0f. `signoff run` binds the model at tt only. The rows of the register's logic and flow hold at one corner: no mismatch and no unknown output in the logic bench, setup slack 4.61 ns and hold slack 0.25 ns at 50 MHz, and no routing or antenna violation (see Trim register below). The noise figures are estimates from .noise, because ngspice's devices make no noise in a transient. Outputs in the 1 uA range, and every output when the RANGE edge is slow (100 ns), are disturbed by more than 1% by a range change. The line regulation at code 127 exceeds the specification's 3 %/V at four corners, where code 127 sets 15.9 uA to 17.2 uA and leaves the mirror no room at 1.62 V. No corner trims near that code, and the line rows hold at the trimmed code.
 
 The drawn cells pass DRC and LVS, and signoff/ztccore.toml holds the core's own phase margin (82.9 to 87.1 degrees on the drawn cells alone). Their areas are 2794 um2 (ztc_core), 2292 um2 (ztc_res, with the trim) and 5780 um2 (ztc_opamp). Ten further crossings of the specification's ranges are in doc/crossings.md (`make crossings`, extracted core).
 
