@@ -454,3 +454,9 @@ the filters, power-down and the trim among them.
        untrimmed.
      - logic bench (reset value); trim bench at every corner and at every
        crossing of doc/crossings.md (trim_error, trim_step)
+   * - C1
+     - DLY keeps up to 0.75 V through a short power cycle, so the bypass
+       stays open through the next start-up (103 us at ss_cold).
+     - serious
+     - A ramp sense holds DLY at VSS through each supply ramp.
+     - cycle bench at every corner

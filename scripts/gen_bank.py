@@ -212,7 +212,8 @@ def bias():
            'CU1 against the bleed (15 us at tt, 1.1 V to 1.6 V after a 10 us ramp), and MUC holds DLY at VSS '
            'until UP falls back through the threshold of MIP4 and MIN4, so every ramp starts the delay from VSS. '
            'UP drives MUC through two inverters, because its slow tail would hold MUC in weak inversion for tens '
-           'of us at 125 C. A slow ramp does not lift UP, and then the delay runs from the start of the ramp.',
+           'of us at 125 C. A slower ramp lifts UP less, but the inverter\'s threshold falls with VDD, so the clear still '
+           'acts early in a ramp of 100 us.',
            0, row + 240, 0.2)
     row += 400
     for k in range(P['cuu']):

@@ -23,7 +23,7 @@ The textbook form holds the device at its ZTC current and cancels the resistor p
 
 The op-amp does not drive PG itself. Its second stage drives an nfet_01v8 (MN) that sinks the current of four diode-connected mirror units on PG (the master), so PG sits one unit's gate drive below VDD and no op-amp device shares that small room at 125 C with fast or slow PMOS. The input pair is degenerated with res_high_po, because the loads need more current than the pair's transconductance may have. The op-amp takes its bias from a fixed pull-up in ztc_core (MBF, 2.9 uA at tt), never from the mirror on PG.
 
-Above the loop's crossover the op-amp's output node follows VDD, so the core's output leg carries supply ripple, and the op-amp's noise near the crossover arrives with it. Both reach the outputs through the sinks' gate lines. ztc_bias therefore feeds NB and NC through RC low-passes of res_high_po and MIM to VSS (1.13 MOhm and 12 pF of MIM on NB, 1.7 MOhm and 8 pF on NC, each near 10 kHz at tt with the sinks' gates by estimate from R and C), with the corner set from the rejection curve: between the loop's gain corner and its crossover the unfiltered rejection rises as fast as a first-order filter falls, so the filtered peak stays near the unfiltered value at the filter's corner. The capacitor on NB is sized for its kT/C. What remains of an output's noise is its own selected units' channel noise, which no filter removes. Each 1 uA unit (nfet_01v8, W/L = 3/3) therefore carries a res_high_po of about 43 kOhm in its source, which about halves its channel noise power at the hot crossings with high R, where the untrimmed units run at 0.77 uA. The unit is wide enough that its lower V_GS gives the source drop back, so NB, which is also the core's IOUT, stays where the core's output leg needs it. A transmission gate across each filter's resistor keeps the filters out of the start-up. It opens after a delay built from the filter's own kinds of resistor and capacitor, so that it tracks the filters over corners, and the delay restarts whenever the start-up sense SU of ztc_core goes high at full supply. On NB nothing but the bypass touches the filtered node, so almost no leakage flows through the filter's resistor. NC also feeds the range decoders of the sinks, whose junction leakage at 125 C drops 0.5 mV to 1 mV across its resistor (an open item, see Results).
+Above the loop's crossover the op-amp's output node follows VDD, so the core's output leg carries supply ripple, and the op-amp's noise near the crossover arrives with it. Both reach the outputs through the sinks' gate lines. ztc_bias therefore feeds NB and NC through RC low-passes of res_high_po and MIM to VSS (1.13 MOhm and 12 pF of MIM on NB, 1.7 MOhm and 8 pF on NC, each near 10 kHz at tt with the sinks' gates by estimate from R and C), with the corner set from the rejection curve: between the loop's gain corner and its crossover the unfiltered rejection rises as fast as a first-order filter falls, so the filtered peak stays near the unfiltered value at the filter's corner. The capacitor on NB is sized for its kT/C. What remains of an output's noise is its own selected units' channel noise, which no filter removes. Each 1 uA unit (nfet_01v8, W/L = 3/3) therefore carries a res_high_po of about 43 kOhm in its source, which about halves its channel noise power at the hot crossings with high R, where the untrimmed units run at 0.77 uA. The unit is wide enough that its lower V_GS gives the source drop back, so NB, which is also the core's IOUT, stays where the core's output leg needs it. A transmission gate across each filter's resistor keeps the filters out of the start-up. It opens after a delay built from the filter's own kinds of resistor and capacitor, so that it tracks the filters over corners, and the delay restarts whenever the start-up sense SU of ztc_core goes high at full supply. Nothing discharges the delay's capacitor while the supply is off, so a ramp sense (MIM from VDD with a res_high_po bleed) holds it at VSS through every supply ramp, and the delay starts from VSS after a power cycle too. On NB nothing but the bypass touches the filtered node, so almost no leakage flows through the filter's resistor. NC also feeds the range decoders of the sinks, whose junction leakage at 125 C drops 0.5 mV to 1 mV across its resistor (an open item, see Results).
 
 ## Blocks and pins
 
@@ -32,7 +32,7 @@ Above the loop's crossover the op-amp's output node follows VDD, so the core's o
 | ztc_opamp | xschem, drawn | two-stage Miller op-amp, nfet_01v8_lvt pair degenerated with res_high_po, pfet_01v8_lvt loads, MIM Miller capacitor with nulling resistor, output device MN, power-down switches and the pull-down of stage1 on wake |
 | ztc_res | xschem (written by scripts/gen_ztc_res.py), drawn | resistor pair drawn segment by segment, seven-bit trim of res_high_po segments at the VSS end with an nfet_01v8 switch across each, end dummies |
 | ztc_core | xschem, drawn | ZTC device, pfet_01v8_lvt mirror with its diode master, start-up with its sense SU brought out, output-leg drop resistor, op-amp bias floor, power-down switches |
-| ztc_bias | xschem (written by scripts/gen_bank.py) | ten-unit reference diode with cascode, NC replica, RC filters on NB and NC with their bypass and its release delay, power-down pull-downs on the source side of the filters |
+| ztc_bias | xschem (written by scripts/gen_bank.py) | ten-unit reference diode with cascode, NC replica, RC filters on NB and NC with their bypass, its release delay and the delay's ramp sense, power-down pull-downs on the source side of the filters |
 | ztc_sink | xschem (written by scripts/gen_bank.py) | ten source-degenerated units with cascodes, nine steered between OUT and a dump, range decoder, power-down switches |
 | ztc_ref | spice/ztc_ref.spice | ztc_core, ztc_res, ztc_opamp |
 | ztc_trim | rtl/ztc_trim.sv, synthesised | seven-bit serial trim register |
@@ -50,7 +50,7 @@ Above the loop's crossover the op-amp's output node follows VDD, so the core's o
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `signoff run signoff/ztccore.toml` on commit a263a0f. doc/datasheet.md gives the same figures with their curves and the model's agreement away from tt. ztc_core, ztc_res and ztc_opamp are simulated from their extracted layouts and ztc_bias and ztc_sink from their schematics with junction areas and estimated wire loads; signoff calls that mixed view "schematic" because the bank is not drawn. The five corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C), ff_hot (ff, 125 C, 1.98 V, low R and C) and two crossings kept as corners: ss_cold_lv_low and ss_hot_lv_low (ss, low R and C, 1.62 V, at -40 C and 125 C). The specification's rows run untrimmed, at the reset code 71.
+Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `signoff run signoff/ztccore.toml` on commit 1f12b56. doc/datasheet.md gives the same figures with their curves and the model's agreement away from tt. ztc_core, ztc_res and ztc_opamp are simulated from their extracted layouts and ztc_bias and ztc_sink from their schematics with junction areas and estimated wire loads; signoff calls that mixed view "schematic" because the bank is not drawn. The five corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C), ff_hot (ff, 125 C, 1.98 V, low R and C) and two crossings kept as corners: ss_cold_lv_low and ss_hot_lv_low (ss, low R and C, 1.62 V, at -40 C and 125 C). The specification's rows run untrimmed, at the reset code 71.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lv_low | ss_hot_lv_low |
 |---|---|---|---|---|---|---|
@@ -63,10 +63,12 @@ Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `si
 | Line regulation, 1.62 V to 1.98 V | 3 %/V | 0.29 | 0.53 | 0.52 | 0.86 | 0.83 |
 | Largest local slope against the supply, 10 mV steps (project row) | 3 %/V | 1.00 | 1.56 | 1.23 | 2.65 | 2.54 |
 | Supply current, 10 uA range | 120 uA at tt | 58.6 uA | | | | |
-| Mismatch, sigma of deviation from the mean (40 samples) | 1.5% | 0.27% to 0.30% | | | | |
+| Mismatch, sigma of deviation from the mean (40 samples) | 1.5% | 0.31% to 0.35% | | | | |
 | Phase margin (Tian's method at PG) | 55 deg | 86.1 | 87.1 | 82.9 | 67.7 | 69.8 |
 | Phase margin of the drawn core alone (signoff/ztccore.toml) | 55 deg | 86.1 | 87.1 | 82.9 | | |
 | Start-up after a 10 us ramp | 20 us | 10.2 us | 11.9 us | 10.2 us | 10.9 us | 10.7 us |
+| Start-up after a power cycle, VDD at 0 V for 20 us (project row) | 20 us | 10.2 us | 9.9 us | 10.2 us | 9.9 us | 10.9 us |
+| The same, VDD at 0 V for 1 ms (project row) | 20 us | 10.2 us | 10.2 us | 10.2 us | 9.9 us | 10.8 us |
 | Start-up branch current once running (project row) | 50 nA | 0.21 nA | 0.003 nA | 7.6 nA | 0.003 nA | 0.011 nA |
 | Recovery after PG is held low from 10 us to 15 us (project row) | 30 us | 17.2 us | 18.5 us | 16.3 us | 18.5 us | 17.0 us |
 | Op-amp V_DS - V_DSAT, worst device (project row) | 140 mV | 321 mV | 259 mV | 246 mV | 188 mV | 164 mV |
@@ -77,24 +79,24 @@ Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `si
 | Peak disturbance of the other outputs in the 10 uA range when RANGE0 toggles with 1 ns edges (project row) | 1% | 0.53% | 0.55% | 0.45% | 0.56% | 0.43% |
 | Time until the other outputs are back within 0.5% (project row) | 1 us | 5 ns | 8 ns | 0 | 6 ns | 0 |
 | V(NB) - V(NBD) and V(NC) - V(NCD) at 125 C, the larger (project row, open) | 50 uV | 746 uV | 649 uV | 1010 uV | 495 uV | 495 uV |
-| Supply current in power-down (project rows) | 100 nA at tt, 2 uA | 2.5 nA | 0.68 nA | 1241 nA | 0.68 nA | 38 nA |
+| Supply current in power-down (project rows) | 100 nA at tt, 2 uA | 2.6 nA | 1.2 nA | 1256 nA | 0.69 nA | 38 nA |
 | Largest output current in power-down (project row) | 1 nA at tt | 0.011 nA | | | | |
 | Wake-up from PD falling (project row) | 20 us | 3.3 us | 9.0 us | 1.8 us | 3.5 us | 2.2 us |
 | Mode changes that do not end live (project row) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Trimmed current against ideal, both ranges (project row) | 1% | 0.22% | 0.13% | 0.07% | 0.05% | 0.05% |
 | Drift at the trimmed code, 10 uA range (project row) | 120 ppm/C | 81 | 82 | 89 | 76 | 76 |
-| Largest trim step (project row) | 1% | 0.59% | 0.77% | 0.60% | 0.58% | 0.58% |
+| Largest trim step (project row) | 1% | 0.59% | 0.58% | 0.60% | 0.58% | 0.58% |
 | Switches' on-resistance at code 127 (project row at ss_hot_lv_low) | 150 Ohm | 88 Ohm | 86 Ohm | 108 Ohm | 86 Ohm | 136 Ohm |
 | Settling after the serial load (project row) | 0.2% | 0.00001% | 0.002% | 0.00001% | 0.000002% | 0.000002% |
 | Model against circuit, largest difference over -40 C to 125 C | 2% at tt | 0.46% | | | | |
 
 The register's rows hold at one corner: no mismatch and no unknown output in the logic bench, 4.61 ns of setup slack and 0.25 ns of hold slack at 50 MHz after the stock flow, and no routing or antenna violation. No trimmed code steps down, and no output moves outside its way from the old to the new current after a load. The drawn cells pass DRC and LVS, and their areas are 2794 um2 (ztc_core), 2292 um2 (ztc_res, with the trim) and 5780 um2 (ztc_opamp). The loop crosses over at 0.73 MHz (ss_hot_lv_low) to 1.6 MHz (tt).
 
-The supply rejection peaks between 89 kHz and 0.35 MHz. Without the filters the same benches read 262 to 437 %/V near 3 MHz and 1512 to 1656 ppm of noise at 10 uA (doc/notes/bank-supply-ripple-and-noise.md). An output's own selected units, with their source resistors, make 86% to 90% of its noise power in the 10 uA range and about 99% in the 1 uA range. The bypass of the filters opens 28 us to 41 us after the start of the supply ramp (startup bench), once the outputs have settled. The filters, the bypass and its delay draw no current once the bypass is open. A range change leaves a tail of a few tenths of a percent on the other outputs that decays with the filter's time constant. Outputs in the 1 uA range, and every output when the RANGE edge is slow (100 ns), are disturbed by more than 1%.
+The supply rejection peaks between 89 kHz and 0.35 MHz. Without the filters the same benches read 262 to 437 %/V near 3 MHz and 1512 to 1656 ppm of noise at 10 uA (doc/notes/bank-supply-ripple-and-noise.md). An output's own selected units, with their source resistors, make 86% to 90% of its noise power in the 10 uA range and about 99% in the 1 uA range. The bypass of the filters opens 27 us to 42 us after the start of the supply ramp (startup bench), once the outputs have settled, and as long after the second ramp of a power cycle (cycle bench). The filters, the bypass and its delay draw no current once the bypass is open. A range change leaves a tail of a few tenths of a percent on the other outputs that decays with the filter's time constant. Outputs in the 1 uA range, and every output when the RANGE edge is slow (100 ns), are disturbed by more than 1%.
 
 signoff/pending holds one row, filter_offset: NC sits 0.50 mV to 1.01 mV below its source at 125 C, because the range decoders of the sinks hang on the filtered NC and their junctions leak through its 1.7 MOhm (doc/notes/bank-nc-filter-leakage.md, four attempts). It moves only cascode gates, and every drift and output row holds with it. signoff/ztcbias.toml therefore ends SIGNOFF OPEN, with every other row met and the three planted faults caught, and signoff/ztccore.toml ends SIGNOFF PASS.
 
-Ten further crossings of the specification's ranges are in doc/crossings.md (`make crossings` on commit a263a0f, the pd and trim benches included). Every row that binds every corner holds there except filter_offset (up to 1.60 mV at sf_cold_lv_high). The trim reaches within 0.06% to 0.26% of 10 uA at every crossing, at codes 15 to 116, and the trimmed drift is 78 to 101 ppm/C where the untrimmed drift is 81 to 218 ppm/C. The wake-up takes 2.1 us to 10.2 us, the idle current in power-down is at most 1.43 uA (fs_hot_hv_low), the supply rejection reads 2.2 to 3.6 %/V, the noise 453 to 665 ppm in the 10 uA range and 1342 to 2034 ppm in the 1 uA range, start-up takes 10.0 us to 11.6 us, and the bypass opens 27 us to 49 us after the start of the ramp. main_tt, pd_idd_tt and the drift stretch row bind tt only, so the table prints them as missed at crossings away from tt.
+Ten further crossings of the specification's ranges are in doc/crossings.md (`make crossings` on commit 1f12b56, the pd, cycle and trim benches included). Every row that binds every corner holds there except filter_offset (up to 1.60 mV at sf_cold_lv_high). The trim reaches within 0.06% to 0.26% of 10 uA at every crossing, at codes 15 to 116, and the trimmed drift is 78 to 101 ppm/C where the untrimmed drift is 81 to 218 ppm/C. The wake-up takes 2.1 us to 10.2 us, the idle current in power-down is at most 1.46 uA (fs_hot_hv_high), the supply rejection reads 2.2 to 3.6 %/V, the noise 453 to 665 ppm in the 10 uA range and 1342 to 2034 ppm in the 1 uA range, start-up takes 10.0 us to 11.6 us, and 10.0 us to 11.3 us after a power cycle, and the bypass opens 28 us to 47 us after the start of the ramp. main_tt, pd_idd_tt and the drift stretch row bind tt only, so the table prints them as missed at crossings away from tt.
 
 ## Model and planted faults
 

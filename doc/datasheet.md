@@ -31,7 +31,7 @@ The benches hold every output at 0.9 V unless they sweep it, and drive the range
 
 ## Figures
 
-Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `signoff run signoff/ztccore.toml` on commit a263a0f, unless its row names another run. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C), ff_hot (ff, 125 C, 1.98 V, low R and C), and two crossings kept as corners, ss_cold_lv_low and ss_hot_lv_low (ss, 1.62 V, low R and C, at -40 C and 125 C). A temperature sweep overrides the corner's own temperature, so the two kept crossings read alike in the drift rows and at 27 C. Every locked row runs untrimmed, with the trim register held in reset at code 71. The last column gives the view.
+Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `signoff run signoff/ztccore.toml` on commit 1f12b56, unless its row names another run. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C), ff_hot (ff, 125 C, 1.98 V, low R and C), and two crossings kept as corners, ss_cold_lv_low and ss_hot_lv_low (ss, 1.62 V, low R and C, at -40 C and 125 C). A temperature sweep overrides the corner's own temperature, so the two kept crossings read alike in the drift rows and at 27 C. Every locked row runs untrimmed, with the trim register held in reset at code 71. The last column gives the view.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ss_cold_lv_low | ss_hot_lv_low | View |
 |---|---|---|---|---|---|---|---|
@@ -44,9 +44,11 @@ Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `si
 | Line regulation, 1.62 V to 1.98 V | 3 %/V | 0.29 | 0.53 | 0.52 | 0.86 | 0.83 | extracted core |
 | Largest local slope against the supply, 10 mV steps (project row) | 3 %/V | 1.00 | 1.56 | 1.23 | 2.65 | 2.54 | extracted core |
 | Supply current, 10 uA range, outputs excluded | 120 uA at tt | 58.6 uA | | | | | extracted core |
-| Mismatch, sigma of each output's deviation from the mean, 10 uA range (40 samples) | 1.5% | 0.27% to 0.30% | | | | | extracted core |
+| Mismatch, sigma of each output's deviation from the mean, 10 uA range (40 samples) | 1.5% | 0.31% to 0.35% | | | | | extracted core |
 | Loop phase margin (Tian's method at PG) | 55 deg | 86.1 | 87.1 | 82.9 | 67.7 | 69.8 | extracted core |
 | Start-up from a 10 us supply ramp | 20 us | 10.2 us | 11.9 us | 10.2 us | 10.9 us | 10.7 us | extracted core |
+| Start-up after a power cycle, VDD at 0 V for 20 us between two 10 us ramps (project row) | 20 us | 10.2 us | 9.9 us | 10.2 us | 9.9 us | 10.9 us | extracted core, register at transistor level |
+| The same, VDD at 0 V for 1 ms (project row) | 20 us | 10.2 us | 10.2 us | 10.2 us | 9.9 us | 10.8 us | extracted core, register at transistor level |
 | Start-up branch current once running (project row) | 50 nA | 0.21 nA | 0.003 nA | 7.6 nA | 0.003 nA | 0.011 nA | extracted core |
 | Recovery after PG is held low from 10 us to 15 us (project row) | 30 us | 17.2 us | 18.5 us | 16.3 us | 18.5 us | 17.0 us | extracted core |
 | Op-amp V_DS - V_DSAT, worst device (project row) | 140 mV | 321 mV | 259 mV | 246 mV | 188 mV | 164 mV | extracted core |
@@ -57,7 +59,7 @@ Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `si
 | Peak disturbance of the other outputs in the 10 uA range when RANGE0 toggles with 1 ns edges (project row) | 1% | 0.53% | 0.55% | 0.45% | 0.56% | 0.43% | extracted core |
 | Time until the other outputs are back within 0.5% (project row) | 1 us | 5 ns | 8 ns | 0 | 6 ns | 0 | extracted core |
 | Larger of V(NB) - V(NBD) and V(NC) - V(NCD) at 125 C (project row, open) | 50 uV | 746 uV | 649 uV | 1010 uV | 495 uV | 495 uV | extracted core |
-| Supply current in power-down, from the transient (project rows) | 100 nA at tt, 2 uA | 2.5 nA | 0.68 nA | 1241 nA | 0.68 nA | 38 nA | extracted core, register at transistor level |
+| Supply current in power-down, from the transient (project rows) | 100 nA at tt, 2 uA | 2.6 nA | 1.2 nA | 1256 nA | 0.69 nA | 38 nA | extracted core, register at transistor level |
 | Largest output current in power-down (project row) | 1 nA at tt | 0.011 nA | | | | | extracted core |
 | Wake-up from PD falling, every output within 5% (project row) | 20 us | 3.3 us | 9.0 us | 1.8 us | 3.5 us | 2.2 us | extracted core |
 | Mode changes that do not end live (project row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted core |
@@ -65,7 +67,7 @@ Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `si
 | Trimmed current against ideal, every output in both ranges (project row) | 1% | 0.22% | 0.13% | 0.07% | 0.05% | 0.05% | extracted core |
 | Drift at the trimmed code, 10 uA range (project row) | 120 ppm/C | 81 | 82 | 89 | 76 | 76 | extracted core |
 | Drift at the trimmed code, 1 uA range | none | 80 | 82 | 88 | 76 | 76 | extracted core |
-| Largest step between neighbouring codes (project row) | 1% | 0.59% | 0.77% | 0.60% | 0.58% | 0.58% | extracted core |
+| Largest step between neighbouring codes (project row) | 1% | 0.59% | 0.58% | 0.60% | 0.58% | 0.58% | extracted core |
 | Codes where the current does not rise (project row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted core |
 | Output current at code 0 and code 127, 10 uA range | none | 7.37, 13.26 uA | 6.49, 11.54 uA | 8.70, 15.86 uA | 9.49, 17.19 uA | 9.49, 17.19 uA | extracted core |
 | Sum of the switches' on-resistance at code 127 (project row at ss_hot_lv_low) | 150 Ohm | 88 Ohm | 86 Ohm | 108 Ohm | 86 Ohm | 136 Ohm | extracted core |
@@ -75,7 +77,7 @@ Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `si
 | Model against circuit, largest difference over -40 C to 125 C | 2% at tt | 0.46% | 0.44% | 0.43% | 0.32% | 0.32% | model and extracted core |
 | Drift, 10 uA range, from the model | none | 92 | 143 | 164 | 246 | 246 | model |
 
-The model rows away from tt come from the runs of `make datasheet` on commit 111827a (`signoff sim signoff/ztcbias.toml model --corner C`), which simulate the same design as a263a0f. `signoff run` binds the model at tt only. The rows of the register's logic and flow hold at one corner: no mismatch and no unknown output in the logic bench, setup slack 4.61 ns and hold slack 0.25 ns at 50 MHz, and no routing or antenna violation (see Trim register below). The noise figures are estimates from .noise, because ngspice's devices make no noise in a transient. Outputs in the 1 uA range, and every output when the RANGE edge is slow (100 ns), are disturbed by more than 1% by a range change. The line regulation at code 127 exceeds the specification's 3 %/V at four corners, where code 127 sets 15.9 uA to 17.2 uA and leaves the mirror no room at 1.62 V. No corner trims near that code, and the line rows hold at the trimmed code.
+The model rows away from tt come from the runs of `make datasheet` on commit 111827a (`signoff sim signoff/ztcbias.toml model --corner C`), before the ramp sense of the release delay, which is off in every DC analysis. `signoff run` binds the model at tt only. The rows of the register's logic and flow hold at one corner: no mismatch and no unknown output in the logic bench, setup slack 4.61 ns and hold slack 0.25 ns at 50 MHz, and no routing or antenna violation (see Trim register below). The noise figures are estimates from .noise, because ngspice's devices make no noise in a transient. Outputs in the 1 uA range, and every output when the RANGE edge is slow (100 ns), are disturbed by more than 1% by a range change. The line regulation at code 127 exceeds the specification's 3 %/V at four corners, where code 127 sets 15.9 uA to 17.2 uA and leaves the mirror no room at 1.62 V. No corner trims near that code, and the line rows hold at the trimmed code.
 
 The drawn cells pass DRC and LVS, and signoff/ztccore.toml holds the core's own phase margin (82.9 to 87.1 degrees on the drawn cells alone). Their areas are 2794 um2 (ztc_core), 2292 um2 (ztc_res, with the trim) and 5780 um2 (ztc_opamp). Ten further crossings of the specification's ranges are in doc/crossings.md (`make crossings`, extracted core).
 
@@ -95,7 +97,7 @@ Seven binary res_high_po segments at the VSS end of ztc_res are each shorted by 
 
 The trim bench (`signoff sim signoff/ztcbias.toml trim --corner C`, trim/bench.py) builds the IP from its cells with the code on a source. At each corner it sweeps all 128 codes at 27 C and 1.8 V and takes the code whose mean output is nearest 10 uA, then measures that code's error in both ranges, the line regulation at codes 0, 127 and the trimmed code, the switches' on-resistance at code 127, and the drift at the trimmed code and at code 71. It then runs the whole IP with the register at 27 C and 1.8 V. The register is released from reset at 15 us, the found code is shifted in at 1 MHz from 60 us and loaded at 67 us, and two outputs in each range are compared with their DC currents at that code over the last 10 us of a 250 us record.
 
-At every corner the trimmed current lies within 0.22% of ideal, against 1%, and the trimmed drift in the 10 uA range is 76 to 89 ppm/C, against 145 to 238 ppm/C untrimmed. The steps are 0.58% to 0.77% of the current and never fall. At the ten crossings of doc/crossings.md (`make crossings` on commit a263a0f) the trim lands within 0.06% to 0.26% at codes 15 to 116, the steps stay at 0.57% to 0.77%, and the trimmed drift is 78 to 101 ppm/C beside 81 to 218 ppm/C untrimmed in the drift bench. The trim bench's own untrimmed sweep at ff_hot and at ff_cold_hv_low reads 296 ppm/C at code 71 where the drift bench reads 145 ppm/C: at ff and -40 C the solver finds two DC states of NB, 2.7 mV apart, in the two decks (doc/notes/trim-bench-second-state.md). The trimmed drift at ff_hot is 89 ppm/C in both decks' runs, and which state the chip takes from power-up at ff, -40 C is not yet settled by a transient.
+At every corner the trimmed current lies within 0.22% of ideal, against 1%, and the trimmed drift in the 10 uA range is 76 to 89 ppm/C, against 145 to 238 ppm/C untrimmed. The steps are 0.58% to 0.60% of the current and never fall. At the ten crossings of doc/crossings.md (`make crossings` on commit 1f12b56) the trim lands within 0.06% to 0.26% at codes 15 to 116, the steps stay at 0.57% to 0.60%, and the trimmed drift is 78 to 101 ppm/C beside 81 to 218 ppm/C untrimmed in the drift bench. The trim bench's own untrimmed sweep at ff_hot and at ff_cold_hv_low reads 296 ppm/C at code 71 where the drift bench reads 145 ppm/C: at ff and -40 C the solver finds two DC states of NB, 2.7 mV apart, in the two decks (doc/notes/trim-bench-second-state.md). The trimmed drift at ff_hot is 89 ppm/C in both decks' runs, and which state the chip takes from power-up at ff, -40 C is not yet settled by a transient.
 
 Fixed-seed mismatch at tt over 20 samples (`signoff sim mismatch/ztcbias.toml trim --corner tt -j 3` on commit 111827a) gives the spread below. signoff prints each figure over the samples with the four outputs pooled, and its sigma. That run's configuration also held four rows of a statistic on these figures, which signoff could not reduce because the bench prints one value an output; the configuration now holds one row on the code, which only asks for the samples.
 
@@ -116,7 +118,7 @@ Mismatch moves the current mostly through the op-amp's offset and the ZTC device
 
 PD high pulls PG to VDD, turns off the op-amp's bias floor and the start-up, holds drive, IBIAS and the tail of the op-amp at VSS and stage1 at VDD, and pulls NB and NC to VSS on the source side of their filters (NBD and NCD) with the bypasses closed. In the sinks PD opens every unit's drain and holds the gate lines. The release delay of the bypass is discharged and cut from VDD, so it restarts when PD falls. The start-up sense SU also pulls stage1 down on wake, because stage1 would otherwise fall from VDD through the starved input pair.
 
-The pd bench (`signoff sim signoff/ztcbias.toml pd --corner C`) runs the register on the kit's transistor-level cells, so the idle current includes its leakage. It averages the supply current from 80 us to 100 us after PD rises and measures the wake-up from PD falling. At tt the supply draws 2.5 nA in power-down, and at ff_hot 1.24 uA, about 0.9 uA of it in the range decoders of the four sinks. The register on transistor-level cells adds about 55 nA at ff_hot against its event-driven view (1185 nA with the event-driven view, `signoff sim signoff/ztcbias.toml pd --corner ff_hot` on commit 8764914), well below the 0.5 uA that its Liberty gives at ff, 100 C. We have not traced that difference. 1 us after PD rises the supply still carries 1.4 uA to 3.9 uA while the nodes discharge, and drive sits at 8 mV to 38 mV. Three mode changes end live at every corner: a PD pulse of 100 ns, PD held high through the supply ramp and released at 20 us, and PD released at 5 us during the ramp.
+The pd bench (`signoff sim signoff/ztcbias.toml pd --corner C`) runs the register on the kit's transistor-level cells, so the idle current includes its leakage. It averages the supply current from 80 us to 100 us after PD rises and measures the wake-up from PD falling. At tt the supply draws 2.6 nA in power-down, and at ff_hot 1.26 uA, about 0.9 uA of it in the range decoders of the four sinks. The register on transistor-level cells adds about 55 nA at ff_hot against its event-driven view (1185 nA with the event-driven view, `signoff sim signoff/ztcbias.toml pd --corner ff_hot` on commit 8764914), well below the 0.5 uA that its Liberty gives at ff, 100 C. We have not traced that difference. 1 us after PD rises the supply still carries 1.4 uA to 3.9 uA while the nodes discharge, and drive sits at 8 mV to 38 mV. Three mode changes end live at every corner: a PD pulse of 100 ns, PD held high through the supply ramp and released at 20 us, and PD released at 5 us during the ramp.
 
 ## Trim register
 
@@ -161,7 +163,7 @@ The outputs bias pixel columns and a column ADC, so ripple and noise on an outpu
 
 At low frequency the loop holds the rejection to a few %/V. Above the loop's crossover the op-amp's output node follows VDD, and MN turns it into a change of PG against VDD (design review, Z1). The RC filters between the reference diode and the sinks' gates (NB and NC) cut that part above their corner. Between the filters' corner and the loop's crossover the rising rejection and the falling filter leave a plateau, which sets the psrr row's figure.
 
-The filter on NB is six res_high_po segments (1.13 MOhm at tt) into three 4 pF MIM units, sized for its kT/C, and the filter on NC is nine segments into two units, each near 10 kHz at tt with the sinks' gates (an estimate from R and C). A transmission gate of LVT devices across each filter's resistor keeps the filters out of the start-up. It opens when a delay of the same kinds of parts (3.4 MOhm into 16 pF from VDD) has run, 28 us to 41 us after the start of the supply ramp at the five corners (27 us to 49 us at the crossings), and the start-up sense SU restarts the delay whenever it goes high at full supply. On NB nothing but the bypass touches the filtered node. NC also feeds the sinks' range decoders, whose junctions leak 0.5 mV to 1 mV across its resistor at 125 C (an open item). None of these parts draws current once the bypass is open.
+The filter on NB is six res_high_po segments (1.13 MOhm at tt) into three 4 pF MIM units, sized for its kT/C, and the filter on NC is nine segments into two units, each near 10 kHz at tt with the sinks' gates (an estimate from R and C). A transmission gate of LVT devices across each filter's resistor keeps the filters out of the start-up. It opens when a delay of the same kinds of parts (3.4 MOhm into 8 pF from VDD) has run, 27 us to 42 us after the start of the supply ramp at the five corners (28 us to 47 us at the crossings). Nothing discharges the delay's capacitor while the supply is off, so a ramp sense (8 pF of MIM from VDD with a 1.9 MOhm bleed, through two inverters) holds it at VSS through every supply ramp, and the start-up sense SU restarts the delay whenever it goes high at full supply. After a power cycle the outputs therefore settle as after the first ramp (cycle bench). A slower second ramp after 20 us off still clears the delay early in the ramp: the outputs settle 22.9 us (tt) and 28.4 us (ss_cold) after the start of a 30 us ramp, and 67 us and 82 us after the start of a 100 us ramp, before the supply has reached its final value (a variant of the cycle bench, `signoff sim` on commit 1f12b56, with no row). On NB nothing but the bypass touches the filtered node. NC also feeds the sinks' range decoders, whose junctions leak 0.5 mV to 1 mV across its resistor at 125 C (an open item). None of these parts draws current once the bypass is open.
 
 The output's own selected units set a noise floor that no filter on NB lowers (design review, X3). Each unit (nfet_01v8, W/L = 3/3) therefore carries a res_high_po of about 43 kOhm in its source, which about halves its channel noise power, so that the 1 uA range meets its row even at the hot crossings with high R, where the untrimmed units run at 0.77 uA. The noise plot draws that share at tt as a dotted line. In the 1 uA range one unit carries the whole output, so the floor is most of the output's noise.
 
