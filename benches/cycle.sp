@@ -47,9 +47,9 @@ let i1 = i(vam1)
 let i2 = i(vam2)
 let i3 = i(vam3)
 wrdata cycle_short.txt i0 i1 i2 i3
-meas tran bypass_at_fall find v(xdut.xbias.byp) at=60u
-let bypass_short = bypass_at_fall/supply
-echo "bypass_short = $&bypass_short"
+meas tran gate_at_fall find v(xdut.xbias.byp) at=60u
+let closed_short = gate_at_fall/supply ge 0.5
+set closed_short = "$&closed_short"
 
 * OFF FOR 1 MS
 alterparam off=1m
@@ -60,9 +60,13 @@ let i1 = i(vam1)
 let i2 = i(vam2)
 let i3 = i(vam3)
 wrdata cycle_long.txt i0 i1 i2 i3
-meas tran bypass_at_fall find v(xdut.xbias.byp) at=60u
-let bypass_long = bypass_at_fall/supply
-echo "bypass_long = $&bypass_long"
+meas tran gate_at_fall find v(xdut.xbias.byp) at=60u
+let closed_long = gate_at_fall/supply ge 0.5
+
+* A bypass still closed when the supply falls leaves DLY short of VDD, a milder case than
+* the one that the rows are for, so each such record is counted.
+let cycle_bypass_closed = $closed_short + closed_long
+echo "cycle_bypass_closed = $&cycle_bypass_closed"
 
 * LIVE DC SOLUTION
 alterparam off=20u
