@@ -69,7 +69,7 @@ Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `si
 | Start-up after a 10 us ramp | 20 us | 10.2 us | 11.9 us | 10.2 us | 10.9 us | 10.7 us |
 | Start-up after a power cycle, VDD at 0 V for 20 us (project row) | 20 us | 10.2 us | 9.9 us | 10.2 us | 9.9 us | 10.9 us |
 | The same, VDD at 0 V for 1 ms (project row) | 20 us | 10.2 us | 10.2 us | 10.2 us | 9.9 us | 10.8 us |
-| Power-cycle records with the bypass still closed when the supply falls (project row) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Power-cycle records with the bypass still closed when the supply falls (project row, signoff run on commit dd8dda0) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Start-up branch current once running (project row) | 50 nA | 0.21 nA | 0.003 nA | 7.6 nA | 0.003 nA | 0.011 nA |
 | Recovery after PG is held low from 10 us to 15 us (project row) | 30 us | 17.2 us | 18.5 us | 16.3 us | 18.5 us | 17.0 us |
 | Op-amp V_DS - V_DSAT, worst device (project row) | 140 mV | 321 mV | 259 mV | 246 mV | 188 mV | 164 mV |

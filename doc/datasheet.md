@@ -49,7 +49,7 @@ Every figure below comes from one `signoff run signoff/ztcbias.toml` and one `si
 | Start-up from a 10 us supply ramp | 20 us | 10.2 us | 11.9 us | 10.2 us | 10.9 us | 10.7 us | extracted core |
 | Start-up after a power cycle, VDD at 0 V for 20 us between two 10 us ramps (project row) | 20 us | 10.2 us | 9.9 us | 10.2 us | 9.9 us | 10.9 us | extracted core, register at transistor level |
 | The same, VDD at 0 V for 1 ms (project row) | 20 us | 10.2 us | 10.2 us | 10.2 us | 9.9 us | 10.8 us | extracted core, register at transistor level |
-| Power-cycle records with the bypass still closed when the supply falls (project row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted core, register at transistor level |
+| Power-cycle records with the bypass still closed when the supply falls (project row, signoff run on commit dd8dda0) | 0 | 0 | 0 | 0 | 0 | 0 | extracted core, register at transistor level |
 | Start-up branch current once running (project row) | 50 nA | 0.21 nA | 0.003 nA | 7.6 nA | 0.003 nA | 0.011 nA | extracted core |
 | Recovery after PG is held low from 10 us to 15 us (project row) | 30 us | 17.2 us | 18.5 us | 16.3 us | 18.5 us | 17.0 us | extracted core |
 | Op-amp V_DS - V_DSAT, worst device (project row) | 140 mV | 321 mV | 259 mV | 246 mV | 188 mV | 164 mV | extracted core |
